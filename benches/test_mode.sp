@@ -1,0 +1,78 @@
+* ==============================================================================
+* test_mode.sp : test-mode square wave with the sequencer acting
+* ==============================================================================
+.param frf1=1.0e9 arf1=0     frf2=1.42e9 arf2=0
+.param flo=0.9e9  alo=0      rfcm=1.10   rfdc=0.08
+.param rsource=20 tflip=1.8e-6
+.include fixture.spice
+.include ../cells/mixer_top.spice
+
+* ------------------------------------------------------------------------------
+* Tester
+* ------------------------------------------------------------------------------
+* 10 MHz clock with 2 ns edges. TEST_EN rises between edges, so the third
+* rising edge after it (400 ns) shows the first HOLD step.
+Vclk    test_clk 0  pulse(0 {vdd} 0 2n 2n 48n 100n)
+Ven     test_en  0  pwl(0 0 130n 0 132n {vdd})
+
+* ------------------------------------------------------------------------------
+* Sequencer RTL in Icarus
+* ------------------------------------------------------------------------------
+Abridgein  [test_clk test_en] [clk_d en_d]                    to_logic
+Asequencer [clk_d en_d] [lo_sel_d test_p_d test_n_d]          sequencer
+Abridgeout [lo_sel_d test_p_d test_n_d] [lo_sel test_p test_n] to_analog
+.model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["test_seq.vvp"]
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+* +40 mV in the first series and -40 mV in the second, flipped in the middle
+* of the second HOLD. Each plateau is read over its last half.
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_sel) v(test_p) v(test_n)
+tran 0.5n 2.85u 0 0.5n
+
+* state edges
+meas tran lo_sel_on  when v(lo_sel)=0.9 rise=1
+meas tran hold1      when v(test_p)=0.9 rise=1
+meas tran pos1       when v(test_n)=0.9 fall=1
+meas tran neg1       when v(test_p)=0.9 fall=1
+meas tran hold2      when v(test_p)=0.9 rise=2
+meas tran pos2       when v(test_n)=0.9 fall=2
+meas tran neg2       when v(test_p)=0.9 fall=2
+meas tran hold3      when v(test_p)=0.9 rise=3
+let lengths = vector(6)
+let lengths[0] = pos1 - hold1
+let lengths[1] = neg1 - pos1
+let lengths[2] = hold2 - neg1
+let lengths[3] = pos2 - hold2
+let lengths[4] = neg2 - pos2
+let lengths[5] = hold3 - neg2
+let state_min_ns = 1e9 * vecmin(lengths)
+let state_max_ns = 1e9 * vecmax(lengths)
+let state_errors = sum(abs(lengths - 400e-9) gt 2e-9)
+
+* plateaus
+let ifd = v(if_p) - v(if_n)
+let rfd = v(rf_p) - v(rf_n)
+let pos1_half = pos1 + 200e-9
+let neg1_half = neg1 + 200e-9
+let pos2_half = pos2 + 200e-9
+let neg2_half = neg2 + 200e-9
+meas tran pos1_if  avg ifd from=$&pos1_half to=$&neg1
+meas tran neg1_if  avg ifd from=$&neg1_half to=$&hold2
+meas tran pos2_if  avg ifd from=$&pos2_half to=$&neg2
+meas tran neg2_if  avg ifd from=$&neg2_half to=$&hold3
+meas tran plus_in  avg rfd from=$&pos1_half to=$&hold2
+meas tran minus_in avg rfd from=$&pos2_half to=$&hold3
+let amplitude_plus  = (pos1_if - neg1_if) / 2
+let amplitude_minus = (pos2_if - neg2_if) / 2
+let gain_db = db((2 / pi) * (amplitude_plus - amplitude_minus) / (plus_in - minus_in))
+let input_step_mv = 1000 * (plus_in - minus_in)
+print state_min_ns state_max_ns state_errors input_step_mv gain_db
+.endc
+.end

@@ -1,0 +1,90 @@
+* ==============================================================================
+* mixer_core.spice : resistively degenerated Gilbert cell
+* ==============================================================================
+
+.subckt mixer_core VDD VSS RF_P RF_N LOB_P LOB_N IBIAS RFCM OUT_P OUT_N
+
+* ------------------------------------------------------------------------------
+* Gate attenuator
+* ------------------------------------------------------------------------------
+XRG1  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm, two in parallel give Rg = 100 ohm
+XRG2  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
+XRG3  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
+XRG4  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
+XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
+XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
+
+* ------------------------------------------------------------------------------
+* Transconductor
+* ------------------------------------------------------------------------------
+XM1 gm_p gate_p src_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ W L of 100 um2 for offset, 2 mA at Vdsat near 0.17 V
+XM2 gm_n gate_n src_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM1
+
+* degeneration, Rs = 8 x 400 ohm per side
+XRS1  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76 $ eight wide segments hold Rs mismatch near 0.2 mV
+XRS2  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS3  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS4  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS5  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS6  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS7  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS8  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS9  src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS10 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS11 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS12 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS13 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS14 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS15 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+
+* ------------------------------------------------------------------------------
+* Tail and bias
+* ------------------------------------------------------------------------------
+* XM7 sits at about 0.25 V against 0.6 V on the diode, so it carries 88 times
+* the diode finger rather than 80 to reach 4 mA. Its total W stays under the
+* 1010 um top of the model bins, which ngspice checks on total W by default.
+XM8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=11.25 L=0.5 nf=1  ad=3.2625 as=3.2625 pd=23.08   ps=23.08   $ 50 uA input diode
+XM7 tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=990   L=0.5 nf=88 ad=287.1  as=287.1  pd=2031.04 ps=2031.04 $ 4 mA, Vdsat near 0.12 V for the tail headroom
+XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the mirror gate against tail ripple at 2 LO
+
+* ------------------------------------------------------------------------------
+* Switching quad
+* ------------------------------------------------------------------------------
+XM3 OUT_N LOB_P gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ wide, low Vgs keeps XM1 saturated at the LO crossing
+XM4 OUT_P LOB_N gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
+XM5 OUT_P LOB_P gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
+XM6 OUT_N LOB_N gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
+
+* ------------------------------------------------------------------------------
+* Loads and bleed sources
+* ------------------------------------------------------------------------------
+XRL1 VDD OUT_P VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
+XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
+
+* The bleed sources see only 0.4 V, and the IF peaks take 0.17 V of it. A short
+* L keeps them out of triode at the peaks, which matters more to IIP3 than the
+* 3.5 kohm output resistance they give up.
+XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ 1.2 mA, 26x XM12 to make up for its higher Vds
+XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ matches XM9
+XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=30    L=0.35 nf=4   ad=8.7     as=8.7     pd=62.32  ps=62.32  $ 50 uA diode
+XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=11.25 L=0.5  nf=1   ad=3.2625  as=3.2625  pd=23.08  ps=23.08  $ 50 uA, copy of XM8
+XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
+
+* No separate CF is placed. The bleed drains, the quad drains and the IF buffer
+* input already hold the first IF pole below 500 MHz.
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw1 gate_p  VSS 15f $ wire estimate
+Cw2 gate_n  VSS 15f $ wire estimate
+Cw3 gm_p VSS 20f $ wire estimate
+Cw4 gm_n VSS 20f $ wire estimate
+Cw5 LOB_P   VSS 30f $ wire estimate
+Cw6 LOB_N   VSS 30f $ wire estimate
+Cw7 OUT_P   VSS 30f $ wire estimate
+Cw8 OUT_N   VSS 30f $ wire estimate
+Cw9 tail    VSS 20f $ wire estimate
+
+.ends mixer_core

@@ -1,0 +1,107 @@
+==========================================
+arrow-mixer design review of the plan
+==========================================
+
+1. Scope
+========
+
+The architecture plan of the mixer was reviewed before design work by
+reviewers who had not written it. They worked concrete failing cases through
+the plan by hand from the kit's model files, with no circuit simulation, and
+the plan was revised for every finding below. No limit of the specification
+was eased. This table keeps each finding, its fix and the run of this project
+that covers it. A run named as "not yet" belongs to the corners and layout
+step and has not been made.
+
+2. Findings
+===========
+
+The findings are listed below in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Bleed sources at the gm drains left the quad 0.67 mA per side (0.44 mA
+       at ss_cold) against a 0.70 mA signal peak with two -15 dBm tones, so
+       the quad cut off at every envelope peak and IIP3 fell to about +3 dBm
+       at tt.
+     - serious
+     - The bleed sources feed the load nodes beside RL, so the quad carries
+       the whole 2.0 mA per side.
+     - ip3 bench at tt, which prints the minimum current of each quad pair;
+       every corner not yet.
+   * - 2
+     - The LO feedthrough budget took 0.7 mV for the gm pair where the kit's
+       mismatch gives 1.22 mV at 40 um2, and left out Rs and the bleed
+       resistors. About 6 to 13 of the 60 samples would miss -30 dBc.
+     - serious
+     - A second IF pole at the IF buffer input relaxes the offset to 4.4 mV.
+       The gm pair is 80 um2 or more per device, Rs is wide, and the bleed
+       current is no longer switched. Budget sigma 0.91 mV against 1.33 mV.
+     - feed bench with mismatch samples at tt; the 60-sample offset run and
+       the corners not yet.
+   * - 3
+     - IIP3 was budgeted at tt. At ss_cold the reference gives 0.61 to 0.76
+       of the bias while the IF buffer still carries 1.66 mA peak into
+       200 ohm, for +3.7 to +5.5 dBm. The IF buffer gain is 0.68, not 0.75.
+     - serious
+     - IIP3 is budgeted at ss_cold, the gain target is +4.4 dB (RL 500 ohm),
+       and the IF buffer runs 4.5 mA per side. The ip3 bench prints the IIP3
+       at the core load nodes beside the one at the pins.
+     - ip3 bench at tt with both IIP3 figures; ss_cold not yet.
+   * - 4
+     - Thresholds were 0.2 V low, body effect and the LO crossing were
+       missing, and drops were unscaled. At ss_cold the tail drain had
+       0.11 V against 0.20 V, and at ff_hot the gm pair went into triode at
+       every LO crossing.
+     - serious for the stated common-mode window, minor at 1.1 V
+     - The pair is drawn near L 0.5 um, margins are Vds - Vdsat of 50 mV at
+       the crossing with scaled drops, the LO high level follows the RF
+       common mode, and the accepted window is 1.05 to 1.15 V.
+     - main bench at tt, which prints the worst Vds - Vdsat of M1, M2 and M7;
+       the corners and the window ends not yet.
+   * - 5
+     - The start-up row passed a reference that never starts, because the
+       zero-current state follows the ramp and is flat after it, and a
+       failed operating point silently became a transient one.
+     - serious
+     - The working current comes from an operating point with a nodeset and
+       is checked against 50 uA, there are three starts, a start that never
+       settles prints the run length, and every deck forbids the transient
+       fallback of the operating point.
+     - startup bench at tt, and the planted fault that leaves the start-up
+       device unconnected.
+   * - 6
+     - XSPICE bridges default to 1 V logic, so TEST_CLK crossed the unknown
+       band and clocked every flip-flop twice, and a 1.0 V high left the LO
+       buffer's input inverters mid-rail.
+     - serious for test_gain
+     - Every adc_bridge switches at VDD/2 with no unknown band, and every
+       dac_bridge drives the corner's VDD with 0.2 ns edges. The test bench
+       checks that each state lasts four TEST_CLK periods.
+     - test bench at tt, which fails when a state is not 400 ns long.
+   * - 7
+     - CI time was quoted for 8 cores. On 2 cores the plan came to 56 to
+       75 minutes, and a 2 us test-mode run at a 5 ps step would take 25 to
+       50 minutes per corner.
+     - serious for the 30-minute aim
+     - Feed samples run 20 ns at default tolerance, the test-mode transient
+       has its own 0.5 ns step, and each bench's CPU time is recorded.
+     - CPU times of every bench at tt and the whole CI time in the README.
+   * - 8
+     - A switching efficiency of 0.85 at 1.3 GHz leaves 0.75 at 1.7 GHz, so
+       at ss_cold the droop reached -2.4 to -3.3 dB and the test-mode
+       difference +1.1 to +1.4 dB. A single DC input also carries the input
+       offset into the test-mode gain.
+     - minor at tt, serious at ss_cold
+     - The LO buffer must switch the quad within 120 ps at 1.7 GHz at
+       ss_cold, and test mode takes the difference of a +40 mV and a -40 mV
+       input, which cancels the offset.
+     - band and test benches at tt; ss_cold not yet.

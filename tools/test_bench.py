@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# test_bench.py : test-mode gain against conversion gain at 1.0 GHz
+# ==============================================================================
+# The sequencer's co-simulation does not survive a second transient in one
+# ngspice run, so the test-mode transient (0.5 ns steps) and the RF transient
+# (5 ps steps) are two runs, and this script joins their figures.
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+RTL = ROOT / "rtl" / "test_seq.sv"
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"^\s*(?:error\b|fatal\b)|\bfailed!|Transient op|simulation\(s\) aborted|Timestep too small",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Log reading
+# ------------------------------------------------------------------------------
+def figures(text, wanted):
+    """The last value printed as 'name = number' for each wanted name."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1].lower() in wanted:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise BenchError(f"the log prints {match[1]} as {match[2]!r}, which is no number") from None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"the log prints no value for {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"the log prints a value that is not finite for {', '.join(bad)}")
+    return found
+
+
+def trouble(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+
+
+def delta_db(test_gain_db, conversion_db):
+    return test_gain_db - conversion_db
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+def deck_text(name, header, netlist):
+    """A bench deck with the corner's header and cells in front and its own
+    includes made absolute."""
+    body = (BENCHES / name).read_text().splitlines()
+    lines = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+             f'.include "{header}"', f'.include "{netlist}"']
+    for line in body[1:]:
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            line = f'.include "{(BENCHES / match[1]).resolve()}"'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, folder, header, netlist, wanted):
+    deck = folder / name
+    deck.write_text(deck_text(name, header, netlist))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {name}")
+    if found := trouble(log):
+        raise BenchError(f"{name}: {found[0]}")
+    return figures(log, wanted)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "test_seq.vvp"), str(RTL)], check=True)
+
+    mode = simulate("test_mode.sp", folder, header, netlist,
+                    ["gain_db", "state_min_ns", "state_max_ns", "state_errors", "input_step_mv"])
+    if mode["state_errors"] != 0:
+        raise BenchError(f"{mode['state_errors']:.0f} test-mode states do not last four TEST_CLK periods "
+                         f"({mode['state_min_ns']:.1f} to {mode['state_max_ns']:.1f} ns)")
+    conversion = simulate("test_conv.sp", folder, header, netlist, ["conv_1g0_db"])
+
+    print(f"state_min_ns = {mode['state_min_ns']:.3f}")
+    print(f"state_max_ns = {mode['state_max_ns']:.3f}")
+    print(f"state_errors = {mode['state_errors']:.0f}")
+    print(f"input_step_mv = {mode['input_step_mv']:.3f}")
+    print(f"gain_db = {mode['gain_db']:.4f}")
+    print(f"conv_1g0_db = {conversion['conv_1g0_db']:.4f}")
+    print(f"delta_db = {delta_db(mode['gain_db'], conversion['conv_1g0_db']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError) as error:
+        print(f"test bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
