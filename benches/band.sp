@@ -14,7 +14,8 @@ Vtestn  test_n  0  0
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The LO sits 100 MHz below each RF, so the IF stays at 100 MHz.
+* The LO sits 100 MHz below each RF, so the IF stays at 100 MHz. Each reset
+* starts a new plot, so earlier figures are carried in variables.
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
@@ -27,6 +28,7 @@ let ifd = v(if_p) - v(if_n)
 let rfd = v(rf_p) - v(rf_n)
 fourier 100e6 ifd rfd
 let gain_1g0_db = db(fourier11[1][1] / fourier12[1][10])
+set gain_low = "$&gain_1g0_db"
 
 alterparam frf1=1.4e9
 alterparam flo=1.3e9
@@ -36,6 +38,7 @@ let ifd = v(if_p) - v(if_n)
 let rfd = v(rf_p) - v(rf_n)
 fourier 100e6 ifd rfd
 let gain_1g4_db = db(fourier21[1][1] / fourier22[1][14])
+set gain_mid = "$&gain_1g4_db"
 
 alterparam frf1=1.8e9
 alterparam flo=1.7e9
@@ -46,6 +49,8 @@ let rfd = v(rf_p) - v(rf_n)
 fourier 100e6 ifd rfd
 let gain_1g8_db = db(fourier31[1][1] / fourier32[1][18])
 
+let gain_1g0_db = $gain_low
+let gain_1g4_db = $gain_mid
 let droop_db = gain_1g8_db - gain_1g0_db
 print gain_1g0_db gain_1g4_db gain_1g8_db droop_db
 .endc

@@ -15,7 +15,7 @@ Vdd     vdd     0       {vdd}
 * RF source, rsource differential
 * ------------------------------------------------------------------------------
 Vrfcm   rfcm    0       {rfcm}
-Vrfdcp  rfdcp   rfcm    pwl(0 {rfdc/2}  {tflip} {rfdc/2}  {tflip+1n} {-rfdc/2})
+Vrfdcp  rfdcp   rfcm    ac 1 pwl(0 {rfdc/2}  {tflip} {rfdc/2}  {tflip+1n} {-rfdc/2})
 Vrfdcn  rfdcn   rfcm    pwl(0 {-rfdc/2} {tflip} {-rfdc/2} {tflip+1n} {rfdc/2})
 Vrf1p   rf1p    rfdcp   sin(0 {arf1/2} {frf1})
 Vrf1n   rf1n    rfdcn   sin(0 {-arf1/2} {frf1})

@@ -17,11 +17,10 @@ Vtestn  test_n  0  0
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xmixer.xcore.gm_p) v(xmixer.xcore.gm_n) v(xmixer.xcore.tail)
-save @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save v(xmixer.xcore.src_p) v(xmixer.xcore.src_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n)
+save @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 5p 30n 0 5p
 
 * conversion gain, last 10 ns on the 100 MHz grid
@@ -35,9 +34,9 @@ print gain_db
 
 * headroom over the last 13 LO periods
 let window = time ge 20e-9
-let m1_margin = v(xmixer.xcore.gm_p) - v(xmixer.xcore.src_p) - @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2_margin = v(xmixer.xcore.gm_n) - v(xmixer.xcore.src_n) - @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m7_margin = v(xmixer.xcore.tail) - @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m1_margin = @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2_margin = @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m7_margin = @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let headroom_m1_mv = 1000 * vecmin(m1_margin * window + 10 * (1 - window))
 let headroom_m2_mv = 1000 * vecmin(m2_margin * window + 10 * (1 - window))
 let headroom_m7_mv = 1000 * vecmin(m7_margin * window + 10 * (1 - window))

@@ -2,7 +2,7 @@
 * test_mode.sp : test-mode square wave with the sequencer acting
 * ==============================================================================
 .param frf1=1.0e9 arf1=0     frf2=1.42e9 arf2=0
-.param flo=0.9e9  alo=0      rfcm=1.10   rfdc=0.08
+.param flo=0.9e9  alo=0      rfcm=1.10   rfdc=0.04
 .param rsource=20 tflip=1.8e-6
 .include fixture.spice
 .include ../cells/mixer_top.spice
@@ -54,7 +54,7 @@ let lengths[4] = neg2 - pos2
 let lengths[5] = hold3 - neg2
 let state_min_ns = 1e9 * vecmin(lengths)
 let state_max_ns = 1e9 * vecmax(lengths)
-let state_errors = sum(abs(lengths - 400e-9) gt 2e-9)
+let state_errors = 6 * mean(abs(lengths - 400e-9) gt 2e-9)
 
 * plateaus
 let ifd = v(if_p) - v(if_n)

@@ -65,14 +65,16 @@ XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
 * The bleed sources see only 0.4 V, and the IF peaks take 0.17 V of it. A short
 * L keeps them out of triode at the peaks, which matters more to IIP3 than the
 * 3.5 kohm output resistance they give up.
-XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ 1.2 mA, 26x XM12 to make up for its higher Vds
+XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ 1.2 mA, 26x XM12 rather than 24x for its lower Vds
 XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ matches XM9
 XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=30    L=0.35 nf=4   ad=8.7     as=8.7     pd=62.32  ps=62.32  $ 50 uA diode
 XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=11.25 L=0.5  nf=1   ad=3.2625  as=3.2625  pd=23.08  ps=23.08  $ 50 uA, copy of XM8
 XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
 
-* No separate CF is placed. The bleed drains, the quad drains and the IF buffer
-* input already hold the first IF pole below 500 MHz.
+* CF shunts the sum products near 2.7 GHz across the load nodes ahead of the
+* followers. It is kept small because the bleed and quad drains with the IF
+* buffer input already put the first IF pole near 290 MHz.
+XCF  OUT_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ CF, 0.1 pF differential
 
 * ------------------------------------------------------------------------------
 * Wire loads

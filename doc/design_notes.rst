@@ -1,0 +1,113 @@
+=============================
+arrow-mixer design notes
+=============================
+
+1. Purpose
+==========
+
+Each entry below is a design failure met while the first cut of the mixer was
+built, with its cause and the fix that was made. Figures are from schematic
+simulations at tt unless a corner is named.
+
+2. Circuits
+===========
+
+2.1 Reference started without its start-up device at ff_hot
+------------------------------------------------------------
+
+With an all-lvt PMOS mirror the beta multiplier left its zero state 2.6 us
+after a 1 us ramp at ff_hot, with the start-up device removed. A
+pfet_01v8_lvt of W 30 L 0.5 leaks 0.39 uA at 85 C with no gate drive, which is
+enough to start the loop, so the start-up device was not what started it and
+a fault in it would have gone unseen. The mirror devices are now pfet_01v8
+(50 fA of leakage), and only the cascodes stay lvt for headroom.
+
+2.2 Reference headroom at ss_cold
+---------------------------------
+
+A first draft with pfet_01v8 mirrors and cascodes needed 1.28 V of source-gate
+voltage at 43 uA, which left the K = 4 device about 0.2 V of drain headroom at
+ss_cold. The cascodes and their bias diode were changed to pfet_01v8_lvt.
+
+2.3 BSIM4 parameter stop on a long pull-up
+------------------------------------------
+
+A pfet_01v8 of W 0.42 L 20 in the start-up sense branch stopped an ss transient
+with "Fatal: Pclm is not positive". The device was shortened to L 10, which
+still gives the intended 1 uA.
+
+2.4 IF buffer sinks above their ratio
+-------------------------------------
+
+The follower sinks carried 4.84 mA against a W 4 input diode with 10 um
+fingers, then 4.73 mA with matched 5 um fingers, because their drains sit
+below the diode voltage. The sinks now have 86 fingers rather than 90, for
+4.50 mA.
+
+2.5 Tail and bleed currents low in the core
+-------------------------------------------
+
+The tail device M7 sits at 0.25 V against 0.62 V on its diode, and channel-length
+modulation left the tail 9% short of 4 mA. M7 now has 88 diode fingers rather
+than 80, and the bleed mirror 26 rather than 24 for the same reason. A later
+widening of the core's input diode left the bleed-bias copy at its old width
+and halved the bleed current; the copy now matches the diode.
+
+2.6 First IF pole too low
+-------------------------
+
+The drain junctions of a 945 um bleed PMOS of L 1 put the first IF pole near
+310 MHz, against the 500 MHz of the plan. The bleed sources were shortened and
+narrowed. With the IF buffer input on the load nodes the pole is still near
+290 MHz, so CF was kept at 0.1 pF, enough to shunt the sum products near
+2.7 GHz ahead of the followers.
+
+2.7 Core IIP3 limited by the bleed sources
+------------------------------------------
+
+The first core reached only +8.4 dBm of IIP3, because the bleed PMOS had a
+Vdsat of 0.18 V where the two-tone IF peaks left it 0.2 V, and the gm drain
+dipped at each LO crossing. Short-L bleed sources (Vdsat 0.13 V) and a wider
+quad (W 200), which raises the gm drain, brought the core to +10.6 dBm. A
+longer bleed L buys gain and costs IIP3 (L 0.75 gave +5.8 dB and +9.0 dBm).
+
+2.8 Model bin not found for a wide tail
+---------------------------------------
+
+Without ngspice's hsa behaviour the kit's model bins are chosen by the total
+W, and the top bins end at 1010 um, so a tail of W 1408 found no model. Every
+device is now at most 990 um wide.
+
+3. Benches and tools
+====================
+
+3.1 Operating point by transient
+--------------------------------
+
+ngspice 45 falls back to a transient from uic when Newton, gmin stepping and
+source stepping fail, with only a note in the log. Every deck now deselects
+that fallback with ``optran 1 1 1 0 10u 0``, so an operating point that Newton
+iteration cannot reach stops the run.
+
+3.2 Icarus $isunknown of a concatenation
+----------------------------------------
+
+Icarus 13 returns 1 for ``$isunknown({a, b, c})`` whatever the bits are. The
+reset testbench counted every sample as unknown. The outputs are now joined
+into a vector by a continuous assignment before the test.
+
+3.3 Time-zero race in the reset testbench
+-----------------------------------------
+
+A sampler that checked the outputs at time zero ran before the non-blocking
+update of the asynchronous reset and counted one unknown. The sampler now
+starts at 1 ps, and a process on every output change still catches any
+unknown value that appears later.
+
+3.4 Sequencer co-simulation and a second transient
+--------------------------------------------------
+
+A second ``tran`` in the same ngspice run leaves the d_cosim instance with no
+ports (a warning only, with its outputs frozen), and ``reset`` before it hangs.
+The test bench therefore runs the test-mode transient and the 1.0 GHz
+conversion transient as two ngspice runs, joined by a short script.
