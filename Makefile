@@ -7,7 +7,7 @@ OUT     ?= $(BUILD)/seq
 RTL     := rtl/test_seq.sv
 SIGNOFF := signoff
 
-.PHONY: all main rtl seq-bench unit test pending clean
+.PHONY: all main rtl seq-bench unit test pending plots clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -54,3 +54,11 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+plots: rtl
+	$(SIGNOFF) sim signoff/mixer.toml main --corner tt
+	$(SIGNOFF) sim signoff/mixer.toml test --corner tt
+	$(PYTHON) tools/plot_datasheet.py

@@ -29,6 +29,7 @@ let rfd = v(rf_p) - v(rf_n)
 set nfreqs=16
 set fourgridsize=2048
 fourier 100e6 ifd rfd
+wrdata main_waves.txt ifd rfd
 let gain_db = db(fourier11[1][1] / fourier12[1][14])
 print gain_db
 

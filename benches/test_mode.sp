@@ -73,6 +73,7 @@ let amplitude_plus  = (pos1_if - neg1_if) / 2
 let amplitude_minus = (pos2_if - neg2_if) / 2
 let gain_db = db((2 / pi) * (amplitude_plus - amplitude_minus) / (plus_in - minus_in))
 let input_step_mv = 1000 * (plus_in - minus_in)
+wrdata test_mode_waves.txt ifd v(lo_sel) v(test_p) v(test_n)
 print state_min_ns state_max_ns state_errors input_step_mv gain_db
 .endc
 .end
