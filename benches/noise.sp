@@ -28,6 +28,9 @@ let source_share = (onoise_rrfp^2 + onoise_rrfn^2) / onoise_spectrum^2
 let nf_frozen_db = -10 * log10(source_share)
 let nf_ssb_db = nf_frozen_db + 3.92
 let output_noise_nv = 1e9 * onoise_spectrum
-print output_noise_nv nf_frozen_db nf_ssb_db
+
+* one gate resistor's body, to show that res_high_po makes thermal noise
+let rg_thermal_nv = 1e9 * onoise_r.xmixer.xcore.xrg1.rbody_thermal
+print output_noise_nv rg_thermal_nv nf_frozen_db nf_ssb_db
 .endc
 .end

@@ -1,0 +1,150 @@
+# arrow-mixer
+
+arrow-mixer is hard IP for the second conversion of a cable-modem tuner: a
+wide-band, high-linearity down-conversion mixer on SKY130 with 1.8 V MOS
+devices. RF from 1.0 to 1.8 GHz is mixed with an LO from 0.9 to 1.7 GHz to an
+IF of 100 MHz (band 50 to 200 MHz), from a 1.71 to 1.89 V supply at -20 to
+85 C. The core is a resistively degenerated Gilbert cell, in which series gate
+resistors and source resistors take the place of LC matching and degeneration.
+A limiting LO buffer, a source-follower IF buffer, a self-biased beta-multiplier
+reference and a SystemVerilog test sequencer complete the IP.
+
+This release is the first cut. Every analog block is on transistors and the
+whole circuit converts at all three corners, but the core is not yet drawn,
+the behavioural model and the sequencer's OpenROAD flow are not built, and
+several figures are still open (section 4).
+
+## 1. Block diagram
+
+```
+                 +------------------------- mixer_core -------------------------+
+RF_P/RF_N ------>| Rg, Rsh -> gm pair M1 M2 -> quad M3..M6 -> RL, bleed M9 M10, CF |--> OUT_P/N
+                 |            Rs, tail M7        ^                               |      |
+                 +-------------------------------|-------------------------------+      v
+                      | RFCM (RF common mode)    | LOB_P/N                     if_buffer (RC, followers)
+                      v                          |                                     |
+LO_P/LO_N ------> lo_buffer: 100 ohm, AC coupling, mux, 4 CML stages, CM loop          +--> IF_P/IF_N
+                      ^                                                                     200 ohm
+LO_SEL, TEST_P, TEST_N (from test_seq.sv, driven by TEST_EN and TEST_CLK)
+bias_ref (beta multiplier, start-up) --> 50 uA to lo_buffer, mixer_core and if_buffer
+```
+
+The LO buffer's output common-mode loop holds the quad gates at the RF common
+mode plus 0.25 V, so the gm pair's drain follows the driving stage's common
+mode.
+
+## 2. Results
+
+Every figure below comes from the schematic (no layout is extracted yet),
+simulated in ngspice with the kit's models by `signoff run signoff/mixer.toml`
+(run of 2026-12-23 on this commit's circuits). The tt column is the typical
+corner (1.80 V, 27 C); the worst column is the worst of tt, ss_cold (ss, 1.71 V,
+-20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). Rows marked
+"extracted" in the specification are judged here on the schematic only.
+
+| Row | Figure | Limit | tt | Worst (corner) | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.40 dBm | +7.60 dBm (ss_cold) | schematic | ip3 bench | met on schematic |
+| gain | band.gain_1g4_db | >= 0 dB | +2.25 dB | +1.89 dB (ss_cold) | schematic | band bench | met on schematic |
+| flatness | band.droop_db | -3 to +3 dB | -1.15 dB | -1.32 dB (ss_cold) | schematic | band bench | met on schematic |
+| lo_feedthrough | feed.lo_if_dbc | <= -30 dBc | -31.2 dBc (worst of 20 samples) | -29.1 dBc (ff_hot, sample 8) | schematic | feed bench, 20 samples a corner | open |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +1.31 dB | +1.71 dB (ss_cold) | schematic | test bench | open |
+| power | power.power_mw | <= 44 mW | 37.5 mW | tt only | schematic | power bench | met |
+| main_typical | main.gain_db | >= 0 dB | +2.25 dB | tt only | schematic | main bench | met |
+| main_corners | main.gain_db | >= 0 dB | +2.25 dB | +1.89 dB (ss_cold) | schematic | main bench | met |
+| startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic | startup bench | met |
+| model_gain | model.gain_error_db | -1 to +1 dB | not built | | | | open |
+| logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
+| logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | seq bench | met |
+| logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
+| route_violations, derate, setup and hold rows | flow.* | see limits | not built | | | | open |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.40 dBm | +7.60 dBm (ss_cold) | schematic | ip3 bench | missed, gates nothing |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | schematic, .noise with the quad frozen | noise bench | met, gates nothing |
+
+The project adds rows of its own for the accepted RF common-mode window
+(1.05 to 1.15 V), for the headroom of the gm pair and the tail, and for a
+1 mV DC offset from the driving stage.
+
+| Row | Figure | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|---|
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.22 dB | +1.81 dB (ss_cold, 1.15 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.24 dBm | +7.50 dBm (ss_cold, 1.05 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 | >= 50 mV | 92 mV | 44 mV (ff_hot, 1.15 V) | open |
+| headroom_m7 | worst Vds - Vdsat of M7 | >= 50 mV | 84 mV (RF CM 1.05 V) | 9 mV (ff_hot, 1.05 V) | open |
+| lo_feedthrough_offset | feed.lo_if_dbc with +-1 mV driver offset | <= -30 dBc | -29.2 dBc (tt, -1 mV, sample 8) | tt only | open |
+
+Other figures printed at tt by the same runs: IIP3 at the core load nodes
++9.97 dBm, minimum current of a quad pair during the two-tone run 0.13 mA (at
+the LO crossings), supply current 20.8 mA, test-mode gain +4.09 dB against
++2.78 dB of conversion gain at 1.0 GHz, every test-mode state 400.0 ns long.
+
+![Conversion at 1.4 GHz](doc/img/main_tt.png)
+
+![Test mode](doc/img/test_mode_tt.png)
+
+## 3. Pins
+
+The pins of mixer_top are listed below, at 1.80 V and 27 C unless noted.
+
+| Pin | Direction | Level and load |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential |
+| LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 100 ohm termination, AC-coupled inside |
+| IF_P, IF_N | output | 0.61 V DC. Load 200 ohm differential and 0.3 pF from each pin to VSS |
+| LO_SEL, TEST_P, TEST_N | input | CMOS, from the test sequencer. LO_SEL high hands the quad to TEST_P and TEST_N |
+
+The sequencer test_seq (rtl/test_seq.sv) is placed beside the analog IP and
+takes the two tester pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| TEST_EN | input | CMOS. Low holds the sequencer in reset and selects the LO pins |
+| TEST_CLK | input | CMOS, 10 MHz tester clock, used only in test mode |
+
+## 4. Open items
+
+signoff/pending lists every figure that is not met and every part of the
+specification that is not built, with its reason. `make test` prints it. The
+open figures are LO feedthrough at ff_hot, test-mode gain at ss_cold, the
+headroom of M1, M2 and M7 at ff_hot, and the driver-offset feedthrough. The
+drawn core, the model, the OpenROAD flow, the layout fault and the model
+fault are not built.
+
+## 5. Use
+
+Two commands drive the project.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the whole circuit at tt (bench main) and prints its figures |
+| `make test` | builds the sequencer from source, runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+
+`make plots` remakes the two figures above from fresh tt runs. CI runs
+`.ci/run`, which installs the Python packages of requirements.txt and calls
+`make test`.
+
+The project needs the sign-off command `signoff`, installed on the machine
+with ngspice 45, Icarus Verilog 13 and the SKY130 kit under $PDK_ROOT. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. This release
+ends SIGNOFF OPEN, because the items of section 4 are open.
+
+## 6. CPU time
+
+CPU time (user and system) of `signoff sim signoff/mixer.toml BENCH --corner tt`
+on one run, measured with /usr/bin/time on an 8-core machine. It includes the
+command's own work around ngspice.
+
+| Bench | Analysis | CPU time |
+|---|---|---|
+| main | tran 30 ns, 5 ps step | 17.9 s |
+| band | three tran of 30 ns | 10.8 s |
+| ip3 | tran 70 ns, reltol 1e-4 | 23.4 s |
+| feed | tran 20 ns, 60 mismatch samples (20 plain, 40 with driver offset) | 152 s |
+| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 6.8 s |
+| power | tran 15 ns | 2.4 s |
+| startup | op, tran 1.02 ms of three starts | 12.7 s |
+| noise | op, .noise at 100 MHz | 1.7 s |
+| seq | two Icarus testbenches | 1.4 s |
+
+The whole of `make test` in CI took CI_TIME on this machine.
