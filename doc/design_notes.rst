@@ -59,8 +59,8 @@ and halved the bleed current; the copy now matches the diode.
 The drain junctions of a 945 um bleed PMOS of L 1 put the first IF pole near
 310 MHz, against the 500 MHz of the plan. The bleed sources were shortened and
 narrowed. With the IF buffer input on the load nodes the pole is still near
-290 MHz, so CF was kept at 0.1 pF, enough to shunt the sum products near
-2.7 GHz ahead of the followers.
+290 MHz, so CF was kept at 0.1 pF, enough to shunt the sum products (near
+2.7 GHz) ahead of the followers.
 
 2.7 Core IIP3 limited by the bleed sources
 ------------------------------------------
@@ -77,6 +77,47 @@ longer bleed L buys gain and costs IIP3 (L 0.75 gave +5.8 dB and +9.0 dBm).
 Without ngspice's hsa behaviour the kit's model bins are chosen by the total
 W, and the top bins end at 1010 um, so a tail of W 1408 found no model. Every
 device is now at most 990 um wide.
+
+2.9 LO common-mode level from a follower
+----------------------------------------
+
+An open-loop level made by a PMOS follower on RFCM could not give a slope of
+one within the 0.15 V left above it, and it moved with the PMOS threshold over
+the corners. The LO buffer now holds a resistor division of its output common
+mode at RFCM with a small loop (84 degrees of phase margin at tt), which tracks
+the RF common mode within 16 mV at all three corners.
+
+2.10 Too little gain to square a 0 dBm LO
+-----------------------------------------
+
+Three CML stages gave a small-signal gain near 4, too little to square a 0 dBm
+sine, and the edges were 110 ps into a light load. A fourth stage, a wider mux
+pair and a 0.8 V swing from the third stage brought them near 65 ps.
+
+2.11 LO leaking through the idle chain in HOLD
+----------------------------------------------
+
+In HOLD the balanced high-gain chain amplified LO leaking through the idle LO
+pair to 198 mV peak to peak at the quad gates. The tails of the second and
+third stages now open in HOLD, which leaves 0.02 mV. The first decode of HOLD
+starved those tails whenever TEST_P and TEST_N crossed in LO mode and gave
+248 mV glitches, so a parallel tail switch on the inverted LO_SEL keeps them
+closed in LO mode (9 mV left).
+
+2.12 mult on a resistor does not parallel it
+--------------------------------------------
+
+In the kit's model, mult on res_high_po scales only the mismatch and does not
+put resistors in parallel. Parallel resistors are drawn as repeated instances.
+
+2.13 LO edges into the real quad
+--------------------------------
+
+The LO buffer was sized for 150 fF per output, but the quad of W 200 presents
+about 0.4 pF per LOB pin, and the edges grew from 72 ps to 174 ps. The
+switching loss at LO 0.9 GHz then lowers the conversion gain at 1.0 GHz, and
+test_gain reaches +1.71 dB at ss_cold against the 1.5 dB limit. This is still
+open.
 
 3. Benches and tools
 ====================

@@ -105,3 +105,51 @@ The findings are listed below in the order in which they were raised.
        ss_cold, and test mode takes the difference of a +40 mV and a -40 mV
        input, which cancels the offset.
      - band and test benches at tt; ss_cold not yet.
+
+3. Cases from a second reading
+==============================
+
+A second reading of the plan, again without simulation, raised three cases.
+Each was run or entered as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Every deck drove the RF common mode at 1.10 V, though the pins accept
+       1.05 to 1.15 V and the headroom is worst at the ends, and no
+       connection carried the RF common mode to the LO buffer. The tail
+       device M7 keeps 84 mV at tt at 1.05 V but only 9 mV at ff_hot, and
+       M1 keeps 44 mV at ff_hot at 1.15 V. Gain and IIP3 hold at both ends
+       at every corner (worst +1.81 dB and +7.50 dBm at ss_cold).
+     - serious at ff_hot
+     - The core brings out the midpoint of Rsh as RFCM, and the LO buffer's
+       common-mode loop sets the quad gates at RFCM plus 0.25 V. Project rows
+       run main and ip3 at both ends of the window at every corner. The
+       headroom at ff_hot is still open.
+     - rows rfcm_window_gain, rfcm_window_iip3, headroom_m1, headroom_m2 and
+       headroom_m7 at every corner
+   * - 10
+     - The model's only signal nonlinearity is the cubic transconductor, with
+       a linear IF buffer, so IP3 sweeps on the model would read about 2.6 dB
+       high and miss the followers running out of sink current.
+     - serious for the recorded sweeps
+     - The model, when built, gives its IF buffer a fitted nonlinearity and
+       current limit, and its IIP3 at -15 dBm is compared with the
+       transistors' at each corner before any sweep is recorded.
+     - not yet, the model is not built
+   * - 11
+     - The RF input is DC-coupled, so a differential offset from the driving
+       stage is switched to the LO frequency like the pair's own offset, and
+       the budget left no room for it.
+     - serious
+     - The pin table limits the driver's differential offset to 1 mV, and a
+       project row runs the feed bench with +1 mV and -1 mV. Its worst sample
+       reaches -29.2 dBc at tt, so the internal offset is still too large.
+     - row lo_feedthrough_offset, 20 samples at tt
