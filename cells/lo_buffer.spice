@@ -11,7 +11,7 @@ XMBIAS  IBIAS     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4   L=0.5 nf=1  ad=1.1
 XMTAIL1 tail1     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=32  L=0.5 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64  $ 0.4 mA, 8x
 XMTAIL2 sink2     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=48  L=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.6 mA, 12x
 XMTAIL3 sink3     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ 1.6 mA, 32x
-XMTAIL4 tail4     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=264 L=0.5 nf=66 ad=76.56 as=76.56 pd=566.28 ps=566.28 $ fixed 3.3 mA of the output tail
+XMTAIL4 tail4     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=384 L=0.5 nf=96 ad=111.36 as=111.36 pd=823.68 ps=823.68 $ fixed 4.8 mA of the output tail
 XMTAILE amp_tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2   L=0.5 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 25 uA error amplifier
 
 * ------------------------------------------------------------------------------
@@ -79,15 +79,21 @@ XR3N    VDD      stage3_n VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-XM4P    LOB_N     stage3_p tail4 VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XM4N    LOB_P     stage3_n tail4 VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XR4P    load_top  LOB_P    VSS sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, RC with the quad gates sets the edge
-XR4N    load_top  LOB_N    VSS sky130_fd_pr__res_high_po w=5.73 l=0.66
-XRTOP1  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.62 $ four 108 ohm in parallel, 27 ohm
-XRTOP2  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.62
-XRTOP3  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.62
-XRTOP4  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.62
-XMTAILC tail4     control  VSS VSS sky130_fd_pr__nfet_01v8 W=176 L=0.5 nf=44 ad=51.04 as=51.04 pd=377.52 ps=377.52 $ 2.2 mA trimmed by the loop
+XM4P    LOB_N     stage3_p tail4 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 8 mA tail, sized for the stage 3 swing
+XM4N    LOB_P     stage3_n tail4 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XR4P1   load_top  LOB_P    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81 $ two 175 ohm give 87.5 ohm
+XR4P2   load_top  LOB_P    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
+XR4N1   load_top  LOB_N    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
+XR4N2   load_top  LOB_N    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
+XRTOP1  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48 $ eight 100 ohm in parallel, 12.5 ohm
+XRTOP2  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP3  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP4  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP5  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP6  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP7  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP8  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XMTAILC tail4     control  VSS VSS sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ 3.2 mA trimmed by the loop
 
 * ------------------------------------------------------------------------------
 * Output common-mode loop

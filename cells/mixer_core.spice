@@ -41,11 +41,15 @@ XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
 * ------------------------------------------------------------------------------
 * Tail and bias
 * ------------------------------------------------------------------------------
-* XM7 sits at about 0.25 V against 0.6 V on the diode, so it carries 88 times
-* the diode finger rather than 80 to reach 4 mA. Its total W stays under the
-* 1010 um top of the model bins, which ngspice checks on total W by default.
-XM8 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=11.25 L=0.5 nf=1  ad=3.2625 as=3.2625 pd=23.08   ps=23.08   $ 50 uA input diode
-XM7 tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=990   L=0.5 nf=88 ad=287.1  as=287.1  pd=2031.04 ps=2031.04 $ 4 mA, Vdsat near 0.12 V for the tail headroom
+* The tail sits at about 0.25 V against 0.55 V on the diode, so it carries 88
+* times the diode finger rather than 80 to reach 4 mA. It is three instances
+* because a low Vdsat is needed at ff_hot with the RF common mode at 1.05 V,
+* and each instance stays under the 1010 um top of the model bins, which
+* ngspice checks on total W without its hsa behaviour.
+XM8  IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33.75 L=0.5 nf=3  ad=9.7875 as=9.7875 pd=69.24   ps=69.24   $ 50 uA input diode, three fingers
+XM7  tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=990   L=0.5 nf=88 ad=287.1  as=287.1  pd=2031.04 ps=2031.04 $ a third of the 4 mA tail
+XM7B tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=990   L=0.5 nf=88 ad=287.1  as=287.1  pd=2031.04 ps=2031.04 $ second third
+XM7C tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=990   L=0.5 nf=88 ad=287.1  as=287.1  pd=2031.04 ps=2031.04 $ last third, Vdsat near 0.07 V
 XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the mirror gate against tail ripple at 2 LO
 
 * ------------------------------------------------------------------------------
@@ -68,7 +72,7 @@ XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
 XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ 1.2 mA, 26x XM12 rather than 24x for its lower Vds
 XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ matches XM9
 XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=30    L=0.35 nf=4   ad=8.7     as=8.7     pd=62.32  ps=62.32  $ 50 uA diode
-XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=11.25 L=0.5  nf=1   ad=3.2625  as=3.2625  pd=23.08  ps=23.08  $ 50 uA, copy of XM8
+XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33.75 L=0.5  nf=3   ad=9.7875  as=9.7875  pd=69.24  ps=69.24  $ 50 uA, copy of XM8
 XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
 
 * CF shunts the sum products near 2.7 GHz across the load nodes ahead of the

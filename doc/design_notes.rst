@@ -116,8 +116,23 @@ put resistors in parallel. Parallel resistors are drawn as repeated instances.
 The LO buffer was sized for 150 fF per output, but the quad of W 200 presents
 about 0.4 pF per LOB pin, and the edges grew from 72 ps to 174 ps. The
 switching loss at LO 0.9 GHz then lowers the conversion gain at 1.0 GHz, and
-test_gain reaches +1.71 dB at ss_cold against the 1.5 dB limit. This is still
-open.
+test_gain reached +1.71 dB at ss_cold against the 1.5 dB limit. The output
+stage now carries 8.0 mA rather than 5.5 mA into 87.5 ohm loads and a 12.5 ohm
+common top, which gives 154 ps at tt and 170 ps at ss_cold and restores the
+swing at ss_cold (the earlier stage gave only 0.235 V per side there, because
+the loop fixes the drop across the loads at VDD minus 1.35 V). More current
+buys less speed than expected, because the quad gate turning on presents its
+whole capacitance, and the power limit leaves no room for more. test_gain is
+still open (section 4.2).
+
+2.14 Tail headroom at ff_hot with a low RF common mode
+------------------------------------------------------
+
+With the RF common mode at 1.05 V at ff_hot the tail drain of the core kept
+only 9 mV above Vdsat, because the bias current is 1.5 times higher there and
+the drain falls with the common mode. The tail was widened from one W 990
+device to two (42 mV) and then to three (58 mV), with the input diode and the
+bleed copy widened in step so that the currents stay as they were.
 
 3. Benches and tools
 ====================
@@ -152,3 +167,91 @@ A second ``tran`` in the same ngspice run leaves the d_cosim instance with no
 ports (a warning only, with its outputs frozen), and ``reset`` before it hangs.
 The test bench therefore runs the test-mode transient and the 1.0 GHz
 conversion transient as two ngspice runs, joined by a short script.
+
+4. Open rows and their attempts
+===============================
+
+4.1 LO feedthrough at ff_hot
+----------------------------
+
+Row lo_feedthrough missed in one sample: -29.08 dBc at ff_hot, sample 8 of
+20 (-31.2 dBc at tt). In that sample M1's threshold is 2.59 mV above M2's, a
+3.4 sigma draw for W L of 100 um2, and Rs adds about 0.8 mV, for an input
+offset near 3.2 mV. Removing the gm pair's mismatch gains 11 dB; the quad and
+the LO buffer offset move the result by less than 0.3 dB. The plan's model
+LO/IF = 2 Vos/vg holds, but the filtering between 100 MHz and 900 MHz is
+about 8 dB against the 12 dB of the plan: the follower bootstraps its own gate
+capacitance, so the RC at the IF buffer input puts its pole near 1.8 GHz, not
+500 MHz. Attempts on sample 8 at ff_hot, on a copy with the same draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - lo_feedthrough
+     - with -1 mV driver offset
+     - gain at tt
+   * - as drawn
+     - -29.08 dBc
+     - -27.15 dBc
+     - +2.25 dB
+   * - 1.15 pF at the follower gates
+     - -34.43 dBc
+     - -32.50 dBc
+     - +0.72 dB
+   * - 0.4 pF at the follower gates
+     - -30.90 dBc
+     - -28.97 dBc
+     - +1.93 dB
+   * - gm pair W doubled to 400 um
+     - -30.47 dBc
+     - -28.10 dBc
+     - +2.52 dB
+
+No attempt cleared both feedthrough rows with margin while keeping the gain,
+and none was taken into the circuit. The LO buffer change of 2.13 then added
+devices ahead of the core in the netlist, which re-drew the mismatch of every
+later device, and the 20 samples now pass with a worst of -35.4 dBc at ff_hot
+(sample 9). The design did not gain the missing 4 dB of filtering, so the
+margin is not shown. The next step combines a second pole placed where it acts
+(capacitance at the follower gates or across the load nodes, near 0.7 pF)
+with a wider gm pair, and rechecks the 1.8 GHz gain and IIP3.
+
+4.2 Test-mode gain at ss_cold
+-----------------------------
+
+Row test_gain is +1.62 dB at ss_cold against +1.5 dB (+1.24 dB at tt). The
+conversion gain at 1.0 GHz carries the switching loss at LO 0.9 GHz and the
+first IF pole near 290 MHz, which the plateaus of test mode do not. Attempts,
+each run at all three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - test_gain at ss_cold
+     - Result
+   * - LO output stage 5.5 mA
+     - +1.71 dB
+     - first cut
+   * - output stage 8.0 mA, loads 87.5 ohm, top 12.5 ohm, pair W 40
+     - +1.63 dB
+     - kept, power 42.1 mW at tt
+   * - as above with the output pair at W 60
+     - +1.63 dB
+     - no gain, dropped
+   * - third stage at 2.2 mA into 360 ohm
+     - +1.64 dB
+     - no gain, dropped
+   * - 60 fF feed-forward from the third stage
+     - +1.65 dB
+     - worse, dropped
+   * - quad at W 100 instead of W 200
+     - +1.40 dB
+     - not kept, M1 headroom at ff_hot falls to 24 to 33 mV
+
+With near-ideal 80 ps LO ramps into the real quad the difference is still
+about +1.45 dB at ss_cold, so the LO buffer alone cannot close the row. The
+next step moves the core's first IF pole up (smaller bleed and quad drains)
+together with a quad size between W 100 and W 200 chosen jointly with the
+headroom rows.

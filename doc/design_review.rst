@@ -131,8 +131,9 @@ Each was run or entered as listed below.
      - serious at ff_hot
      - The core brings out the midpoint of Rsh as RFCM, and the LO buffer's
        common-mode loop sets the quad gates at RFCM plus 0.25 V. Project rows
-       run main and ip3 at both ends of the window at every corner. The
-       headroom at ff_hot is still open.
+       run main and ip3 at both ends of the window at every corner. The tail
+       is now three W 990 devices (58 mV at ff_hot and 1.05 V), and the
+       larger LO swing leaves M1 72 mV.
      - rows rfcm_window_gain, rfcm_window_iip3, headroom_m1, headroom_m2 and
        headroom_m7 at every corner
    * - 10
@@ -150,6 +151,8 @@ Each was run or entered as listed below.
        the budget left no room for it.
      - serious
      - The pin table limits the driver's differential offset to 1 mV, and a
-       project row runs the feed bench with +1 mV and -1 mV. Its worst sample
-       reaches -29.2 dBc at tt, so the internal offset is still too large.
-     - row lo_feedthrough_offset, 20 samples at tt
+       project row runs the feed bench with +1 mV and -1 mV at every corner.
+       Its worst sample is -31.8 dBc at ff_hot, on a set of draws that no
+       longer holds the 3.4-sigma gm pair step of the first cut (-27.2 dBc),
+       so the margin is not yet shown.
+     - row lo_feedthrough_offset, 20 samples at every corner

@@ -2,7 +2,6 @@
 # ==============================================================================
 # plot_datasheet.py : datasheet curves from the tt bench runs
 # ==============================================================================
-import sys
 from pathlib import Path
 
 import matplotlib
@@ -26,6 +25,16 @@ def columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+def finish(figure, axes, unit, what, bench, name):
+    """Label the IF trace and name the run that made the figure."""
+    axes.set_ylabel("IF_P - IF_N (mV)")
+    axes.set_xlabel(f"time ({unit})")
+    figure.suptitle(f"{what}\nschematic, bench {bench} at tt "
+                    f"(signoff sim signoff/mixer.toml {bench} --corner tt)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / name, dpi=90)
+
+
 # ------------------------------------------------------------------------------
 # Conversion at 1.4 GHz
 # ------------------------------------------------------------------------------
@@ -35,12 +44,7 @@ def main_plot():
     axes[0].plot(time * 1e9, rf_in * 1e3, linewidth=0.6)
     axes[0].set_ylabel("RF_P - RF_N (mV)")
     axes[1].plot(time * 1e9, if_out * 1e3, linewidth=0.8)
-    axes[1].set_ylabel("IF_P - IF_N (mV)")
-    axes[1].set_xlabel("time (ns)")
-    figure.suptitle("Conversion of 1.4 GHz at -15 dBm, LO 1.3 GHz\n"
-                    "schematic, bench main at tt (signoff sim signoff/mixer.toml main --corner tt)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "main_tt.png", dpi=90)
+    finish(figure, axes[1], "ns", "Conversion of 1.4 GHz at -15 dBm, LO 1.3 GHz", "main", "main_tt.png")
 
 
 # ------------------------------------------------------------------------------
@@ -55,16 +59,11 @@ def test_plot():
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="upper left")
     axes[1].plot(time * 1e6, if_out * 1e3)
-    axes[1].set_ylabel("IF_P - IF_N (mV)")
-    axes[1].set_xlabel("time (us)")
-    figure.suptitle("Test mode, +40 mV then -40 mV DC input, sequencer RTL in d_cosim\n"
-                    "schematic, bench test at tt (signoff sim signoff/mixer.toml test --corner tt)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "test_mode_tt.png", dpi=90)
+    finish(figure, axes[1], "us", "Test mode, +40 mV then -40 mV DC input, sequencer RTL in d_cosim", "test",
+           "test_mode_tt.png")
 
 
 if __name__ == "__main__":
     IMAGES.mkdir(parents=True, exist_ok=True)
     main_plot()
     test_plot()
-    sys.exit(0)
