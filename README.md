@@ -37,46 +37,51 @@ mode.
 
 Every figure below comes from the schematic (no layout is extracted yet),
 simulated in ngspice with the kit's models by `signoff run signoff/mixer.toml`
-(run of 2026-12-23 on this commit's circuits). The tt column is the typical
-corner (1.80 V, 27 C); the worst column is the worst of tt, ss_cold (ss, 1.71 V,
--20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). Rows marked
-"extracted" in the specification are judged here on the schematic only.
+on the circuits of this release. The tt column is the typical corner (1.80 V,
+27 C). The worst column is the worst of tt, ss_cold (ss, 1.71 V, -20 C, high
+R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). Rows that the
+specification judges on the extracted core are judged here on the schematic
+only.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.40 dBm | +7.60 dBm (ss_cold) | schematic | ip3 bench | met on schematic |
-| gain | band.gain_1g4_db | >= 0 dB | +2.25 dB | +1.89 dB (ss_cold) | schematic | band bench | met on schematic |
-| flatness | band.droop_db | -3 to +3 dB | -1.15 dB | -1.32 dB (ss_cold) | schematic | band bench | met on schematic |
-| lo_feedthrough | feed.lo_if_dbc | <= -30 dBc | -31.2 dBc (worst of 20 samples) | -29.1 dBc (ff_hot, sample 8) | schematic | feed bench, 20 samples a corner | open |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +1.31 dB | +1.71 dB (ss_cold) | schematic | test bench | open |
-| power | power.power_mw | <= 44 mW | 37.5 mW | tt only | schematic | power bench | met |
-| main_typical | main.gain_db | >= 0 dB | +2.25 dB | tt only | schematic | main bench | met |
-| main_corners | main.gain_db | >= 0 dB | +2.25 dB | +1.89 dB (ss_cold) | schematic | main bench | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.60 dBm | +7.73 dBm (ss_cold) | schematic | ip3 bench | met on schematic |
+| gain | band.gain_1g4_db | >= 0 dB | +2.37 dB | +2.00 dB (ss_cold) | schematic | band bench | met on schematic |
+| flatness | band.droop_db | -3 to +3 dB | -1.04 dB | -1.20 dB (ss_cold) | schematic | band bench | met on schematic |
+| lo_feedthrough | feed.lo_if_dbc | <= -30 dBc | -37.2 dBc (worst of 20 samples) | -35.4 dBc (ff_hot, sample 9) | schematic | feed bench, 20 samples a corner | met on schematic, margin not shown (section 4) |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +1.24 dB | +1.62 dB (ss_cold) | schematic | test bench | open |
+| power | power.power_mw | <= 44 mW | 42.1 mW | tt only | schematic | power bench | met |
+| main_typical | main.gain_db | >= 0 dB | +2.37 dB | tt only | schematic | main bench | met |
+| main_corners | main.gain_db | >= 0 dB | +2.37 dB | +2.00 dB (ss_cold) | schematic | main bench | met |
 | startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic | startup bench | met |
 | model_gain | model.gain_error_db | -1 to +1 dB | not built | | | | open |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | seq bench | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
-| route_violations, derate, setup and hold rows | flow.* | see limits | not built | | | | open |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.40 dBm | +7.60 dBm (ss_cold) | schematic | ip3 bench | missed, gates nothing |
+| route_violations, derate, setup and hold rows | flow.* | see the limits file | not built | | | | open |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.60 dBm | +7.73 dBm (ss_cold) | schematic | ip3 bench | missed, gates nothing |
 | nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | schematic, .noise with the quad frozen | noise bench | met, gates nothing |
 
 The project adds rows of its own for the accepted RF common-mode window
 (1.05 to 1.15 V), for the headroom of the gm pair and the tail, and for a
-1 mV DC offset from the driving stage.
+1 mV DC offset from the driving stage. They come from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.22 dB | +1.81 dB (ss_cold, 1.15 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.24 dBm | +7.50 dBm (ss_cold, 1.05 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 | >= 50 mV | 92 mV | 44 mV (ff_hot, 1.15 V) | open |
-| headroom_m7 | worst Vds - Vdsat of M7 | >= 50 mV | 84 mV (RF CM 1.05 V) | 9 mV (ff_hot, 1.05 V) | open |
-| lo_feedthrough_offset | feed.lo_if_dbc with +-1 mV driver offset | <= -30 dBc | -29.2 dBc (tt, -1 mV, sample 8) | tt only | open |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.33 dB | +1.96 dB (ss_cold, 1.05 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.30 dBm | +7.54 dBm (ss_cold, 1.05 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 120 mV | 68 mV (ff_hot, 1.05 V) | met |
+| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 126 mV (1.05 V) | 58 mV (ff_hot, 1.05 V) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset | <= -30 dBc | -33.5 dBc (-1 mV, sample 9) | -31.8 dBc (ff_hot, -1 mV, sample 9) | met, margin not shown |
 
-Other figures printed at tt by the same runs: IIP3 at the core load nodes
-+9.97 dBm, minimum current of a quad pair during the two-tone run 0.13 mA (at
-the LO crossings), supply current 20.8 mA, test-mode gain +4.09 dB against
-+2.78 dB of conversion gain at 1.0 GHz, every test-mode state 400.0 ns long.
+Other figures printed at tt by the same run: IIP3 at the core load nodes
++10.25 dBm, minimum current of a quad pair during the two-tone run 0.08 mA
+(at the LO crossings, where the gm drain capacitance carries the current),
+supply current 23.4 mA, test-mode gain +4.08 dB against +2.84 dB of
+conversion gain at 1.0 GHz, and every test-mode state 400.0 ns long.
+
+The two curves below were made by `make plots` (tools/plot_datasheet.py) from
+the schematic runs of benches main and test at tt.
 
 ![Conversion at 1.4 GHz](doc/img/main_tt.png)
 
@@ -106,10 +111,14 @@ takes the two tester pins below.
 
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it. The
-open figures are LO feedthrough at ff_hot, test-mode gain at ss_cold, the
-headroom of M1, M2 and M7 at ff_hot, and the driver-offset feedthrough. The
-drawn core, the model, the OpenROAD flow, the layout fault and the model
-fault are not built.
+one open figure is the test-mode gain at ss_cold (+1.62 dB against 1.5 dB).
+The drawn core, the model, the OpenROAD flow, the layout fault and the model
+fault are not built. The LO feedthrough rows pass on their fixed-seed samples,
+but an earlier set of draws held a 3.4-sigma step in the gm pair that gave
+-29.1 dBc, and the IF buffer's input pole sits near 1.8 GHz rather than the
+planned 500 MHz, so the margin is not shown (design notes, section
+4.1). Power is 42.1 mW against 44 mW, which leaves little room for more
+LO buffer current.
 
 ## 5. Use
 
@@ -131,20 +140,22 @@ ends SIGNOFF OPEN, because the items of section 4 are open.
 
 ## 6. CPU time
 
-CPU time (user and system) of `signoff sim signoff/mixer.toml BENCH --corner tt`
-on one run, measured with /usr/bin/time on an 8-core machine. It includes the
-command's own work around ngspice.
+The table gives the CPU time (user and system) of
+`signoff sim signoff/mixer.toml BENCH --corner tt`, measured with
+/usr/bin/time on an 8-core machine. It covers every run that the rows ask of
+the bench at tt, and the command's own work around ngspice.
 
-| Bench | Analysis | CPU time |
-|---|---|---|
-| main | tran 30 ns, 5 ps step | 17.9 s |
-| band | three tran of 30 ns | 10.8 s |
-| ip3 | tran 70 ns, reltol 1e-4 | 23.4 s |
-| feed | tran 20 ns, 60 mismatch samples (20 plain, 40 with driver offset) | 152 s |
-| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 6.8 s |
-| power | tran 15 ns | 2.4 s |
-| startup | op, tran 1.02 ms of three starts | 12.7 s |
-| noise | op, .noise at 100 MHz | 1.7 s |
-| seq | two Icarus testbenches | 1.4 s |
+| Bench | Analysis | Runs at tt | CPU time |
+|---|---|---|---|
+| main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 18.3 s |
+| band | three tran of 30 ns | 1 | 10.6 s |
+| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 23.5 s |
+| feed | tran 20 ns, mismatch | 60 (20 plain, 20 at each driver offset) | 146 s |
+| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 1 | 7.1 s |
+| power | tran 15 ns | 1 | 2.4 s |
+| startup | op, tran 1.02 ms of three starts | 1 | 13.1 s |
+| noise | op, .noise at 100 MHz | 1 | 1.7 s |
+| seq | two Icarus testbenches | 1 | 1.5 s |
 
-The whole of `make test` in CI took CI_TIME on this machine.
+One ngspice run of the whole circuit over 30 ns takes about 3 s of CPU. The
+whole of `.ci/run` took CI_TIME on this machine.
