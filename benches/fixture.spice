@@ -14,6 +14,7 @@ Vdd     vdd     0       {vdd}
 * ------------------------------------------------------------------------------
 * RF source, rsource differential
 * ------------------------------------------------------------------------------
+* Vrfdcp carries ac 1 only as the input source of the noise bench.
 Vrfcm   rfcm    0       {rfcm}
 Vrfdcp  rfdcp   rfcm    ac 1 pwl(0 {rfdc/2}  {tflip} {rfdc/2}  {tflip+1n} {-rfdc/2})
 Vrfdcn  rfdcn   rfcm    pwl(0 {-rfdc/2} {tflip} {-rfdc/2} {tflip+1n} {rfdc/2})

@@ -10,8 +10,9 @@ reviewers who had not written it. They worked concrete failing cases through
 the plan by hand from the kit's model files, with no circuit simulation, and
 the plan was revised for every finding below. No limit of the specification
 was eased. This table keeps each finding, its fix and the run of this project
-that covers it. A run named as "not yet" belongs to the corners and layout
-step and has not been made.
+that covers it. Every run named here is a schematic run of
+``signoff run signoff/mixer.toml``. A run named as "not yet" has not been
+made.
 
 2. Findings
 ===========
@@ -35,8 +36,8 @@ The findings are listed below in the order in which they were raised.
      - serious
      - The bleed sources feed the load nodes beside RL, so the quad carries
        the whole 2.0 mA per side.
-     - ip3 bench at tt, which prints the minimum current of each quad pair;
-       every corner not yet.
+     - ip3 bench at every corner on the schematic, which prints the minimum
+       current of each quad pair; the extracted core not yet.
    * - 2
      - The LO feedthrough budget took 0.7 mV for the gm pair where the kit's
        mismatch gives 1.22 mV at 40 um2, and left out Rs and the bleed
@@ -45,8 +46,8 @@ The findings are listed below in the order in which they were raised.
      - A second IF pole at the IF buffer input relaxes the offset to 4.4 mV.
        The gm pair is 80 um2 or more per device, Rs is wide, and the bleed
        current is no longer switched. Budget sigma 0.91 mV against 1.33 mV.
-     - feed bench with mismatch samples at tt; the 60-sample offset run and
-       the corners not yet.
+     - feed bench with 20 mismatch samples at every corner; the 60-sample
+       offset run by source not yet.
    * - 3
      - IIP3 was budgeted at tt. At ss_cold the reference gives 0.61 to 0.76
        of the bias while the IF buffer still carries 1.66 mA peak into
@@ -55,7 +56,8 @@ The findings are listed below in the order in which they were raised.
      - IIP3 is budgeted at ss_cold, the gain target is +4.4 dB (RL 500 ohm),
        and the IF buffer runs 4.5 mA per side. The ip3 bench prints the IIP3
        at the core load nodes beside the one at the pins.
-     - ip3 bench at tt with both IIP3 figures; ss_cold not yet.
+     - ip3 bench at every corner with both IIP3 figures (+7.73 dBm at the
+       pins at ss_cold, schematic).
    * - 4
      - Thresholds were 0.2 V low, body effect and the LO crossing were
        missing, and drops were unscaled. At ss_cold the tail drain had
@@ -65,8 +67,9 @@ The findings are listed below in the order in which they were raised.
      - The pair is drawn near L 0.5 um, margins are Vds - Vdsat of 50 mV at
        the crossing with scaled drops, the LO high level follows the RF
        common mode, and the accepted window is 1.05 to 1.15 V.
-     - main bench at tt, which prints the worst Vds - Vdsat of M1, M2 and M7;
-       the corners and the window ends not yet.
+     - main bench at every corner and at both ends of the window, which
+       prints the worst Vds - Vdsat of M1, M2 and M7 (project rows
+       headroom_m1, headroom_m2 and headroom_m7).
    * - 5
      - The start-up row passed a reference that never starts, because the
        zero-current state follows the ramp and is flat after it, and a
@@ -104,7 +107,8 @@ The findings are listed below in the order in which they were raised.
      - The LO buffer must switch the quad within 120 ps at 1.7 GHz at
        ss_cold, and test mode takes the difference of a +40 mV and a -40 mV
        input, which cancels the offset.
-     - band and test benches at tt; ss_cold not yet.
+     - band and test benches at every corner. The test-mode difference is
+       +1.62 dB at ss_cold, still open.
 
 3. Cases from a second reading
 ==============================
