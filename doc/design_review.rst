@@ -79,8 +79,8 @@ The findings are listed below in the order in which they were raised.
        is checked against 50 uA, there are three starts, a start that never
        settles prints the run length, and every deck forbids the transient
        fallback of the operating point.
-     - startup bench at tt, and the planted fault that leaves the start-up
-       device unconnected.
+     - startup bench at every corner, and the planted fault that leaves the
+       start-up device unconnected, which fails the row.
    * - 6
      - XSPICE bridges default to 1 V logic, so TEST_CLK crossed the unknown
        band and clocked every flip-flop twice, and a 1.0 V high left the LO
@@ -89,7 +89,8 @@ The findings are listed below in the order in which they were raised.
      - Every adc_bridge switches at VDD/2 with no unknown band, and every
        dac_bridge drives the corner's VDD with 0.2 ns edges. The test bench
        checks that each state lasts four TEST_CLK periods.
-     - test bench at tt, which fails when a state is not 400 ns long.
+     - test bench at every corner, which fails when a state is not 400 ns
+       long.
    * - 7
      - CI time was quoted for 8 cores. On 2 cores the plan came to 56 to
        75 minutes, and a 2 us test-mode run at a 5 ps step would take 25 to
