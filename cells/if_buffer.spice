@@ -7,12 +7,13 @@
 * ------------------------------------------------------------------------------
 * Input RC, second IF pole
 * ------------------------------------------------------------------------------
-* The follower gate adds about 0.29 pF to each MIM capacitor, and the pole sits
-* near 530 MHz with the 500 ohm core load ahead of it.
-XRP  IN_P   gate_p VSS   sky130_fd_pr__res_high_po   w=5.73 l=3.2                                                 $ about 250 ohm
-XRN  IN_N   gate_n VSS   sky130_fd_pr__res_high_po   w=5.73 l=3.2                                                 $ about 250 ohm
-XCP  gate_p VSS          sky130_fd_pr__cap_mim_m3_1  w=8    l=8                                                   $ 0.13 pF, 0.42 pF with the gate
-XCN  gate_n VSS          sky130_fd_pr__cap_mim_m3_1  w=8    l=8                                                   $ 0.13 pF, 0.42 pF with the gate
+* A large R with a small capacitor keeps this pole near 550 MHz while loading
+* the core nodes less, so the two IF poles sit closer together. The follower
+* gate adds about 0.2 pF to each MIM capacitor.
+XRP  IN_P   gate_p VSS   sky130_fd_pr__res_high_po   w=5.73 l=13.5                                                $ about 840 ohm
+XRN  IN_N   gate_n VSS   sky130_fd_pr__res_high_po   w=5.73 l=13.5                                                $ about 840 ohm
+XCP  gate_p VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.23 pF with the gate
+XCN  gate_n VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.23 pF with the gate
 
 * ------------------------------------------------------------------------------
 * Source followers

@@ -99,10 +99,11 @@ XMTAILC tail4     control  VSS VSS sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=64 ad=
 * Output common-mode loop
 * ------------------------------------------------------------------------------
 * The loop holds the divided output common mode at RFCM. The divider of like
-* resistors (42.5k against 10k) puts LOB at 1.35 V for RFCM at 1.10 V.
+* resistors (38.8k against 10k) puts LOB at 1.37 V for RFCM at 1.10 V, 0.27 V
+* above RFCM, which keeps the gm pair headroom with the 150 um quad.
 XRCMP   LOB_P     cm_sense VSS sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20k
 XRCMN   LOB_N     cm_sense VSS sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20k
-XRCMB   cm_sense  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=41.68 $ 42.5k, centres 1.35 V against the amplifier offset
+XRCMB   cm_sense  VSS      VSS sky130_fd_pr__res_high_po w=0.35 l=38.00 $ 38.8k, centres 1.37 V against the amplifier offset
 XMAMPS  amp_mirror cm_sense amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT for tail headroom at 1.1 V
 XMAMPR  control    RFCM     amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate only on RFCM, about 7 fF
 XMLOADD amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -55,10 +55,10 @@ XCB IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, holds the mirror ga
 * ------------------------------------------------------------------------------
 * Switching quad
 * ------------------------------------------------------------------------------
-XM3 OUT_N LOB_P gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ wide, low Vgs keeps XM1 saturated at the LO crossing
-XM4 OUT_P LOB_N gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
-XM5 OUT_P LOB_P gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
-XM6 OUT_N LOB_N gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM3
+XM3 OUT_N LOB_P gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.35 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ W 150 trades LO and IF node load against XM1 headroom
+XM4 OUT_P LOB_N gm_p VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.35 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ matches XM3
+XM5 OUT_P LOB_P gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.35 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ matches XM3
+XM6 OUT_N LOB_N gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.35 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7 $ matches XM3
 
 * ------------------------------------------------------------------------------
 * Loads and bleed sources
@@ -68,17 +68,18 @@ XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
 
 * The bleed sources see only 0.4 V, and the IF peaks take 0.17 V of it. A short
 * L keeps them out of triode at the peaks, which matters more to IIP3 than the
-* 3.5 kohm output resistance they give up.
-XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ 1.2 mA, 26x XM12 rather than 24x for its lower Vds
-XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=787.5 L=0.35 nf=105 ad=228.375 as=228.375 pd=1635.9 ps=1635.9 $ matches XM9
-XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=30    L=0.35 nf=4   ad=8.7     as=8.7     pd=62.32  ps=62.32  $ 50 uA diode
+* output resistance they give up. L=0.25 rather than 0.35 also cuts their drain
+* capacitance, the largest load on the IF nodes.
+XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=592.5 L=0.25 nf=79 ad=171.825 as=171.825 pd=1230.82 ps=1230.82 $ 1.16 mA, 26x XM12 rather than 24x for its lower Vds
+XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=592.5 L=0.25 nf=79 ad=171.825 as=171.825 pd=1230.82 ps=1230.82 $ matches XM9
+XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=22.5  L=0.25 nf=3   ad=6.525   as=6.525   pd=46.74  ps=46.74  $ 50 uA diode
 XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33.75 L=0.5  nf=3   ad=9.7875  as=9.7875  pd=69.24  ps=69.24  $ 50 uA, copy of XM8
 XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
 
 * CF shunts the sum products near 2.7 GHz across the load nodes ahead of the
-* followers. It is kept small because the bleed and quad drains with the IF
-* buffer input already put the first IF pole near 290 MHz.
-XCF  OUT_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ CF, 0.1 pF differential
+* followers. It is kept at 35 fF so the first IF pole stays near 400 MHz, and
+* the IF buffer input RC takes the rest of the LO filtering.
+XCF  OUT_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ CF, 35 fF differential
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -25,11 +25,12 @@ yet drawn.
 The RF input is DC-coupled. Two 200 ohm resistors in parallel (Rg, 100 ohm)
 feed each gate of the gm pair, and a shunt Rsh of 1.6 kohm between the gates
 forms the attenuator with them. The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
-carries 2 mA per side through 50 ohm source resistors to a common 4 mA tail.
-The quad M3 to M6 switches the pair's current between the two 500 ohm loads,
-and PMOS bleed sources feed 1.2 mA into each load node, so the quad carries
-the whole 2 mA while RL drops only 0.4 V. A 0.1 pF CF across the load nodes
-and the IF buffer's input RC shape the IF, and NMOS source followers of
+carries 2 mA per side through 50 ohm source resistors to a common 4 mA tail
+of three devices. The quad M3 to M6 (W 150 L 0.35) switches the pair's
+current between the two 500 ohm loads, and PMOS bleed sources feed 1.16 mA
+into each load node, so the quad carries the whole 2 mA while RL drops only
+0.4 V. A 35 fF CF across the load nodes and the IF buffer's input RC (840 ohm
+with the follower gate) set the two IF poles, and NMOS source followers of
 4.5 mA drive the 200 ohm load.
 
 2.2 LO path
@@ -38,7 +39,7 @@ and the IF buffer's input RC shape the IF, and NMOS source followers of
 The LO pins see an on-chip 100 ohm termination and 0.8 pF coupling capacitors.
 Four CML stages limit the LO, and the last stage drives the quad gates
 directly. Its common mode is held by a small loop at the RF common mode plus
-0.25 V, which the core brings out as the midpoint of Rsh (RFCM), so the gm
+0.27 V, which the core brings out as the midpoint of Rsh (RFCM), so the gm
 pair keeps its drain headroom across the accepted RF common-mode window.
 
 2.3 Bias
@@ -61,7 +62,7 @@ mixer_core     4.0 mA tail (1.6 mA in RL, 2.4 mA from bleeds)    4.0 mA
 if_buffer      two followers                                     9.0 mA
 =============  ===============================================  ==========
 
-The measured supply current of the whole IP at tt is 23.4 mA (42.1 mW).
+The measured supply current of the whole IP at tt is 23.0 mA (41.3 mW).
 
 3. Test mode
 ============
@@ -112,7 +113,7 @@ TEST_EN, TEST_CLK               CMOS, 10 MHz clock
 The noise figure is an estimate from .noise with the quad frozen in the POS
 state through the test pins, plus 3.92 dB for the folding of white noise by a
 square-wave LO; ngspice has no periodic noise analysis. The IIP3 at -15 dBm a
-tone is +9.60 dBm at tt. The ip3 deck run once outside CI at tt with
-arf1 = arf2 = 0.0452 V and 0.0254 V (-20 and -25 dBm a tone) gave +10.05 and
-+10.24 dBm, so the figure at -15 dBm sits slightly below the cubic
+tone is +10.14 dBm at tt. The ip3 deck run once outside CI at tt with
+arf1 = arf2 = 0.0452 V and 0.0254 V (-20 and -25 dBm a tone) gave +10.44 and
++10.53 dBm, so the figure at -15 dBm sits slightly below the cubic
 asymptote.

@@ -58,9 +58,9 @@ and halved the bleed current; the copy now matches the diode.
 
 The drain junctions of a 945 um bleed PMOS of L 1 put the first IF pole near
 310 MHz, against the 500 MHz of the plan. The bleed sources were shortened and
-narrowed. With the IF buffer input on the load nodes the pole is still near
-290 MHz, so CF was kept at 0.1 pF, enough to shunt the sum products (near
-2.7 GHz) ahead of the followers.
+narrowed. With the IF buffer input on the load nodes the pole was still near
+290 MHz, so CF was first kept at 0.1 pF, enough to shunt the sum products
+(near 2.7 GHz) ahead of the followers. Section 4.2 takes it down to 35 fF.
 
 2.7 Core IIP3 limited by the bleed sources
 ------------------------------------------
@@ -122,8 +122,8 @@ common top, which gives 154 ps at tt and 170 ps at ss_cold and restores the
 swing at ss_cold (the earlier stage gave only 0.235 V per side there, because
 the loop fixes the drop across the loads at VDD minus 1.35 V). More current
 buys less speed than expected, because the quad gate turning on presents its
-whole capacitance, and the power limit leaves no room for more. test_gain is
-still open (section 4.2).
+whole capacitance, and the power limit leaves no room for more. test_gain was
+closed by the joint changes of section 4.2.
 
 2.14 Tail headroom at ff_hot with a low RF common mode
 ------------------------------------------------------
@@ -211,8 +211,8 @@ capacitance, so the RC at the IF buffer input puts its pole near 1.8 GHz, not
 No attempt cleared both feedthrough rows with margin while keeping the gain,
 and none was taken into the circuit. The LO buffer change of 2.13 then added
 devices ahead of the core in the netlist, which re-drew the mismatch of every
-later device, and the 20 samples now pass with a worst of -35.4 dBc at ff_hot
-(sample 9). The design did not gain the missing 4 dB of filtering, so the
+later device, and the 20 samples now pass with a worst of -35.5 dBc at ff_hot
+(sample 9, after the changes of section 4.2). The design did not gain the missing 4 dB of filtering, so the
 margin is not shown. The next step combines a second pole placed where it acts
 (capacitance at the follower gates or across the load nodes, near 0.7 pF)
 with a wider gm pair, and rechecks the 1.8 GHz gain and IIP3.
@@ -220,10 +220,10 @@ with a wider gm pair, and rechecks the 1.8 GHz gain and IIP3.
 4.2 Test-mode gain at ss_cold
 -----------------------------
 
-Row test_gain is +1.62 dB at ss_cold against +1.5 dB (+1.24 dB at tt). The
+Row test_gain was +1.62 dB at ss_cold against +1.5 dB (+1.24 dB at tt). The
 conversion gain at 1.0 GHz carries the switching loss at LO 0.9 GHz and the
-first IF pole near 290 MHz, which the plateaus of test mode do not. Attempts,
-each run at all three corners:
+first IF pole, which the plateaus of test mode do not. The first attempts,
+each run at all three corners, worked on the LO buffer:
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,59 @@ each run at all three corners:
      - +1.40 dB
      - not kept, M1 headroom at ff_hot falls to 24 to 33 mV
 
-With near-ideal 80 ps LO ramps into the real quad the difference is still
-about +1.45 dB at ss_cold, so the LO buffer alone cannot close the row. The
-next step moves the core's first IF pole up (smaller bleed and quad drains)
-together with a quad size between W 100 and W 200 chosen jointly with the
-headroom rows.
+With near-ideal 80 ps LO ramps into the real quad the difference was still
+about +1.45 dB at ss_cold, so the LO buffer alone could not close the row. A
+breakdown with the quad held at ss_cold gave 0.90 dB to the first IF pole
+(about 1.2 pF on each load node, near 210 MHz at ss_cold), 0.40 dB to the gate
+RC at 1.0 GHz, about 0.3 dB to switching and only 0.02 dB to the IF buffer's
+RC, whose pole sat near 1.3 GHz. The joint attempts that followed moved
+capacitance off the load nodes and brought the two IF poles closer together,
+so that the 900 MHz LO is filtered about as much as before while 100 MHz
+loses less:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt at ss_cold
+     - test_gain
+     - Result
+   * - IF buffer R raised to l 8 alone
+     - +1.79 dB
+     - worse, the full gate branch still loads the core
+   * - bleed PMOS at L 0.25
+     - +1.62 dB
+     - DC gain 0.6 dB lower
+   * - CF 35 fF, IF buffer R l 8
+     - +1.65 dB
+     - dropped
+   * - IF buffer R l 16, gate MIM 4 by 4
+     - +1.67 dB
+     - dropped
+   * - quad W 150 added
+     - +1.56 dB
+     - M1 headroom 50.8 mV at ff_hot
+   * - bleed L 0.25 and IF buffer R l 12 added
+     - +1.30 dB
+     - LO feedthrough 0.4 dB worse
+   * - LO common mode raised to RFCM plus 0.27 V
+     - +1.31 dB
+     - M1 headroom back to 68.7 mV
+   * - IF buffer R l 13.5 (kept)
+     - +1.35 dB
+     - every row met
+
+The kept version has a quad of W 150, bleed sources of W 592.5 L 0.25, CF of
+35 fF, an IF buffer input of 840 ohm with 35 fF MIM capacitors, and the LO
+common mode at RFCM plus 0.27 V. test_gain is +1.05, +1.35 and +0.83 dB at tt,
+ss_cold and ff_hot. The gain at ff_hot fell from +2.35 to +1.58 dB, because
+the shorter bleed devices have a lower output resistance. The static LO swing
+at ss_cold is 0.255 V per side, close to the 0.25 V aimed at.
+
+4.3 Breaking the LO common-mode loop
+------------------------------------
+
+A first loop check of the LO buffer showed a false -78 degrees of phase
+margin, because the loop was broken at the gate of the controlled tail, which
+removed that gate's several picofarads from the error amplifier's output. The
+loop is now broken at the error amplifier's input with a 7 fF stand-in for
+that gate, and shows 87 to 89 degrees over the three corners.

@@ -109,7 +109,7 @@ The findings are listed below in the order in which they were raised.
        ss_cold, and test mode takes the difference of a +40 mV and a -40 mV
        input, which cancels the offset.
      - band and test benches at every corner. The test-mode difference is
-       +1.62 dB at ss_cold, still open.
+       +1.35 dB at ss_cold after the changes in the design notes.
 
 3. Cases from a second reading
 ==============================
@@ -135,10 +135,10 @@ Each was run or entered as listed below.
        at every corner (worst +1.81 dB and +7.50 dBm at ss_cold).
      - serious at ff_hot
      - The core brings out the midpoint of Rsh as RFCM, and the LO buffer's
-       common-mode loop sets the quad gates at RFCM plus 0.25 V. Project rows
+       common-mode loop sets the quad gates at RFCM plus 0.27 V. Project rows
        run main and ip3 at both ends of the window at every corner. The tail
-       is now three W 990 devices (58 mV at ff_hot and 1.05 V), and the
-       larger LO swing leaves M1 72 mV.
+       is now three W 990 devices (58 mV at ff_hot and 1.05 V), and M1
+       keeps 69 mV there.
      - rows rfcm_window_gain, rfcm_window_iip3, headroom_m1, headroom_m2 and
        headroom_m7 at every corner
    * - 10
@@ -159,5 +159,6 @@ Each was run or entered as listed below.
        project row runs the feed bench with +1 mV and -1 mV at every corner.
        Its worst sample is -31.8 dBc at ff_hot, on a set of draws that no
        longer holds the 3.4-sigma gm pair step of the first cut (-27.2 dBc),
-       so the margin is not yet shown.
+       so the margin is not yet shown, and the internal offset is not yet
+       sized for what the 1 mV leaves of the budget.
      - row lo_feedthrough_offset, 20 samples at every corner

@@ -11,8 +11,8 @@ reference and a SystemVerilog test sequencer complete the IP.
 
 This release is the first cut. Every analog block is on transistors and the
 whole circuit converts at all three corners, but the core is not yet drawn,
-the behavioural model and the sequencer's OpenROAD flow are not built, and
-several figures are still open (section 4).
+and the behavioural model and the sequencer's OpenROAD flow are not built
+(section 4).
 
 ## 1. Block diagram
 
@@ -30,7 +30,7 @@ bias_ref (beta multiplier, start-up) --> 50 uA to lo_buffer, mixer_core and if_b
 ```
 
 The LO buffer's output common-mode loop holds the quad gates at the RF common
-mode plus 0.25 V, so the gm pair's drain follows the driving stage's common
+mode plus 0.27 V, so the gm pair's drain follows the driving stage's common
 mode.
 
 ## 2. Results
@@ -45,22 +45,22 @@ only.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.60 dBm | +7.73 dBm (ss_cold) | schematic | ip3 bench | met on schematic |
-| gain | band.gain_1g4_db | >= 0 dB | +2.37 dB | +2.00 dB (ss_cold) | schematic | band bench | met on schematic |
-| flatness | band.droop_db | -3 to +3 dB | -1.04 dB | -1.20 dB (ss_cold) | schematic | band bench | met on schematic |
-| lo_feedthrough | feed.lo_if_dbc | <= -30 dBc | -37.2 dBc (worst of 20 samples) | -35.4 dBc (ff_hot, sample 9) | schematic | feed bench, 20 samples a corner | met on schematic, margin not shown (section 4) |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +1.24 dB | +1.62 dB (ss_cold) | schematic | test bench | open |
-| power | power.power_mw | <= 44 mW | 42.1 mW | tt only | schematic | power bench | met |
-| main_typical | main.gain_db | >= 0 dB | +2.37 dB | tt only | schematic | main bench | met |
-| main_corners | main.gain_db | >= 0 dB | +2.37 dB | +2.00 dB (ss_cold) | schematic | main bench | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +10.14 dBm | +8.03 dBm (ss_cold) | schematic | ip3 bench | met on schematic |
+| gain | band.gain_1g4_db | >= 0 dB | +2.06 dB | +1.58 dB (ff_hot) | schematic | band bench | met on schematic |
+| flatness | band.droop_db | -3 to +3 dB | -0.98 dB | -1.14 dB (ss_cold) | schematic | band bench | met on schematic |
+| lo_feedthrough | feed.lo_if_dbc | <= -30 dBc | -37.6 dBc (worst of 20 samples) | -35.5 dBc (ff_hot, sample 9) | schematic | feed bench, 20 samples a corner | met on schematic, margin not shown (section 4) |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +1.05 dB | +1.35 dB (ss_cold) | schematic | test bench | met |
+| power | power.power_mw | <= 44 mW | 41.3 mW | tt only | schematic | power bench | met |
+| main_typical | main.gain_db | >= 0 dB | +2.06 dB | tt only | schematic | main bench | met |
+| main_corners | main.gain_db | >= 0 dB | +2.06 dB | +1.58 dB (ff_hot) | schematic | main bench | met |
 | startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic | startup bench | met |
 | model_gain | model.gain_error_db | -1 to +1 dB | not built | | | | open |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | seq bench | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
 | route_violations, derate, setup and hold rows | flow.* | see the limits file | not built | | | | open |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.60 dBm | +7.73 dBm (ss_cold) | schematic | ip3 bench | missed, gates nothing |
-| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | schematic, .noise with the quad frozen | noise bench | met, gates nothing |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +10.14 dBm | +8.03 dBm (ss_cold) | schematic | ip3 bench | missed at ss_cold, gates nothing |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 15.9 dB (ss_cold) | schematic, .noise with the quad frozen | noise bench | met, gates nothing |
 
 The project adds rows of its own for the accepted RF common-mode window
 (1.05 to 1.15 V), for the headroom of the gm pair and the tail, and for a
@@ -68,16 +68,16 @@ The project adds rows of its own for the accepted RF common-mode window
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.33 dB | +1.96 dB (ss_cold, 1.05 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.30 dBm | +7.54 dBm (ss_cold, 1.05 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 120 mV | 68 mV (ff_hot, 1.05 V) | met |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.03 dB | +1.56 dB (ff_hot, 1.05 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +10.01 dBm | +7.92 dBm (ss_cold, 1.05 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 127 mV | 69 mV (ff_hot, 1.05 V) | met |
 | headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 126 mV (1.05 V) | 58 mV (ff_hot, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset | <= -30 dBc | -33.5 dBc (-1 mV, sample 9) | -31.8 dBc (ff_hot, -1 mV, sample 9) | met, margin not shown |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset | <= -30 dBc | -33.9 dBc (-1 mV, sample 9) | -31.8 dBc (ff_hot, -1 mV, sample 9) | met, margin not shown |
 
 Other figures printed at tt by the same run: IIP3 at the core load nodes
-+10.25 dBm, minimum current of a quad pair during the two-tone run 0.08 mA
++10.83 dBm, minimum current of a quad pair during the two-tone run 0.12 mA
 (at the LO crossings, where the gm drain capacitance carries the current),
-supply current 23.4 mA, test-mode gain +4.08 dB against +2.84 dB of
+supply current 23.0 mA, test-mode gain +3.55 dB against +2.50 dB of
 conversion gain at 1.0 GHz, and every test-mode state 400.0 ns long.
 
 The two curves below were made by `make plots` (tools/plot_datasheet.py) from
@@ -110,15 +110,14 @@ takes the two tester pins below.
 ## 4. Open items
 
 signoff/pending lists every figure that is not met and every part of the
-specification that is not built, with its reason. `make test` prints it. The
-one open figure is the test-mode gain at ss_cold (+1.62 dB against 1.5 dB).
-The drawn core, the model, the OpenROAD flow, the layout fault and the model
-fault are not built. The LO feedthrough rows pass on their fixed-seed samples,
-but an earlier set of draws held a 3.4-sigma step in the gm pair that gave
--29.1 dBc, and the IF buffer's input pole sits near 1.8 GHz rather than the
-planned 500 MHz, so the margin is not shown (design notes, section
-4.1). Power is 42.1 mW against 44 mW, which leaves little room for more
-LO buffer current.
+specification that is not built, with its reason. `make test` prints it. Every
+transistor row of the specification is met on the schematic at all three
+corners. The drawn core, the model, the OpenROAD flow, the layout fault and
+the model fault are not built. The LO feedthrough rows pass on their
+fixed-seed samples, but an earlier set of draws held a 3.4-sigma step in the
+gm pair that gave -29.1 dBc, so the margin over the offset budget is not shown
+(design notes, section 4.1). Margins are thin in two places: test_gain is
++1.35 dB at ss_cold against 1.5 dB, and power is 41.3 mW against 44 mW.
 
 ## 5. Use
 
