@@ -146,14 +146,14 @@ the bench at tt, and the command's own work around ngspice.
 
 | Bench | Analysis | Runs at tt | CPU time |
 |---|---|---|---|
-| main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 18.3 s |
-| band | three tran of 30 ns | 1 | 10.6 s |
-| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 23.5 s |
-| feed | tran 20 ns, mismatch | 60 (20 plain, 20 at each driver offset) | 146 s |
-| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 1 | 7.1 s |
-| power | tran 15 ns | 1 | 2.4 s |
-| startup | op, tran 1.02 ms of three starts | 1 | 13.1 s |
-| noise | op, .noise at 100 MHz | 1 | 1.7 s |
+| main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 17.8 s |
+| band | three tran of 30 ns | 1 | 9.7 s |
+| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 22.0 s |
+| feed | tran 20 ns, mismatch | 60 (20 plain, 20 at each driver offset) | 141 s |
+| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 1 | 7.2 s |
+| power | tran 15 ns | 1 | 2.7 s |
+| startup | op, tran 1.02 ms of three starts | 1 | 13.4 s |
+| noise | op, .noise at 100 MHz | 1 | 2.0 s |
 | seq | two Icarus testbenches | 1 | 1.5 s |
 
 One ngspice run of the whole circuit over 30 ns takes about 3 s of CPU. The
