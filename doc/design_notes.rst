@@ -7,7 +7,10 @@ arrow-mixer design notes
 
 Each entry below is a design failure met while the first cut of the mixer was
 built, with its cause and the fix that was made. Figures are from schematic
-simulations at tt unless a corner is named.
+simulations at tt unless a corner is named. Those of sections 2 and 3 come
+from block testbenches run while each block was designed, which are not kept
+in the project. Those of section 4 come from the project's benches under
+``signoff sim``, on copies of the project that held each attempt.
 
 2. Circuits
 ===========
