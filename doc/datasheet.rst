@@ -113,7 +113,8 @@ TEST_EN, TEST_CLK               CMOS, 10 MHz clock
 The noise figure is an estimate from .noise with the quad frozen in the POS
 state through the test pins, plus 3.92 dB for the folding of white noise by a
 square-wave LO; ngspice has no periodic noise analysis. The IIP3 at -15 dBm a
-tone is +10.14 dBm at tt. The ip3 deck run once outside CI at tt with
+tone is +10.14 dBm at tt on the schematic. The ip3 deck run once outside CI
+at tt on the schematic with
 arf1 = arf2 = 0.0452 V and 0.0254 V (-20 and -25 dBm a tone) gave +10.44 and
 +10.53 dBm, so the figure at -15 dBm sits slightly below the cubic
 asymptote.

@@ -309,3 +309,20 @@ margin, because the loop was broken at the gate of the controlled tail, which
 removed that gate's several picofarads from the error amplifier's output. The
 loop is now broken at the error amplifier's input with a 7 fF stand-in for
 that gate, and shows 87 to 89 degrees over the three corners.
+
+3.5 Test-mode input twice too large
+-----------------------------------
+
+The first test deck set the differential DC input to 80 mV, because the
+fixture splits its rfdc parameter into half a side, so the plateaus ran at
++-80 mV rather than +-40 mV. The gain figure was unaffected, since it is taken
+over the measured pin voltages, but the stimulus was not the one specified.
+The deck now sets rfdc to 40 mV and prints the measured step (79.1 mV).
+
+3.6 Noise input source without an AC value
+------------------------------------------
+
+ngspice refused the .noise run because the RF source named as its input had
+no AC value. The fixture's DC source of the positive side now carries ac 1,
+which no other analysis uses.
+
