@@ -5,21 +5,32 @@
 .subckt if_buffer VDD VSS IN_P IN_N IBIAS IF_P IF_N
 
 * ------------------------------------------------------------------------------
-* Input RC, second IF pole
+* Input filter, second-order IF low-pass
 * ------------------------------------------------------------------------------
-* A large R with a small capacitor keeps this pole near 550 MHz while loading
-* the core nodes less, so the two IF poles sit closer together. The follower
-* gate adds about 0.2 pF to each MIM capacitor.
+* The load node, R and the gate capacitance form a unity-gain Sallen-Key
+* section with the follower. CK feeds the follower output back to the load
+* node, so it loads that node by only (1 - a) of its value at the IF, where the
+* gate follows, and by all of it at the LO and the sum products, where the
+* gate does not. The notch that CK's feed-forward makes moves with the corner.
 XRP  IN_P   gate_p VSS   sky130_fd_pr__res_high_po   w=5.73 l=13.5                                                $ about 840 ohm
 XRN  IN_N   gate_n VSS   sky130_fd_pr__res_high_po   w=5.73 l=13.5                                                $ about 840 ohm
-XCP  gate_p VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.23 pF with the gate
-XCN  gate_n VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.23 pF with the gate
+XCP  gate_p VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.15 pF with the gate
+XCN  gate_n VSS          sky130_fd_pr__cap_mim_m3_1  w=4    l=4                                                   $ 35 fF, about 0.15 pF with the gate
+XCKP IN_P   IF_P         sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4                                                $ CK, 1.0 pF, 15 dB more LO rejection at 0.9 GHz
+XCKN IN_N   IF_N         sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4                                                $ CK, 1.0 pF
 
 * ------------------------------------------------------------------------------
 * Source followers
 * ------------------------------------------------------------------------------
-XMFP VDD    gate_p IF_P  VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ gm 46 mS at 4.5 mA, output 0.6 V
-XMFN VDD    gate_n IF_N  VSS sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ matches XMFP
+* Each follower sits in its own p-well over deep n-well with its body on its
+* source, which removes the body effect (gain 0.80 rather than 0.72) and its
+* distortion. The diodes are the p-well and deep n-well junctions of that
+* well, sized from a p-well of 32 by 16 um per follower.
+XMFP VDD    gate_p IF_P  IF_P sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ gm 46 mS at 4.5 mA, output 0.6 V
+XMFN VDD    gate_n IF_N  IF_N sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ matches XMFP
+XDPWP IF_P  VDD   sky130_fd_pr__model__parasitic__diode_pw2dn area=512  perim=96                                     $ p-well to deep n-well, about 0.2 pF
+XDPWN IF_N  VDD   sky130_fd_pr__model__parasitic__diode_pw2dn area=512  perim=96
+XDDNW VSS   VDD   sky130_fd_pr__model__parasitic__diode_ps2dn area=1760 perim=204                                    $ deep n-well to substrate, both wells
 
 * ------------------------------------------------------------------------------
 * Current sinks
