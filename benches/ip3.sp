@@ -11,6 +11,15 @@ Vlosel  lo_sel  0  0
 Vtestp  test_p  0  0
 Vtestn  test_n  0  0
 
+* ------------------------------------------------------------------------------
+* Quad current probes
+* ------------------------------------------------------------------------------
+.include probes.spice
+Xprobe_m3  xmixer.out_n  xmixer.lob_p  xmixer.xcore.gm_p  0  probe_quad
+Xprobe_m4  xmixer.out_p  xmixer.lob_n  xmixer.xcore.gm_p  0  probe_quad
+Xprobe_m5  xmixer.out_p  xmixer.lob_p  xmixer.xcore.gm_n  0  probe_quad
+Xprobe_m6  xmixer.out_n  xmixer.lob_n  xmixer.xcore.gm_n  0  probe_quad
+
 .option reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -23,10 +32,10 @@ Vtestn  test_n  0  0
 set num_threads=1
 optran 1 1 1 0 10u 0
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xmixer.out_p) v(xmixer.out_n)
-save @m.xmixer.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xmixer.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xmixer.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xmixer.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xprobe_m3.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xprobe_m4.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xprobe_m5.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xprobe_m6.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 5p 70n 0 5p
 
 let ifd   = v(if_p) - v(if_n)
@@ -46,8 +55,8 @@ let iip3_core_dbm = pin_dbm + db(core_fund / core_im3) / 2
 
 * quad pair currents over the last 50 ns
 let window = time ge 20e-9
-let pair_p = @m.xmixer.xcore.xm3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xmixer.xcore.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
-let pair_n = @m.xmixer.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xmixer.xcore.xm6.msky130_fd_pr__nfet_01v8_lvt[id]
+let pair_p = @m.xprobe_m3.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m4.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+let pair_n = @m.xprobe_m5.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m6.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 let quad_min_p_ma = 1000 * vecmin(pair_p * window + 1 * (1 - window))
 let quad_min_n_ma = 1000 * vecmin(pair_n * window + 1 * (1 - window))
 print pin_dbm iip3_dbm iip3_core_dbm quad_min_p_ma quad_min_n_ma

@@ -12,15 +12,27 @@ Vtestp  test_p  0  0
 Vtestn  test_n  0  0
 
 * ------------------------------------------------------------------------------
+* Bias probes
+* ------------------------------------------------------------------------------
+.include probes.spice
+Xprobe_m1   xmixer.xcore.gm_p  xmixer.xcore.gate_p  xmixer.xcore.src_p  0    probe_gm
+Xprobe_m2   xmixer.xcore.gm_n  xmixer.xcore.gate_n  xmixer.xcore.src_n  0    probe_gm
+Xprobe_m7   xmixer.xcore.tail  xmixer.ib_core       0                   0    probe_tail
+Xprobe_m9   xmixer.out_p       xmixer.xcore.bleed   vdd                 vdd  probe_bleed
+Xprobe_m10  xmixer.out_n       xmixer.xcore.bleed   vdd                 vdd  probe_bleed
+
+* ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
-save @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xprobe_m1.xm.msky130_fd_pr__nfet_01v8_lvt[vds]  @m.xprobe_m1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xprobe_m2.xm.msky130_fd_pr__nfet_01v8_lvt[vds]  @m.xprobe_m2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xprobe_m7.xm.msky130_fd_pr__nfet_01v8_lvt[vds]  @m.xprobe_m7.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xprobe_m9.xm.msky130_fd_pr__pfet_01v8[vds]      @m.xprobe_m9.xm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xprobe_m10.xm.msky130_fd_pr__pfet_01v8[vds]     @m.xprobe_m10.xm.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5p 30n 0 5p
 
 * conversion gain, last 10 ns on the 100 MHz grid
@@ -35,12 +47,18 @@ print gain_db
 
 * headroom over the last 13 LO periods
 let window = time ge 20e-9
-let m1_margin = @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2_margin = @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m7_margin = @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmixer.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+* The probes' own vds is read, not the node difference, because the kit puts
+* each device's drain and source resistance (1.3 mV at 2 mA in XM1) inside it.
+let m1_margin  = @m.xprobe_m1.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xprobe_m1.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2_margin  = @m.xprobe_m2.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xprobe_m2.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m7_margin  = @m.xprobe_m7.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xprobe_m7.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m9_margin  = abs(@m.xprobe_m9.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_m9.xm.msky130_fd_pr__pfet_01v8[vdsat])
+let m10_margin = abs(@m.xprobe_m10.xm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_m10.xm.msky130_fd_pr__pfet_01v8[vdsat])
 let headroom_m1_mv = 1000 * vecmin(m1_margin * window + 10 * (1 - window))
 let headroom_m2_mv = 1000 * vecmin(m2_margin * window + 10 * (1 - window))
 let headroom_m7_mv = 1000 * vecmin(m7_margin * window + 10 * (1 - window))
-print headroom_m1_mv headroom_m2_mv headroom_m7_mv
+let headroom_bleed_p_mv = 1000 * vecmin(m9_margin * window + 10 * (1 - window))
+let headroom_bleed_n_mv = 1000 * vecmin(m10_margin * window + 10 * (1 - window))
+print headroom_m1_mv headroom_m2_mv headroom_m7_mv headroom_bleed_p_mv headroom_bleed_n_mv
 .endc
 .end

@@ -29,8 +29,9 @@ let nf_frozen_db = -10 * log10(source_share)
 let nf_ssb_db = nf_frozen_db + 3.92
 let output_noise_nv = 1e9 * onoise_spectrum
 
-* one gate resistor's body, to show that res_high_po makes thermal noise
-let rg_thermal_nv = 1e9 * onoise_r.xmixer.xcore.xrg1.rbody_thermal
-print output_noise_nv rg_thermal_nv nf_frozen_db nf_ssb_db
+* res_high_po thermal noise, shown on the IF buffer's input resistor because
+* the extracted core renumbers its own resistors
+let poly_thermal_nv = 1e9 * onoise_r.xmixer.xifbuf.xrp.rbody_thermal
+print output_noise_nv poly_thermal_nv nf_frozen_db nf_ssb_db
 .endc
 .end
