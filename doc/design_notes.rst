@@ -220,6 +220,48 @@ margin is not shown. The next step combines a second pole placed where it acts
 (capacitance at the follower gates or across the load nodes, near 0.7 pF)
 with a wider gm pair, and rechecks the 1.8 GHz gain and IIP3.
 
+The offset bench (row offset_sigma) now splits the input offset at the RF
+pins by source on the 60 fixed-seed samples of each corner, with the LO
+stopped and the quad held in POS and NEG through the test pins. The mixer is
+the first instance with kit devices in both the offset and the feed decks, so
+a seed draws the same mismatch in both. The largest offsets are those of
+sample 44 (2.68 mV at tt, 2.84 mV at ff_hot) and sample 9 (1.86 and
+1.91 mV). Sample 9 gives the worst feedthrough of the 20-sample runs, and
+sample 44 the miss with -1 mV of driver offset on 60 samples (Design review
+of the architecture plan, finding 12). The sigma of each share over the 60
+samples (schematic) is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vos
+     - gm pair
+     - Rs
+     - gate network
+   * - tt
+     - 0.882 mV
+     - 0.876 mV
+     - 0.264 mV
+     - below 1 pV
+   * - ss_cold
+     - 0.874 mV
+     - 0.878 mV
+     - 0.207 mV
+     - below 1 pV
+   * - ff_hot
+     - 0.907 mV
+     - 0.878 mV
+     - 0.348 mV
+     - below 1 pV
+
+The gate network adds no offset, because the attenuator carries no DC current
+with the pins at the same voltage, and its mismatch only scales the gain.
+The sigma of 0.91 mV meets the 1.33 mV budget (Wide-Band Down-Conversion
+Mixer: Architecture, section 4.4), but that budget assumed 12 dB of filtering
+that the IF chain does not give, so the row alone does not show the
+feedthrough margin.
+
 4.2 Test-mode gain at ss_cold
 -----------------------------
 
@@ -326,3 +368,13 @@ ngspice refused the .noise run because the RF source named as its input had
 no AC value. The fixture's DC source of the positive side now carries ac 1,
 which no other analysis uses.
 
+3.7 Headroom from node voltages
+-------------------------------
+
+Once the core is drawn its devices are renumbered, so the headroom and
+quad-current probes now read copies of the core devices in the bench, whose
+terminals follow the labelled nets through unity VCVS. A first version took
+Vds as the difference of the drain and source nets and read 1.4 mV more
+headroom for M1 than before, because the kit's model places each device's
+drain and source resistance (nrd, nrs) inside it. The benches read the copy's
+own vds instead, which equals the core device's to 1e-15 V on the schematic.

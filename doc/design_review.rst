@@ -46,8 +46,9 @@ The findings are listed below in the order in which they were raised.
      - A second IF pole at the IF buffer input relaxes the offset to 4.4 mV.
        The gm pair is 80 um2 or more per device, Rs is wide, and the bleed
        current is no longer switched. Budget sigma 0.91 mV against 1.33 mV.
-     - feed bench with 20 mismatch samples at every corner; the 60-sample
-       offset run by source not yet.
+     - feed bench with 20 mismatch samples at every corner, and row
+       offset_sigma, whose offset bench splits the input offset by source on
+       60 samples at every corner (0.91 mV at ff_hot).
    * - 3
      - IIP3 was budgeted at tt. At ss_cold the reference gives 0.61 to 0.76
        of the bias while the IF buffer still carries 1.66 mA peak into

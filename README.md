@@ -63,8 +63,9 @@ only.
 | nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 15.9 dB (ss_cold) | schematic, .noise with the quad frozen | noise bench | met, gates nothing |
 
 The project adds rows of its own for the accepted RF common-mode window
-(1.05 to 1.15 V), for the headroom of the gm pair and the tail, and for a
-1 mV DC offset from the driving stage. They come from the same run.
+(1.05 to 1.15 V), for the headroom of the gm pair and the tail, for a 1 mV DC
+offset from the driving stage, and for the spread of the mixer's own input
+offset. They come from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
@@ -73,12 +74,15 @@ The project adds rows of its own for the accepted RF common-mode window
 | headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 127 mV | 69 mV (ff_hot, 1.05 V) | met |
 | headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 126 mV (1.05 V) | 58 mV (ff_hot, 1.05 V) | met |
 | lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset | <= -30 dBc | -33.9 dBc (-1 mV, sample 9) | -31.8 dBc (ff_hot, -1 mV, sample 9) | met, margin not shown |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.88 mV | 0.91 mV (ff_hot) | met |
 
 Other figures printed at tt by the same run: IIP3 at the core load nodes
 +10.83 dBm, minimum current of a quad pair during the two-tone run 0.12 mA
 (at the LO crossings, where the gm drain capacitance carries the current),
-supply current 23.0 mA, test-mode gain +3.55 dB against +2.50 dB of
-conversion gain at 1.0 GHz, and every test-mode state 400.0 ns long.
+worst Vds - Vdsat of the bleed sources M9 M10 113 mV (89 mV with the RF
+common mode at 1.05 V, 72 mV at ff_hot and 1.05 V), supply current 23.0 mA,
+test-mode gain +3.55 dB against +2.50 dB of conversion gain at 1.0 GHz, and
+every test-mode state 400.0 ns long.
 
 The two curves below were made by `make plots` (tools/plot_datasheet.py) from
 the schematic runs of benches main and test at tt.
@@ -116,7 +120,9 @@ corners. The drawn core, the model, the OpenROAD flow, the layout fault and
 the model fault are not built. The LO feedthrough rows pass on their
 fixed-seed samples, but an earlier set of draws held a 3.4-sigma step in the
 gm pair that gave -29.1 dBc, so the margin over the offset budget is not shown
-(design notes, section 4.1). Margins are thin in two places: test_gain is
+(design notes, section 4.1). The offset bench puts sigma(Vos) at 0.91 mV
+against the 1.33 mV budget, but that budget assumed more IF filtering at the
+LO frequency than the circuit gives. Margins are thin in two places: test_gain is
 +1.35 dB at ss_cold against 1.5 dB, and power is 41.3 mW against 44 mW.
 
 ## 5. Use
@@ -146,14 +152,15 @@ the bench at tt, and the command's own work around ngspice.
 
 | Bench | Analysis | Runs at tt | CPU time |
 |---|---|---|---|
-| main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 17.8 s |
+| main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 15.8 s |
 | band | three tran of 30 ns | 1 | 9.7 s |
-| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 22.0 s |
+| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 25.3 s |
 | feed | tran 20 ns, mismatch | 60 (20 plain, 20 at each driver offset) | 141 s |
 | test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 1 | 7.2 s |
 | power | tran 15 ns | 1 | 2.7 s |
 | startup | op, tran 1.02 ms of three starts | 1 | 13.4 s |
-| noise | op, .noise at 100 MHz | 1 | 2.0 s |
+| noise | op, .noise at 100 MHz | 1 | 1.4 s |
+| offset | six op, mismatch | 60 | 34.0 s |
 | seq | two Icarus testbenches | 1 | 1.5 s |
 
 One ngspice run of the whole circuit over 30 ns takes about 3 s of CPU. The
