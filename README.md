@@ -54,6 +54,7 @@ only.
 | main_typical | main.gain_db | >= 0 dB | +2.06 dB | tt only | schematic | main bench | met |
 | main_corners | main.gain_db | >= 0 dB | +2.06 dB | +1.58 dB (ff_hot) | schematic | main bench | met |
 | startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic | startup bench | met |
+| lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.1 deg | 87.1 deg (tt) | schematic | cmloop bench | met |
 | model_gain | model.gain_error_db | -1 to +1 dB | not built | | | | open |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | seq bench | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | seq bench | met |
@@ -79,6 +80,16 @@ Other figures printed at tt by the same run: IIP3 at the core load nodes
 (at the LO crossings, where the gm drain capacitance carries the current),
 supply current 23.0 mA, test-mode gain +3.55 dB against +2.50 dB of
 conversion gain at 1.0 GHz, and every test-mode state 400.0 ns long.
+
+The ifband bench prints the conversion gain across the IF band with the LO at
+1.3 GHz and no limit. The aim is to stay within 1 dB of the 100 MHz gain, which
+IF 200 MHz misses at tt and ss_cold.
+
+| Corner | 50 MHz | 100 MHz | 200 MHz | 50 MHz droop | 200 MHz droop |
+|---|---|---|---|---|---|
+| tt | +2.47 dB | +2.06 dB | +0.72 dB | +0.41 dB | -1.33 dB |
+| ss_cold | +2.52 dB | +1.96 dB | +0.21 dB | +0.56 dB | -1.74 dB |
+| ff_hot | +1.87 dB | +1.58 dB | +0.63 dB | +0.29 dB | -0.95 dB |
 
 The two curves below were made by `make plots` (tools/plot_datasheet.py) from
 the schematic runs of benches main and test at tt.
@@ -154,6 +165,10 @@ the bench at tt, and the command's own work around ngspice.
 | power | tran 15 ns | 1 | 2.7 s |
 | startup | op, tran 1.02 ms of three starts | 1 | 13.4 s |
 | noise | op, .noise at 100 MHz | 1 | 2.0 s |
+| cmloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 1.6 s |
+| lodrive | tran 30 ns, AC at 10 MHz | 1 | 4.1 s |
+| ifband | three tran of 40 ns | 1 | 14.4 s |
+| core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 3.2 s |
 | seq | two Icarus testbenches | 1 | 1.5 s |
 
 One ngspice run of the whole circuit over 30 ns takes about 3 s of CPU. The
