@@ -1,5 +1,5 @@
 * ==============================================================================
-* core.sp : two-tone IIP3 of the core alone at its load nodes
+* core.sp : core alone, two-tone IIP3 at its load nodes
 * ==============================================================================
 .include ../cells/if_buffer.spice
 

@@ -1,5 +1,5 @@
 * ==============================================================================
-* lo_drive.sp : LO buffer edges, swing and output resistance at the quad
+* lo_drive.sp : LO buffer edges, swing and output resistance
 * ==============================================================================
 .param frf1=1.4e9 arf1=0.0803 frf2=1.42e9 arf2=0
 .param flo=1.3e9  alo=0.447   rfcm=1.10   rfdc=0
