@@ -81,17 +81,4 @@ XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the blee
 * the IF buffer input RC takes the rest of the LO filtering.
 XCF  OUT_P OUT_N sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ CF, 35 fF differential
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw1 gate_p  VSS 15f $ wire estimate
-Cw2 gate_n  VSS 15f $ wire estimate
-Cw3 gm_p VSS 20f $ wire estimate
-Cw4 gm_n VSS 20f $ wire estimate
-Cw5 LOB_P   VSS 30f $ wire estimate
-Cw6 LOB_N   VSS 30f $ wire estimate
-Cw7 OUT_P   VSS 30f $ wire estimate
-Cw8 OUT_N   VSS 30f $ wire estimate
-Cw9 tail    VSS 20f $ wire estimate
-
 .ends mixer_core
