@@ -6,8 +6,12 @@ BUILD   := build
 OUT     ?= $(BUILD)/seq
 RTL     := rtl/test_seq.sv
 SIGNOFF := signoff
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := $(BUILD)/layout/mixer_core.gds
+CORE_IMG := doc/img/mixer_core_layout.png
 
-.PHONY: all main rtl seq-bench unit test pending plots clean
+.PHONY: all main rtl layout seq-bench unit test pending plots clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -27,6 +31,18 @@ $(BUILD)/rtl/test_seq.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: $(CORE_GDS) $(CORE_IMG)
+
+$(CORE_GDS): layout/mixer_core.tcl
+	$(MAGIC) layout/mixer_core.tcl </dev/null
+	test -s $@
+
+$(CORE_IMG): $(CORE_GDS) tools/plot_layout.py
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(CORE_GDS) $@
+
 seq-bench:
 	mkdir -p $(OUT)
 	iverilog -g2012 -Wall -o $(OUT)/test_seq_tb.vvp $(RTL) tb/test_seq_tb.sv
@@ -40,7 +56,7 @@ seq-bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl unit layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "==== signoff run $$config"; \

@@ -947,6 +947,7 @@ place_label VSS m1 [expr {$x_left + 0.1}] 1.0 [expr {$x_left + 0.5}] 2.0 1
 # ------------------------------------------------------------------------------
 # Write
 # ------------------------------------------------------------------------------
+cellname delete (UNNAMED)
 select top cell
 puts "mixer_core: [format %.2f [expr {$x_right - $x_left}]] x [format %.2f [expr {$core_top + $rail}]] um"
 writeall force
