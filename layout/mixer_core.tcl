@@ -90,6 +90,7 @@ foreach old [glob -nocomplain $out_dir/*.mag $out_dir/*.gds] {
 cd $out_dir
 
 load mixer_core
+units internal
 snap internal
 drc off
 
@@ -115,10 +116,6 @@ proc rect {layer x0 y0 x1 y1} {
     set yb [expr {max($y0, $y1)}]
     box values [iu $xa] [iu $ya] [iu $xb] [iu $yb]
     paint $layer
-}
-
-proc overlap {a0 a1 b0 b1} {
-    return [expr {max($a0, $b0) < min($a1, $b1)}]
 }
 
 # Via of one cut layer over the given area, grown to its drawn minimum.
@@ -199,9 +196,9 @@ proc tap_ring {kind x0 y0 x1 y1 width} {
 # Transistor rows
 # ------------------------------------------------------------------------------
 # A row is a list of instances {name device w l nf source drain gate}, placed
-# left to right about x = 0 on the centre line yc. Drawn instances keep the
-# generator's own S/D strips in metal1; the row adds metal2 bands across the
-# diffusion, one per S/D net, and gate buses above it.
+# left to right about x = 0 on the centre line yc. Each instance keeps the
+# generator's S/D strips in metal1. The row adds a metal2 band across the
+# diffusion for each S/D net, and gate buses above it.
 
 proc finger_pitch {l} {
     return [expr {$l + 0.29}]
