@@ -10,7 +10,8 @@ A limiting LO buffer, a source-follower IF buffer, a self-biased beta-multiplier
 reference and a SystemVerilog test sequencer complete the IP.
 
 This release is the first cut. Every analog block is on transistors and the
-whole circuit converts at all three corners, but the core is not yet drawn,
+whole circuit converts at all three corners. The core is drawn and passes
+DRC and LVS, but the whole-circuit rows do not yet simulate its extraction,
 and the behavioural model and the sequencer's OpenROAD flow are not built
 (section 4).
 
@@ -112,21 +113,34 @@ takes the two tester pins below.
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it. Every
 transistor row of the specification is met on the schematic at all three
-corners. The drawn core, the model, the OpenROAD flow, the layout fault and
-the model fault are not built. The LO feedthrough rows pass on their
+corners. The model, the OpenROAD flow and the model fault are not built. The
+LO feedthrough rows pass on their
 fixed-seed samples, but an earlier set of draws held a 3.4-sigma step in the
 gm pair that gave -29.1 dBc, so the margin over the offset budget is not shown
 (design notes, section 4.1). Margins are thin in two places: test_gain is
 +1.35 dB at ss_cold against 1.5 dB, and power is 41.3 mW against 44 mW.
 
+The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
+generators. `signoff run signoff/mixer_core.toml` finds no DRC error in the
+KLayout deck or in Magic's full rules, and LVS matches the schematic. The
+drawn core is 140.7 um by 118.8 um (16,768 um2), and Magic extracts 1,986 fF
+of wiring capacitance. The row core_iip3 waits for its bench (benches/core.sp),
+and signoff/mixer.toml does not yet give mixer_core its layout key. The
+figures of section 2 were simulated with estimated wire loads on the core's
+schematic. Those loads are removed now that the core is drawn, and the figures
+have not been run again without them.
+
+![Drawn core](doc/img/mixer_core_layout.png)
+
 ## 5. Use
 
-Two commands drive the project.
+Three commands drive the project.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit at tt (bench main) and prints its figures |
-| `make test` | builds the sequencer from source, runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws the core in Magic (build/layout/mixer_core.gds) and remakes its picture |
+| `make test` | builds the sequencer and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 `make plots` remakes the two figures above from fresh tt runs. CI runs
 `.ci/run`, which installs the Python packages of requirements.txt and calls
