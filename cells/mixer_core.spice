@@ -76,17 +76,4 @@ XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=22.5  L=0.35 nf=3   ad=6.
 XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33.75 L=0.5  nf=3   ad=9.7875  as=9.7875  pd=69.24  ps=69.24  $ 50 uA, copy of XM8
 XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw1 gate_p  VSS 15f $ wire estimate
-Cw2 gate_n  VSS 15f $ wire estimate
-Cw3 gm_p VSS 20f $ wire estimate
-Cw4 gm_n VSS 20f $ wire estimate
-Cw5 LOB_P   VSS 30f $ wire estimate
-Cw6 LOB_N   VSS 30f $ wire estimate
-Cw7 OUT_P   VSS 30f $ wire estimate
-Cw8 OUT_N   VSS 30f $ wire estimate
-Cw9 tail    VSS 20f $ wire estimate
-
 .ends mixer_core
