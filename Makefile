@@ -10,8 +10,9 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := $(BUILD)/layout/mixer_core.gds
 CORE_IMG := doc/img/mixer_core_layout.png
+CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
 
-.PHONY: all main rtl layout seq-bench unit test pending plots clean
+.PHONY: all main rtl gds layout seq-bench unit test pending plots clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -34,7 +35,9 @@ $(BUILD)/rtl/test_seq.vvp: $(RTL)
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-layout: $(CORE_GDS) $(CORE_IMG)
+gds: $(CORE_GDS)
+
+layout: $(CORE_GDS) $(CORE_IMG) $(CORE_NET)
 
 $(CORE_GDS): layout/mixer_core.tcl
 	$(MAGIC) layout/mixer_core.tcl </dev/null
@@ -42,6 +45,11 @@ $(CORE_GDS): layout/mixer_core.tcl
 
 $(CORE_IMG): $(CORE_GDS) tools/plot_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $(CORE_GDS) $@
+
+# The benches simulate Magic's extraction with its MOS fingers joined.
+$(CORE_NET): $(CORE_GDS) tools/merge_fingers.py
+	$(SIGNOFF) extract -D core_netlist= --out $(BUILD)/signoff/extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/mixer_core.spice $@
 
 seq-bench:
 	mkdir -p $(OUT)

@@ -2,6 +2,7 @@
 * core.sp : core alone, two-tone IIP3 at its load nodes
 * ==============================================================================
 .include ../cells/if_buffer.spice
+.include ../cells/bias_ref.spice
 
 * ------------------------------------------------------------------------------
 * LO buffer figures at the quad gates
@@ -37,9 +38,13 @@
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
+* The reference itself biases the core, because its current follows the
+* corner (35 uA at ss_cold, 75 uA at ff_hot). A fixed 50 uA read the core's
+* IIP3 1.4 dB high at ss_cold. Its LO output feeds a copy of the LO buffer's
+* input diode.
 Vdd     vdd     0       {vdd}
-Ibcore  vdd     ib_core 50u
-Ibif    vdd     ib_if   50u
+Xbias   vdd 0 ib_lo ib_core ib_if  bias_ref
+XDlo    ib_lo   ib_lo   0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * RF source, 20 ohm differential, two tones
@@ -83,6 +88,7 @@ Cwoutp  out_p   0       10f
 Cwoutn  out_n   0       10f
 Cwrfcm  rfcm    0       5f
 Cwibco  ib_core 0       15f
+Cwiblo  ib_lo   0       15f
 Cwibif  ib_if   0       15f
 Csense  rfcm    0       7f   $ LO buffer's sense gate on RFCM
 

@@ -24,13 +24,9 @@ XCKN IN_N   IF_N         sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4              
 * ------------------------------------------------------------------------------
 * Each follower sits in its own p-well over deep n-well with its body on its
 * source, which removes the body effect (gain 0.80 rather than 0.72) and its
-* distortion. The diodes are the p-well and deep n-well junctions of that
-* well, sized from a p-well of 32 by 16 um per follower.
+* distortion.
 XMFP VDD    gate_p IF_P  IF_P sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ gm 46 mS at 4.5 mA, output 0.6 V
 XMFN VDD    gate_n IF_N  IF_N sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ matches XMFP
-XDPWP IF_P  VDD   sky130_fd_pr__model__parasitic__diode_pw2dn area=512  perim=96                                     $ p-well to deep n-well, about 0.2 pF
-XDPWN IF_N  VDD   sky130_fd_pr__model__parasitic__diode_pw2dn area=512  perim=96
-XDDNW VSS   VDD   sky130_fd_pr__model__parasitic__diode_ps2dn area=1760 perim=204                                    $ deep n-well to substrate, both wells
 
 * ------------------------------------------------------------------------------
 * Current sinks
@@ -42,10 +38,17 @@ XMSP IF_P   IBIAS  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=430 L=0.5  nf=86 ad=1
 XMSN IF_N   IBIAS  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=430 L=0.5  nf=86 ad=124.7 as=124.7 pd=909.88 ps=909.88 $ matches XMSP
 
 * ------------------------------------------------------------------------------
-* Wire loads
+* Wire and well loads
 * ------------------------------------------------------------------------------
+* The well junctions are fixed estimates from the kit's pw2dn and ps2dn models
+* at their bias (a p-well of 32 by 16 um per follower, 1.2 V reverse). The
+* diode models themselves made every transient 2.3 times slower through their
+* tiny series resistance.
 Cw1  gate_p VSS    10f                                                                                                $ wire estimate
 Cw2  gate_n VSS    10f                                                                                                $ wire estimate
 Cw3  IBIAS  VSS    20f                                                                                                $ wire estimate
+Cpwp IF_P   VDD    160f                                                                                               $ p-well to deep n-well
+Cpwn IF_N   VDD    160f                                                                                               $ p-well to deep n-well
+Cdnw VDD    VSS    190f                                                                                               $ deep n-well to substrate
 
 .ends if_buffer

@@ -33,13 +33,13 @@ set bias_nf       3
 
 # bleed sources XM9 XM10
 set bleed_w       592.5
-set bleed_l       0.25
+set bleed_l       0.35
 set bleed_nf      79
 set bleed_split   2
 
 # bleed diode XM12
 set bdiode_w      22.5
-set bdiode_l      0.25
+set bdiode_l      0.35
 set bdiode_nf     3
 
 # dummy fingers at the ends of the gm pair
@@ -63,8 +63,6 @@ set cb_w          20.0
 set cb_l          20.0
 set cp_w          20.0
 set cp_l          20.0
-set cf_w          4.0
-set cf_l          4.0
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -866,17 +864,7 @@ foreach {name sign net band} [list XRL1 -1 OUT_P [list $o0 $o1] XRL2 1 OUT_N [li
     via via2 [expr {$x - 0.8}] [expr {$p1 + 0.3}] [expr {$x + 0.8}] [expr {$p3 - 0.3}]
 }
 
-# CF above the LO buses, between the OUT trunks
-lassign [dict get $quad gates LOB_N] l0 l1
-set cf_yc [expr {$l1 + 1.2 + ($cf_l + 0.4) / 2.0}]
-set cf [place_cap XCF $cf_w $cf_l 0.0 $cf_yc]
-lassign [dict get $cf box] c0 c1 c2 c3
-lassign [dict get $cf top] tx ty
-rect m3 $c2 [expr {$ty - 0.5}] [expr {$out_x}] [expr {$ty + 0.5}]
-rect m4 [expr {-$out_x - 0.8}] [expr {$ty - 0.5}] $tx [expr {$ty + 0.5}]
-via via3 [expr {-$out_x - 0.5}] [expr {$ty - 0.4}] [expr {-$out_x + 0.5}] [expr {$ty + 0.4}]
-
-set quad_cell_top [expr {max($c3, [lindex $rl_top(1) 3]) + 1.2}]
+set quad_cell_top [expr {[lindex $rl_top(1) 3] + 1.2}]
 ladder $quad_cell_top
 
 # ==============================================================================
@@ -902,7 +890,7 @@ via via1 [expr {$well_x0 + 0.5}] [expr {$v0 + 0.1}] [expr {$well_x0 + 0.9}] [exp
 via via1 [expr {$well_x1 - 0.9}] [expr {$v0 + 0.1}] [expr {$well_x1 - 0.5}] [expr {$v1 - 0.1}]
 place_label VDD m1 [expr {$well_x0 + 0.5}] [expr {$well_y1 - 0.9}] [expr {$well_x0 + 1.5}] [expr {$well_y1 - 0.5}] 1
 
-# OUT trunks from the quad up to the bleed row, with CF on them
+# OUT trunks from the quad up to the bleed row
 foreach {net sign} {OUT_P -1 OUT_N 1} {
     set x [expr {$sign * $out_x}]
     set q [dict get $quad bands $net]
