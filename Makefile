@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/mixer_core.gds
 CORE_IMG := doc/img/mixer_core_layout.png
 CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
 
-.PHONY: all main rtl gds layout seq-bench unit test pending plots clean
+.PHONY: all main rtl gds layout seq-bench unit test pending plots crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -86,3 +86,18 @@ plots: rtl
 	$(SIGNOFF) sim signoff/mixer.toml main --corner tt
 	$(SIGNOFF) sim signoff/mixer.toml test --corner tt
 	$(PYTHON) tools/plot_datasheet.py
+
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSS       := $(BUILD)/crossings
+CROSS_AT    := --at vdd=1.71,1.89 --at temp=-20,85
+CROSS_WHOLE := main band ip3 test startup cmloop
+
+crossings: rtl layout
+	mkdir -p $(CROSS)
+	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_cold,ff_hot $(CROSS_AT) --out $(CROSS)/whole_pvt > $(CROSS)/whole_pvt.log 2>&1 || true
+	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_rc_low,ff_rc_high --out $(CROSS)/whole_rc > $(CROSS)/whole_rc.log 2>&1 || true
+	$(SIGNOFF) sim signoff/crossings/mixer_core_crossings.toml core --corner ss_cold,ff_hot $(CROSS_AT) --out $(CROSS)/core_pvt > $(CROSS)/core_pvt.log 2>&1 || true
+	$(SIGNOFF) sim signoff/crossings/mixer_core_crossings.toml core --corner ss_rc_low,ff_rc_high --out $(CROSS)/core_rc > $(CROSS)/core_rc.log 2>&1 || true
+	$(PYTHON) tools/crossings_table.py $(CROSS)/whole_pvt $(CROSS)/whole_rc $(CROSS)/core_pvt $(CROSS)/core_rc

@@ -49,5 +49,5 @@ Ed  drain  0  D  0  1
 Eg  gate   0  G  0  1
 Es  source 0  S  0  1
 Eb  body   0  B  0  1
-XM  drain gate source body sky130_fd_pr__pfet_01v8 W=592.5 L=0.25 nf=79 ad=171.825 as=171.825 pd=1230.82 ps=1230.82
+XM  drain gate source body sky130_fd_pr__pfet_01v8 W=562.5 L=0.35 nf=75 ad=163.125 as=163.125 pd=1168.5  ps=1168.5
 .ends probe_bleed

@@ -11,7 +11,7 @@ XMBIAS  IBIAS     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4   L=0.5 nf=1  ad=1.1
 XMTAIL1 tail1     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=32  L=0.5 nf=8  ad=9.28  as=9.28  pd=68.64  ps=68.64  $ 0.4 mA, 8x
 XMTAIL2 sink2     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=48  L=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ 0.6 mA, 12x
 XMTAIL3 sink3     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56 $ 1.6 mA, 32x
-XMTAIL4 tail4     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=384 L=0.5 nf=96 ad=111.36 as=111.36 pd=823.68 ps=823.68 $ fixed 4.8 mA of the output tail
+XMTAIL4 tail4     IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=48 ad=55.68 as=55.68 pd=411.84 ps=411.84 $ fixed 2.4 mA of the output tail
 XMTAILE amp_tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2   L=0.5 nf=1  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 25 uA error amplifier
 
 * ------------------------------------------------------------------------------
@@ -93,7 +93,10 @@ XRTOP5  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
 XRTOP6  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
 XRTOP7  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
 XRTOP8  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XMTAILC tail4     control  VSS VSS sky130_fd_pr__nfet_01v8 W=256 L=0.5 nf=64 ad=74.24 as=74.24 pd=549.12 ps=549.12 $ 3.2 mA trimmed by the loop
+* The loop controls most of the tail. With a fixed 4.8 mA, which the bias
+* scales to 7.2 mA at ff and 85 C, the output common mode could not rise to
+* RFCM plus 0.27 V at 1.71 V and RF common mode 1.15 V, and M1 kept 21 mV.
+XMTAILC tail4     control  VSS VSS sky130_fd_pr__nfet_01v8 W=448 L=0.5 nf=112 ad=129.92 as=129.92 pd=960.96 ps=960.96 $ about 5.6 mA set by the loop
 
 * ------------------------------------------------------------------------------
 * Output common-mode loop

@@ -32,9 +32,9 @@ set bias_l        0.5
 set bias_nf       3
 
 # bleed sources XM9 XM10
-set bleed_w       592.5
+set bleed_w       562.5
 set bleed_l       0.35
-set bleed_nf      79
+set bleed_nf      75
 set bleed_split   2
 
 # bleed diode XM12
