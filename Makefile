@@ -94,6 +94,8 @@ CROSS       := $(BUILD)/crossings
 CROSS_AT    := --at vdd=1.71,1.89 --at temp=-20,85
 CROSS_WHOLE := main band ip3 test startup cmloop
 
+# signoff sim exits 1 when a row misses, which a crossing may, so each run goes
+# on to the next. The table fails on any run that left a value out.
 crossings: rtl layout
 	mkdir -p $(CROSS)
 	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_cold,ff_hot $(CROSS_AT) --out $(CROSS)/whole_pvt > $(CROSS)/whole_pvt.log 2>&1 || true

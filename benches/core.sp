@@ -8,22 +8,21 @@
 * LO buffer figures at the quad gates
 * ------------------------------------------------------------------------------
 * Measured by `signoff sim signoff/mixer.toml lodrive --corner C` on the whole
-* circuit's schematic (swing peak to peak per side, edges 10 to 90%, output
-* resistance per side with the LO quiet, common mode as the mean above RFCM).
-* They move too much over the corners for one set, so the corner is told from
-* its supply (1.71, 1.80 or 1.89 V).
+* circuit with the extracted core (swing peak to peak per side, edges 10 to
+* 90%, output resistance per side with the LO quiet, common mode as the mean
+* above RFCM). They move too much over the corners for one set, so the corner
+* is told from its supply (1.71, 1.80 or 1.89 V).
 *
 *   corner    rise    fall    swing    Rout    CM above RFCM
 *             ps      ps      mV       ohm     mV
-*   ss_cold   158.9   125.9   530.0    90.6    280.4
-*   tt        139.9   120.8   681.7    78.5    273.8
-*   ff_hot    126.8   122.7   829.5    64.1    266.6
+*   ss_cold   160.2   133.2   533.6    90.6    280.1
+*   tt        141.0   128.1   686.4    78.5    273.6
+*   ff_hot    127.5   129.8   834.6    64.1    266.7
 *
 * The source ramps and swing below are set so that the gates, behind lo_rout,
 * show the measured figures (printed as lob_rise_ps, lob_fall_ps and
-* lob_swing_mv). The kickback of the quad adds about 2% to the swing. At
-* ss_cold the fall stays near 132 ps even from a 10 ps ramp, because lo_rout
-* and the gate capacitance set it there.
+* lob_swing_mv, within 8 ps and 1% of the table). The kickback of the quad
+* adds about 2% to the swing.
 .param corner_index = {vdd < 1.75 ? 0 : (vdd < 1.85 ? 1 : 2)}
 .param lo_rout   = {corner_index == 0 ? 90.6   : (corner_index == 1 ? 78.5   : 64.1)}
 .param lo_offset = {corner_index == 0 ? 0.2804 : (corner_index == 1 ? 0.2738 : 0.2666)}

@@ -62,3 +62,8 @@ def test_unknown_corner_fails():
 
 def test_missing_run_fails(tmp_path):
     assert crossings_table.main(["crossings_table.py", str(tmp_path)]) == 1
+
+
+def test_a_crossing_without_a_row_is_reported():
+    worst = table()
+    assert ("gain", "ff, 1.71 V, 85 C, R low, C low") in crossings_table.missing_cells(worst)

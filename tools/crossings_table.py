@@ -102,6 +102,14 @@ def worst(entries, bounds, known):
     return table
 
 
+def missing_cells(table):
+    """Rows that one run gave at some of its crossings and not at others,
+    which is a run that failed."""
+    rows = dict.fromkeys(row for row, _ in table)
+    places = dict.fromkeys(place for _, place in table)
+    return [(row, place) for row in rows for place in places if (row, place) not in table]
+
+
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
@@ -132,10 +140,14 @@ def main(argv):
     try:
         bounds = limits([ROOT / path for path in LIMITS])
         known = corners([ROOT / path for path in CORNERS])
-        entries = []
+        table = {}
         for folder in argv[1:]:
-            entries += values(Path(folder) / "spec" / "values.csv")
-        print(render(worst(entries, bounds, known), bounds), end="")
+            found = worst(values(Path(folder) / "spec" / "values.csv"), bounds, known)
+            missing = missing_cells(found)
+            if missing:
+                raise TableError(f"{folder}: no value for {', '.join(f'{row} at {place}' for row, place in missing)}")
+            table.update(found)
+        print(render(table, bounds), end="")
     except (OSError, TableError, tomllib.TOMLDecodeError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
