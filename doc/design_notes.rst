@@ -1,22 +1,24 @@
 =============================
 arrow-mixer design notes
-=============================
+========================
 
 1. Purpose
 ==========
 
-Each entry below is a design failure met while the first cut of the mixer was
-built, with its cause and the fix that was made. Figures are from schematic
-simulations at tt unless a corner is named. Those of sections 2 and 3 come
-from block testbenches run while each block was designed, which are not kept
-in the project. Those of section 4 come from the project's benches under
-``signoff sim``, on copies of the project that held each attempt.
+Each entry below is a design failure met while the mixer was built, with its
+cause and the fix that was made. Figures are at tt unless a corner is named.
+Sections 2.1 to 2.14 and 3.1 to 3.7 come from the first cut, on the
+schematic, partly from block testbenches that are not kept in the project.
+Sections 2.15 to 2.18, 3.8 to 3.11 and 4 come from the project's benches
+under ``signoff sim``, on copies of the project that held each change. Where
+the core was drawn by then, they say whether its extraction or its schematic
+was simulated; the other blocks are always schematic.
 
 2. Circuits
 ===========
 
 2.1 Reference started without its start-up device at ff_hot
-------------------------------------------------------------
+-----------------------------------------------------------
 
 With an all-lvt PMOS mirror the beta multiplier left its zero state 2.6 us
 after a 1 us ramp at ff_hot, with the start-up device removed. A
@@ -87,8 +89,9 @@ device is now at most 990 um wide.
 An open-loop level made by a PMOS follower on RFCM could not give a slope of
 one within the 0.15 V left above it, and it moved with the PMOS threshold over
 the corners. The LO buffer now holds a resistor division of its output common
-mode at RFCM with a small loop (84 degrees of phase margin at tt), which tracks
-the RF common mode within 16 mV at all three corners.
+mode at RFCM with a small loop, which tracks the RF common mode within 16 mV
+at all three corners. A first check by hand gave 84 degrees of phase margin
+at tt; the cmloop bench (section 4.3) gives 87.2 degrees.
 
 2.10 Too little gain to square a 0 dBm LO
 -----------------------------------------
@@ -137,6 +140,53 @@ the drain falls with the common mode. The tail was widened from one W 990
 device to two (42 mV) and then to three (58 mV), with the input diode and the
 bleed copy widened in step so that the currents stay as they were.
 
+2.15 IF buffer gain lost to body effect
+---------------------------------------
+
+The followers' bodies on VSS gave them a gain of 0.72 into 200 ohm, the
+largest loss of the signal path, and their threshold moved with the IF swing.
+Each follower now sits in its own p-well over deep n-well with its body on
+its source. The follower gain is 0.79 at tt (bench iffilter), the conversion
+gain rose by 0.95 dB at every corner, and the IIP3 at the pins rose by 0.9 dB
+at tt and ff_hot and fell by 0.45 dB at ss_cold, where the sinks carry only
+0.7 times their current against a larger swing. The well junctions are
+carried as capacitance estimates (section 3.8).
+
+2.16 Gain at ff_hot lost to the bleed sources
+---------------------------------------------
+
+At L 0.25 the bleed sources' output resistance shunted RL down to about
+335 ohm at ff_hot (411 ohm at tt), which cost 3.5 dB of gain there. At L 0.35
+and the same width the gain at ff_hot rose by 0.85 dB and the IIP3 fell by
+0.7 dB at ss_cold. Because RL carries only the difference of the gm and bleed
+currents, its drop, and with it the bleed sources' headroom, moves with the
+tail current: with 1.16 mA of bleed the bleed kept 37 mV above Vdsat at
+ff_hot with the RF common mode at 1.05 V, as read by a probe still drawn at
+L 0.25 (section 3.11). The bleed now carries 1.10 mA (75 fingers), which
+raised the gain by 0.1 dB and leaves 117 mV or more at every corner and
+window end on the extracted core.
+
+2.17 CF and the sum products
+----------------------------
+
+CF (35 fF across the load nodes) shunted the sum products near 2.7 GHz. The
+IF buffer's feedback capacitor (section 4.1) loads each load node with its
+full 1 pF at those frequencies, so CF was removed, which lowered the droop
+at IF 200 MHz by 0.25 dB and test_gain by 0.07 dB at ss_cold.
+
+2.18 LO common mode out of reach at a low supply
+------------------------------------------------
+
+At the crossing of ff, 85 C and 1.71 V with the RF common mode at 1.15 V the
+gm pair kept only 21 mV above Vdsat. The LO buffer's output stage had a fixed
+4.8 mA of tail, which the reference scales to about 7.2 mA there, so the
+common-mode loop ran out of range with the outputs at 1.36 V against the
+1.42 V it aims for, and the quad pulled the gm drains down to 0.64 V. The
+fixed part is now 2.4 mA and the loop controls the rest, which gives 54 mV
+there with no change at the three corners (phase margin 87.2 to
+88.4 degrees). The case is kept as rows headroom_m1_ff_low_supply and
+headroom_m2_ff_low_supply.
+
 3. Benches and tools
 ====================
 
@@ -171,8 +221,77 @@ ports (a warning only, with its outputs frozen), and ``reset`` before it hangs.
 The test bench therefore runs the test-mode transient and the 1.0 GHz
 conversion transient as two ngspice runs, joined by a short script.
 
-4. Open rows and their attempts
-===============================
+3.5 Test-mode input twice too large
+-----------------------------------
+
+The first test deck set the differential DC input to 80 mV, because the
+fixture splits its rfdc parameter into half a side, so the plateaus ran at
++-80 mV rather than +-40 mV. The gain figure was unaffected, since it is taken
+over the measured pin voltages, but the stimulus was not the one specified.
+The deck now sets rfdc to 40 mV and prints the measured step (79.1 mV).
+
+3.6 Noise input source without an AC value
+------------------------------------------
+
+ngspice refused the .noise run because the RF source named as its input had
+no AC value. The fixture's DC source of the positive side now carries ac 1,
+which no other analysis uses.
+
+3.7 Headroom from node voltages
+-------------------------------
+
+Once the core is drawn its devices are renumbered, so the headroom and
+quad-current probes now read copies of the core devices in the bench, whose
+terminals follow the labelled nets through unity VCVS. A first version took
+Vds as the difference of the drain and source nets and read 1.4 mV more
+headroom for M1 than before, because the kit's model places each device's
+drain and source resistance (nrd, nrs) inside it. The benches read the copy's
+own vds instead, which equals the core device's to 1e-15 V on the schematic.
+
+3.8 Deep n-well diodes slow every transient
+-------------------------------------------
+
+The kit's pw2dn and ps2dn diode models for the followers' wells made every
+whole-circuit transient about 2.3 times slower (36 against 15 s of CPU for
+the four runs of bench main at tt), through the tiny series resistance of
+the model. The wells are carried instead as fixed capacitors from the same
+models at their bias: 160 fF from each IF pin to VDD and 190 fF from VDD to
+VSS, for p-wells of 32 by 16 um. They are estimates, like the wire loads,
+until the IF buffer is drawn.
+
+3.9 Per-finger extraction 30 times slower
+-----------------------------------------
+
+Magic writes every finger of the drawn core as a device of its own (569
+devices), and one transient of bench main took about 2 minutes of CPU
+against 4 s on the schematic. tools/merge_fingers.py joins the fingers that
+share model, gate, body, length, width and the pair of drain and source nets
+into multi-finger devices of at most 990 um (15 devices), and leaves every
+extracted capacitor as it is. signoff checks that the joined netlist matches
+the schematic and holds Magic's capacitance. At tt the joined netlist gave
++3.591 dB of gain and 129.2 mV of M1 headroom against +3.603 dB and 129.0 mV
+for the per-finger one, at about 13 s of CPU a run.
+
+3.10 Core bench biased from a fixed current
+-------------------------------------------
+
+The first core bench fed 50 uA into the core's bias input at every corner,
+while the reference gives 35 uA at ss_cold and 75 uA at ff_hot. core_iip3
+then read 1.4 dB high at ss_cold, above the IIP3 of the core inside the whole
+circuit, though the row is meant to bound it. The bench now biases the core
+and the IF buffer from the reference itself.
+
+3.11 Probe left at an old size
+------------------------------
+
+The bench's probe of the bleed sources kept L 0.25 after the bleed moved to
+L 0.35, so main read the bleed headroom of another device. The probe test
+(tests/test_probes.py) caught it once the bleed width changed too. Every
+bleed headroom figure read before that fix is void; those in section 2.16
+and the README come from the corrected probe.
+
+4. Rows and aims, and their attempts
+====================================
 
 4.1 LO feedthrough at ff_hot
 ----------------------------
@@ -215,21 +334,62 @@ No attempt cleared both feedthrough rows with margin while keeping the gain,
 and none was taken into the circuit. The LO buffer change of 2.13 then added
 devices ahead of the core in the netlist, which re-drew the mismatch of every
 later device, and the 20 samples now pass with a worst of -35.5 dBc at ff_hot
-(sample 9, after the changes of section 4.2). The design did not gain the missing 4 dB of filtering, so the
-margin is not shown. The next step combines a second pole placed where it acts
-(capacitance at the follower gates or across the load nodes, near 0.7 pF)
-with a wider gm pair, and rechecks the 1.8 GHz gain and IIP3.
+(sample 9, after the changes of section 4.2). That pass came from a re-draw
+of the mismatch and not from the missing 4 dB of filtering, so the margin was
+not shown, and on 60 samples the worst was -31.9 dBc at ff_hot and -29.4 dBc
+with -1 mV of driver offset (Design review of the architecture plan,
+finding 12).
 
-The offset bench (row offset_sigma) now splits the input offset at the RF
-pins by source on the 60 fixed-seed samples of each corner, with the LO
-stopped and the quad held in POS and NEG through the test pins. The mixer is
-the first instance with kit devices in both the offset and the feed decks, so
-a seed draws the same mismatch in both. The largest offsets are those of
-sample 44 (2.68 mV at tt, 2.84 mV at ff_hot) and sample 9 (1.86 and
-1.91 mV). Sample 9 gives the worst feedthrough of the 20-sample runs, and
-sample 44 the miss with -1 mV of driver offset on 60 samples (Design review
-of the architecture plan, finding 12). The sigma of each share over the 60
-samples (schematic) is given in the table below.
+A MIM at the follower gate could not add that filtering: the follower
+bootstraps the gate, and a larger gate capacitor loads the first pole at
+100 MHz as much as it filters at 0.9 GHz (finding 17). The fix turns the IF
+buffer input into a unity-gain Sallen-Key section. A capacitor CK from each
+follower output back to its load node loads the node by only (1 - a) of its
+value at the IF, where the gate follows, and by all of it at the LO, where
+it does not. The attempts below were made on copies of the project that
+held the first trial of sections 2.15 and 2.16 (followers in isolated
+p-wells, bleed at L 0.35, and Rg at 50 ohm, which was later dropped for its
+IIP3), on the schematic core with its wire estimates, and read with the AC
+deck that is now bench iffilter: the rejection is the response at 0.9 GHz against 100 MHz at
+ff_hot, where it is least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CK
+     - rejection at 0.9 GHz, ff_hot
+     - loss at 100 MHz, ss_cold
+     - droop at 200 MHz against 100 MHz, ss_cold
+   * - none
+     - 8.5 dB
+     - 0.53 dB
+     - 1.32 dB
+   * - 0.3 pF
+     - 10.1 dB
+     - 0.50 dB
+     - 1.33 dB
+   * - 0.6 pF
+     - 12.0 dB
+     - 0.48 dB
+     - 1.37 dB
+   * - 1.0 pF (kept)
+     - 15.0 dB
+     - 0.46 dB
+     - 1.50 dB
+
+With CK of 1.0 pF, on the extracted core, the worst of 60 samples is
+-37.7 dBc at ff_hot (sample 10) and -35.0 dBc with +1 mV of driver offset,
+which meets the project's aim of -33 dBc with 2 dB to spare, and the worst at
+tt and ss_cold is -43.4 and -49.0 dBc. The notch that CK's feed-forward puts near the LO moves with
+the corner (bench iffilter gives 20.0 dB at tt and 25.5 dB at ss_cold), so
+the design is held at ff_hot, where it lies furthest above 0.9 GHz.
+
+The offset bench (row offset_sigma) splits the input offset at the RF pins
+by source on the 60 fixed-seed samples of each corner, with the LO stopped
+and the quad held in POS and NEG through the test pins. The mixer is the
+first instance with kit devices in both the offset and the feed decks, so a
+seed draws the same mismatch in both. The sigma of each share over the 60
+samples, on the extracted core, is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -240,27 +400,27 @@ samples (schematic) is given in the table below.
      - Rs
      - gate network
    * - tt
-     - 0.882 mV
-     - 0.876 mV
-     - 0.264 mV
+     - 0.93 mV
+     - 0.82 mV
+     - 0.28 mV
      - below 1 pV
    * - ss_cold
-     - 0.874 mV
-     - 0.878 mV
-     - 0.207 mV
+     - 0.89 mV
+     - 0.82 mV
+     - 0.22 mV
      - below 1 pV
    * - ff_hot
-     - 0.907 mV
-     - 0.878 mV
-     - 0.348 mV
+     - 0.99 mV
+     - 0.83 mV
+     - 0.37 mV
      - below 1 pV
 
 The gate network adds no offset, because the attenuator carries no DC current
 with the pins at the same voltage, and its mismatch only scales the gain.
-The sigma of 0.91 mV meets the 1.33 mV budget (Wide-Band Down-Conversion
-Mixer: Architecture, section 4.4), but that budget assumed 12 dB of filtering
-that the IF chain does not give, so the row alone does not show the
-feedthrough margin.
+The largest offset of the 180 samples is 2.66 mV (ff_hot). The sigma meets
+the 1.33 mV budget (Wide-Band Down-Conversion Mixer: Architecture,
+section 4.4), and the filtering of the IF chain now exceeds the 12 dB that
+the budget assumed at every corner, so the feedthrough rows show the margin.
 
 4.2 Test-mode gain at ss_cold
 -----------------------------
@@ -343,38 +503,289 @@ ss_cold and ff_hot. The gain at ff_hot fell from +2.35 to +1.58 dB, because
 the shorter bleed devices have a lower output resistance. The static LO swing
 at ss_cold is 0.255 V per side, close to the 0.25 V aimed at.
 
+The corners step then removed CF and the followers' body effect (sections
+2.15 and 2.17), which cut the IF loss at 100 MHz. On the extracted core
+test_gain is +0.86, +1.09 and +0.73 dB at tt, ss_cold and ff_hot, within the
+project's aim of 1.2 dB, and +1.31 dB at the slowest crossing (section 4.5).
+
 4.3 Breaking the LO common-mode loop
 ------------------------------------
 
 A first loop check of the LO buffer showed a false -78 degrees of phase
 margin, because the loop was broken at the gate of the controlled tail, which
-removed that gate's several picofarads from the error amplifier's output. The
-loop is now broken at the error amplifier's input with a 7 fF stand-in for
-that gate, and shows 87 to 89 degrees over the three corners.
+removed that gate's several picofarads from the error amplifier's output. A
+second check broke it at the error amplifier's input with a 7 fF stand-in for
+that gate and showed 87 to 89 degrees. The cmloop bench now leaves the loop
+closed: it inserts Tian's probe (a series voltage and a shunt current
+injection, two AC runs) at the sense gate of a copy of the netlist, with
+every load in place, and gives 87.2 to 88.4 degrees at the three corners and
+at least 86.2 degrees at the crossings.
 
-3.5 Test-mode input twice too large
------------------------------------
+4.4 IF band at 200 MHz (project aim)
+------------------------------------
 
-The first test deck set the differential DC input to 80 mV, because the
-fixture splits its rfdc parameter into half a side, so the plateaus ran at
-+-80 mV rather than +-40 mV. The gain figure was unaffected, since it is taken
-over the measured pin voltages, but the stimulus was not the one specified.
-The deck now sets rfdc to 40 mV and prints the measured step (79.1 mV).
+The project aims at a gain at IF 50 and 200 MHz within 1 dB of the gain at
+100 MHz (LO 1.3 GHz, bench ifband). The aim is met at 50 MHz everywhere and
+at 200 MHz at ff_hot (-0.66 dB), and missed at tt (-1.00 dB) and ss_cold
+(-1.47 dB), on the extracted core. The load-node pole gives about 1.0 dB of
+it at ss_cold by itself: RL in parallel with the bleed sources' output
+resistance (about 500 ohm there) against about 1 pF of bleed and quad drains,
+wiring and CK's share. The attempts below were run at ss_cold and ff_hot, on
+the extracted core unless noted.
 
-3.6 Noise input source without an AC value
-------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-ngspice refused the .noise run because the RF source named as its input had
-no AC value. The fixture's DC source of the positive side now carries ac 1,
-which no other analysis uses.
+   * - Attempt
+     - droop at 200 MHz, ss_cold
+     - gain at 1.4 GHz, ss_cold
+     - lo_feedthrough, lo_feedthrough_offset at ff_hot
+   * - as kept
+     - -1.47 dB
+     - +3.45 dB
+     - -37.7, -35.0 dBc
+   * - 1. gate MIMs of the IF buffer removed
+     - -1.27 dB
+     - +3.51 dB
+     - -36.4, -33.7 dBc
+   * - 2. CK 0.8 pF instead of 1.0 pF
+     - -1.40 dB
+     - +3.44 dB
+     - -36.1, -33.4 dBc
+   * - 3. RL 445 ohm instead of 500 ohm (schematic core, against -1.32 dB
+       and +3.60 dB for the kept circuit on the schematic)
+     - -1.16 dB
+     - +2.88 dB
+     - not run
 
-3.7 Headroom from node voltages
--------------------------------
+Each attempt gains less than half of the 0.47 dB missing at ss_cold and
+spends either the LO feedthrough margin over the project's -33 dBc aim or
+0.7 dB of gain for it, so none was kept. Meeting the aim needs a lower
+load-node capacitance at the same RL, which the bleed sources' width sets;
+the item stays in signoff/pending with its figure.
 
-Once the core is drawn its devices are renumbered, so the headroom and
-quad-current probes now read copies of the core devices in the bench, whose
-terminals follow the labelled nets through unity VCVS. A first version took
-Vds as the difference of the drain and source nets and read 1.4 mV more
-headroom for M1 than before, because the kit's model places each device's
-drain and source resistance (nrd, nrs) inside it. The benches read the copy's
-own vds instead, which equals the core device's to 1e-15 V on the schematic.
+4.5 Test-mode gain at the slow hot crossing (project aim)
+---------------------------------------------------------
+
+At ss, 85 C and 1.71 V test_gain is +1.31 dB, within the specification's
+1.5 dB and above the project's aim of 1.2 dB at every crossing. The LO
+buffer's edges are slowest there, so the switching loss at LO 0.9 GHz that
+the conversion gain carries and test mode does not is largest. The case is
+kept as row test_gain_ss_hot, and the aim stays in signoff/pending.
+
+5. Crossings of the specification's ranges
+==========================================
+
+Each block's shortest benches were run once, outside CI, at every
+combination of ss and ff with 1.71 and 1.89 V and -20 and 85 C (the passives
+following the process, high with ss and low with ff), and at ss with the
+passives low and ff with them high, by ``make crossings``. It runs
+``signoff sim`` on signoff/crossings/mixer_crossings.toml (benches main,
+band, ip3, test, startup and cmloop) and on
+signoff/crossings/mixer_core_crossings.toml (bench core), and
+tools/crossings_table.py printed the table below from their values.csv. The
+core is extracted in every run and the other blocks are schematic. Each cell
+is the worst value of the row at that crossing, over the RF common-mode
+window where the row has one. The core bench takes its LO drive figures from
+the supply, so at a crossing it uses those of the corner with that supply.
+
+Before the LO buffer change of section 2.18, headroom_m1 and headroom_m2 were
+21 and 20 mV at ff, 1.71 V, 85 C with the RF common mode at 1.15 V. That case
+and the slow hot case of section 4.5 are kept as rows of
+signoff/mixer.toml. No other row misses at any crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 1.71 V, -20 C, R high, C high
+     - ss, 1.89 V, -20 C, R high, C high
+     - ss, 1.71 V, 85 C, R high, C high
+     - ss, 1.89 V, 85 C, R high, C high
+     - ff, 1.71 V, -20 C, R low, C low
+     - ff, 1.89 V, -20 C, R low, C low
+     - ff, 1.71 V, 85 C, R low, C low
+     - ff, 1.89 V, 85 C, R low, C low
+     - ss, 1.71 V, -20 C, R low, C low
+     - ff, 1.89 V, 85 C, R high, C high
+   * - iip3
+     - at least 5
+     - 6.977
+     - 6.994
+     - 8.838
+     - 9.664
+     - 8.782
+     - 8.933
+     - 8.297
+     - 10.43
+     - 8.932
+     - 9.257
+   * - gain
+     - at least 0
+     - 3.454
+     - 3.625
+     - 2.616
+     - 2.963
+     - 4.248
+     - 4.41
+     - 3.072
+     - 3.53
+     - 4.079
+     - 3.121
+   * - flatness
+     - -3 to 3
+     - -1.149
+     - -1.069
+     - -1.435
+     - -1.247
+     - -0.7941
+     - -0.7247
+     - -1.132
+     - -0.9309
+     - -0.827
+     - -1.241
+   * - test_gain
+     - -1.5 to 1.5
+     - 1.085
+     - 1.02
+     - 1.314
+     - 1.167
+     - 0.6433
+     - 0.5894
+     - 0.9072
+     - 0.7332
+     - 0.667
+     - 1.14
+   * - main_typical
+     - at least 0
+     - 3.454
+     - 3.625
+     - 2.616
+     - 2.963
+     - 4.248
+     - 4.41
+     - 3.072
+     - 3.53
+     - 4.079
+     - 3.121
+   * - main_corners
+     - at least 0
+     - 3.454
+     - 3.625
+     - 2.616
+     - 2.963
+     - 4.248
+     - 4.41
+     - 3.072
+     - 3.53
+     - 4.079
+     - 3.121
+   * - startup
+     - at most 5
+     - 1.099
+     - 0.7561
+     - 0.6781
+     - 0.5278
+     - 0.8183
+     - 0.5875
+     - 0.5158
+     - 0.4208
+     - 1.014
+     - 0.4544
+   * - lo_cm_stability
+     - at least 60
+     - 87.48
+     - 86.24
+     - 88.56
+     - 87.36
+     - 87.45
+     - 86.21
+     - 89.33
+     - 88.38
+     - 88.25
+     - 86.44
+   * - iip3_stretch (stretch)
+     - at least 10
+     - 6.977 (missed)
+     - 6.994 (missed)
+     - 8.838 (missed)
+     - 9.664 (missed)
+     - 8.782 (missed)
+     - 8.933 (missed)
+     - 8.297 (missed)
+     - 10.43
+     - 8.932 (missed)
+     - 9.257 (missed)
+   * - rfcm_window_gain
+     - at least 0
+     - 3.419
+     - 3.536
+     - 2.458
+     - 2.916
+     - 4.216
+     - 4.339
+     - 2.761
+     - 3.495
+     - 4.048
+     - 3.085
+   * - rfcm_window_iip3
+     - at least 5
+     - 6.867
+     - 6.758
+     - 8.314
+     - 9.504
+     - 8.698
+     - 8.63
+     - 6.858
+     - 9.957
+     - 8.811
+     - 9.166
+   * - headroom_m1
+     - at least 50
+     - 150.3
+     - 188.6
+     - 83.05
+     - 116.6
+     - 126.7
+     - 146.4
+     - 54.3
+     - 68.26
+     - 131.9
+     - 104.2
+   * - headroom_m2
+     - at least 50
+     - 151
+     - 188.5
+     - 82.64
+     - 117.2
+     - 126
+     - 146.8
+     - 53.78
+     - 67.83
+     - 131.4
+     - 103.7
+   * - headroom_m7
+     - at least 50
+     - 157.9
+     - 153.8
+     - 94.52
+     - 90.86
+     - 147.6
+     - 142.4
+     - 60.22
+     - 55.72
+     - 104
+     - 134.3
+   * - core_iip3
+     - at least 5
+     - 8.47
+     - 7.674
+     - 9.736
+     - 8.72
+     - 9.382
+     - 9.342
+     - 8.395
+     - 10.35
+     - 9.617
+     - 9.099

@@ -10,9 +10,11 @@ reviewers who had not written it. They worked concrete failing cases through
 the plan by hand from the kit's model files, with no circuit simulation, and
 the plan was revised for every finding below. No limit of the specification
 was eased. This table keeps each finding, its fix and the run of this project
-that covers it. Every run named here is a schematic run of
-``signoff run signoff/mixer.toml``. A run named as "not yet" has not been
-made.
+that covers it. Every run named here is a run of
+``signoff run signoff/mixer.toml`` (whole circuit) or
+``signoff run signoff/mixer_core.toml`` (the drawn core alone). In both the
+core is simulated from its extracted layout and the other blocks from their
+schematics. A run named as "not yet" has not been made.
 
 2. Findings
 ===========
@@ -36,8 +38,9 @@ The findings are listed below in the order in which they were raised.
      - serious
      - The bleed sources feed the load nodes beside RL, so the quad carries
        the whole 2.0 mA per side.
-     - ip3 bench at every corner on the schematic, which prints the minimum
-       current of each quad pair; the extracted core not yet.
+     - ip3 bench at every corner on the extracted core, which prints the
+       minimum current of each quad pair (read from probe copies of the quad
+       devices in the bench).
    * - 2
      - The LO feedthrough budget took 0.7 mV for the gm pair where the kit's
        mismatch gives 1.22 mV at 40 um2, and left out Rs and the bleed
@@ -46,9 +49,10 @@ The findings are listed below in the order in which they were raised.
      - A second IF pole at the IF buffer input relaxes the offset to 4.4 mV.
        The gm pair is 80 um2 or more per device, Rs is wide, and the bleed
        current is no longer switched. Budget sigma 0.91 mV against 1.33 mV.
-     - feed bench with 20 mismatch samples at every corner, and row
-       offset_sigma, whose offset bench splits the input offset by source on
-       60 samples at every corner (0.91 mV at ff_hot).
+     - rows lo_feedthrough and lo_feedthrough_offset with 60 mismatch
+       samples at every corner (worst -37.7 and -35.0 dBc at ff_hot), and
+       row offset_sigma, whose offset bench splits the input offset by
+       source on the same 60 samples (0.99 mV at ff_hot).
    * - 3
      - IIP3 was budgeted at tt. At ss_cold the reference gives 0.61 to 0.76
        of the bias while the IF buffer still carries 1.66 mA peak into
@@ -57,8 +61,8 @@ The findings are listed below in the order in which they were raised.
      - IIP3 is budgeted at ss_cold, the gain target is +4.4 dB (RL 500 ohm),
        and the IF buffer runs 4.5 mA per side. The ip3 bench prints the IIP3
        at the core load nodes beside the one at the pins.
-     - ip3 bench at every corner with both IIP3 figures (+7.73 dBm at the
-       pins at ss_cold, schematic).
+     - ip3 bench at every corner with both IIP3 figures (+6.98 dBm at the
+       pins at ss_cold, extracted core, IF buffer schematic).
    * - 4
      - Thresholds were 0.2 V low, body effect and the LO crossing were
        missing, and drops were unscaled. At ss_cold the tail drain had
@@ -158,8 +162,141 @@ Each was run or entered as listed below.
      - serious
      - The pin table limits the driver's differential offset to 1 mV, and a
        project row runs the feed bench with +1 mV and -1 mV at every corner.
-       Its worst sample is -31.8 dBc at ff_hot, on a set of draws that no
-       longer holds the 3.4-sigma gm pair step of the first cut (-27.2 dBc),
-       so the margin is not yet shown, and the internal offset is not yet
-       sized for what the 1 mV leaves of the budget.
-     - row lo_feedthrough_offset, 20 samples at every corner
+       The second-order IF filter of finding 17 gives the margin that the
+       first cut lacked.
+     - row lo_feedthrough_offset, 60 samples at every corner (worst
+       -35.0 dBc at ff_hot, sample 10)
+
+4. Review of the first cut
+==========================
+
+The first cut (every block on transistors, schematic, three corners) was read
+as at a design review, with extra runs at 60 mismatch samples and across the
+IF band. The failing cases below are those runs' figures on the first cut's
+schematic. The fixes were made in the corners step, and the runs that cover
+them are on the current circuit with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - On 60 fixed-seed samples the worst LO feedthrough was -31.9 dBc at
+       ff_hot, and -29.4 dBc with -1 mV of driver offset (sample 44), a miss.
+       20 samples had hidden it, and a re-ordered netlist moved the worst of
+       20 from -29.1 to -35.5 dBc. The follower bootstrapped its gate, so the
+       IF buffer's RC filtered little at 0.9 GHz.
+     - serious
+     - The locked row takes 60 samples. The IF buffer input became a
+       unity-gain Sallen-Key section whose 1 pF feedback capacitor loads the
+       load node fully only above the IF (design notes, section 4.1). The
+       offset bench splits the input offset by source.
+     - rows lo_feedthrough (-37.7 dBc) and lo_feedthrough_offset
+       (-35.0 dBc), 60 samples at every corner; row offset_sigma
+   * - 13
+     - The load nodes carried about 1.2 pF at ss_cold, mostly the bleed
+       drains, which put the first IF pole near 210 MHz. test_gain was
+       +1.35 dB at ss_cold, and the gain at IF 200 MHz was 1.3 dB below the
+       gain at 100 MHz at tt (1.7 dB at ss_cold).
+     - serious for test_gain
+     - CF was removed (the feedback capacitor shunts the sum products
+       instead), the followers lost their body effect, and the second pole
+       gained a low-loss passband. The IF band is printed on transistors.
+     - row test_gain at every corner (+1.09 dB at ss_cold) and at the slow
+       hot crossing (row test_gain_ss_hot, +1.31 dB); bench ifband, whose
+       200 MHz figure (-1.47 dB at ss_cold) misses the project's 1 dB aim
+       and is listed in pending
+   * - 14
+     - Gain at 1.4 GHz was +1.6 to +2.1 dB over the corners before the
+       drawn core's wiring was extracted.
+     - serious for the extracted rows
+     - The followers sit in isolated p-wells with their bodies on their
+       sources (+0.95 dB), and the bleed sources moved to L 0.35 with a
+       lower current (+0.8 dB at ff_hot).
+     - rows gain and main_corners on the extracted core (worst +3.45 dB at
+       ss_cold, +2.62 dB at the slowest crossing)
+   * - 15
+     - The LO buffer's output common-mode loop is a feedback amplifier, and
+       no row judged its stability.
+     - serious (specification)
+     - Locked row lo_cm_stability. The cmloop bench measures the loop by
+       Tian's method at the error amplifier's sense gate, with every load
+       in place.
+     - row lo_cm_stability at every corner (87.2 to 88.4 degrees) and at
+       every crossing (at least 86.2 degrees)
+   * - 16
+     - The reference moves every bias current from about 0.7 (ss_cold) to
+       1.5 (ff_hot) of tt, so power at the fast corner is well above the tt
+       figure.
+     - minor (the power row is at tt)
+     - The datasheet gives power at every corner.
+     - power bench at tt (41.6 mW, row power), and at ss_cold and ff_hot
+       outside the row (27.9 and 63.8 mW)
+
+5. Review of the plan for the corners and the drawn core
+========================================================
+
+One reviewer read the revised plan, the circuits and the benches for faults
+between the next steps' parts, by hand arithmetic and no simulation, except
+where a case names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A MIM at the follower gate behind 840 ohm, driven from the load
+       node's 500 ohm, interacts with the first section, so the poles cannot
+       be placed together. With 2.2 kohm and 35 fF the worst of 60 samples
+       at ff_hot was -37.0 dBc but the gain at 100 MHz fell 0.8 dB and
+       test_gain reached +2.3 dB at ss_cold. The filter bought about 6 dB at
+       0.9 GHz per dB at 100 MHz.
+     - serious
+     - No series resistor was raised. The 100 MHz loss was won back first
+       (followers without body effect, CF removed), and the second pole is
+       a Sallen-Key section. Bench iffilter gives 20.0 dB of rejection at
+       0.9 GHz against 100 MHz at tt and 15.1 dB at ff_hot, against 11.7
+       and 9.7 dB for the first cut, while the loss at 100 MHz fell from
+       0.50 to 0.28 dB at tt.
+     - feed and test benches at 60 samples and every corner, as in finding 12
+   * - 18
+     - With the tail split off the drawn core, its 6 mA strap (ff_hot) is
+       unmodelled in a capacitance-only extraction, and 1.3 ohm takes all
+       8 mV of M7's headroom at ff_hot and an RF common mode of 1.05 V.
+     - serious
+     - The drawn core keeps the tail. Six 3 um metal3 straps join the three
+       tail rows to a metal2 and metal3 strap under the Rs row.
+     - row headroom_m7 on the extracted core (55.7 mV at ff_hot and 1.05 V).
+       The extraction holds no wire resistance, so the strap's drop is not
+       simulated.
+   * - 19
+     - A core "alone" without its tail and bleed needs ideal sources at its
+       ports, which remove the bleed's IIP3 limit and its output resistance.
+     - serious
+     - The whole mixer_core is drawn. The core bench drives it from bench
+       sources, loads it with the IF buffer and biases it from the
+       reference itself (a fixed 50 uA read its IIP3 1.4 dB high at
+       ss_cold).
+     - row core_iip3 of signoff/mixer_core.toml (worst +8.47 dBm at
+       ss_cold)
+   * - 20
+     - Extracted devices are renumbered, so the @m probes of main, ip3 and
+       noise void every run once the layout key is set.
+     - serious
+     - The benches read labelled nets and take Vds, Vdsat and the quad
+       currents from probe devices in the bench whose terminals follow the
+       core's nets. A unit test checks that the probes equal the core's
+       devices and that no deck reads a device inside the core.
+     - every whole-circuit row on the extracted core; tests/test_probes.py,
+       which caught a bleed probe left at L 0.25 after the bleed moved to
+       L 0.35
