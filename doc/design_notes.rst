@@ -1,6 +1,6 @@
 =============================
 arrow-mixer design notes
-========================
+=============================
 
 1. Purpose
 ==========
