@@ -13,8 +13,9 @@ degeneration and a resistive gate attenuator, so the signal path holds no
 inductor or LC network. The IP runs from 1.71 to 1.89 V at -20 to 85 C.
 
 The measured figures of this release, with the run that made each, are in
-section 2 of the README. They come from schematic simulation; the core is not
-yet drawn.
+section 2 of the README. They come from simulation of the core's extracted
+layout with the LO buffer, the IF buffer and the reference on their
+schematics.
 
 2. Operation
 ============
@@ -27,18 +28,27 @@ feed each gate of the gm pair, and a shunt Rsh of 1.6 kohm between the gates
 forms the attenuator with them. The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
 carries 2 mA per side through 50 ohm source resistors to a common 4 mA tail
 of three devices. The quad M3 to M6 (W 150 L 0.35) switches the pair's
-current between the two 500 ohm loads, and PMOS bleed sources feed 1.16 mA
-into each load node, so the quad carries the whole 2 mA while RL drops only
-0.4 V. A 35 fF CF across the load nodes and the IF buffer's input RC (840 ohm
-with the follower gate) set the two IF poles, and NMOS source followers of
-4.5 mA drive the 200 ohm load.
+current between the two 500 ohm loads, and PMOS bleed sources (L 0.35) feed
+1.10 mA into each load node, so the quad carries the whole 2 mA while RL
+drops about 0.42 V (load nodes at 1.38 V at tt).
+
+The IF buffer's input is a unity-gain Sallen-Key low-pass. An 840 ohm
+resistor leads from each load node to its follower's gate, and a 1 pF
+capacitor CK feeds the follower output back to the load node. At the IF the
+gate follows and CK loads the node by only a fifth of its value, while at the
+LO and the sum products it loads the node fully. The response from the load
+nodes to the IF pins loses 0.28 dB at 100 MHz and rejects the LO at 0.9 GHz
+by 20.0 dB against 100 MHz at tt (15.1 dB at ff_hot, bench iffilter). The
+NMOS source followers of 4.5 mA sit in isolated p-wells with their bodies on
+their sources, which gives them a gain of 0.79 into the 200 ohm load.
 
 2.2 LO path
 -----------
 
 The LO pins see an on-chip 100 ohm termination and 0.8 pF coupling capacitors.
 Four CML stages limit the LO, and the last stage drives the quad gates
-directly. Its common mode is held by a small loop at the RF common mode plus
+directly. The output stage's tail is 2.4 mA fixed and the rest set by the
+loop. Its common mode is held by that loop at the RF common mode plus
 0.27 V, which the core brings out as the midpoint of Rsh (RFCM), so the gm
 pair keeps its drain headroom across the accepted RF common-mode window.
 
@@ -58,11 +68,12 @@ Block          Branches                                          Current
 =============  ===============================================  ==========
 bias_ref       core, cascode bias, three outputs, start-up       0.3 mA
 lo_buffer      four CML stages, output stage 8.0 mA, CM loop     about 10 mA
-mixer_core     4.0 mA tail (1.6 mA in RL, 2.4 mA from bleeds)    4.0 mA
+mixer_core     4.0 mA tail (1.8 mA in RL, 2.2 mA from bleeds)    4.0 mA
 if_buffer      two followers                                     9.0 mA
 =============  ===============================================  ==========
 
-The measured supply current of the whole IP at tt is 23.0 mA (41.3 mW).
+The measured supply current of the whole IP is 23.1 mA (41.6 mW) at tt,
+16.3 mA (27.9 mW) at ss_cold and 33.8 mA (63.8 mW) at ff_hot (power bench).
 
 3. Test mode
 ============
@@ -113,8 +124,7 @@ TEST_EN, TEST_CLK               CMOS, 10 MHz clock
 The noise figure is an estimate from .noise with the quad frozen in the POS
 state through the test pins, plus 3.92 dB for the folding of white noise by a
 square-wave LO; ngspice has no periodic noise analysis. The IIP3 at -15 dBm a
-tone is +10.14 dBm at tt on the schematic. The ip3 deck run once outside CI
-at tt on the schematic with
-arf1 = arf2 = 0.0452 V and 0.0254 V (-20 and -25 dBm a tone) gave +10.44 and
-+10.53 dBm, so the figure at -15 dBm sits slightly below the cubic
-asymptote.
+tone is +9.19 dBm at tt and +6.98 dBm at ss_cold on the extracted core. The
+IP3-against-level sweeps are left to the behavioural model, which is not yet
+built. The gain at IF 200 MHz is 1.00 dB (tt) to 1.47 dB (ss_cold) below the
+gain at 100 MHz, and the IF buffer is not yet drawn.

@@ -29,7 +29,7 @@ def finish(figure, axes, unit, what, bench, name):
     """Label the IF trace and name the run that made the figure."""
     axes.set_ylabel("IF_P - IF_N (mV)")
     axes.set_xlabel(f"time ({unit})")
-    figure.suptitle(f"{what}\nschematic, bench {bench} at tt "
+    figure.suptitle(f"{what}\nextracted core, other blocks schematic, bench {bench} at tt "
                     f"(signoff sim signoff/mixer.toml {bench} --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / name, dpi=90)
