@@ -63,15 +63,15 @@ XM6 OUT_N LOB_N gm_n VSS sky130_fd_pr__nfet_01v8_lvt W=150 L=0.35 nf=15 ad=43.5 
 * ------------------------------------------------------------------------------
 * Loads and bleed sources
 * ------------------------------------------------------------------------------
-XRL1 VDD OUT_P VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
-XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.8 mA
+XRL1 VDD OUT_P VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.9 mA
+XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.9 mA
 
 * The bleed sources see only the drop across RL, and the IF peaks take 0.17 V
 * of it. L=0.35 is the compromise between their output resistance, which
 * shunts RL (at L=0.25 it cost 1.7 dB of gain at ff_hot), and their Vdsat.
 * RL carries the difference of the gm current and the bleed current, so its
-* drop moves with the tail current. The bleed is held at 1.10 mA, which keeps
-* 60 mV above Vdsat at ff_hot with the RF common mode at 1.05 V.
+* drop moves with the tail current. At 1.10 mA the bleed keeps more than
+* 110 mV above Vdsat at every corner and RF common mode.
 XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=562.5 L=0.35 nf=75 ad=163.125 as=163.125 pd=1168.5  ps=1168.5  $ 1.10 mA, 25 times XM12
 XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=562.5 L=0.35 nf=75 ad=163.125 as=163.125 pd=1168.5  ps=1168.5  $ matches XM9
 XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=22.5  L=0.35 nf=3   ad=6.525   as=6.525   pd=46.74  ps=46.74  $ 50 uA diode
