@@ -15,6 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ngspice_log import BenchError, figures, trouble  # noqa: F401
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mixer_top.spice"
 
@@ -23,17 +25,9 @@ PROBE_NODE = "cm_probe"
 PROBE_PATH = "xmixer.xlobuf"
 SWEEP = "dec 20 1 20g"
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-TROUBLE = re.compile(r"^\s*(?:error\b|fatal\b)|\bfailed!|Transient op|simulation\(s\) aborted|Timestep too small",
-                     re.IGNORECASE | re.MULTILINE)
-
 # The loop must hold the quad gates near RFCM plus 0.27 V, or the small-signal
 # figures belong to some other operating point.
 OFFSET_WINDOW_MV = (170.0, 370.0)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -121,30 +115,6 @@ print lob_cm_v lob_offset_mv
 # ------------------------------------------------------------------------------
 # Data reading
 # ------------------------------------------------------------------------------
-def figures(text, wanted):
-    """The last value printed as 'name = number' for each wanted name."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1].lower() in wanted:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise BenchError(f"the log prints {match[1]} as {match[2]!r}, which is no number") from None
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BenchError(f"the log prints no value for {', '.join(missing)}")
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        raise BenchError(f"the log prints a value that is not finite for {', '.join(bad)}")
-    return found
-
-
-def trouble(text):
-    """Lines of an ngspice log that void its results."""
-    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-
-
 def read_run(path):
     """Frequency, probe voltage and probe current of one wrdata table."""
     path = Path(path)
