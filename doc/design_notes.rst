@@ -567,11 +567,44 @@ the item stays in signoff/pending with its figure.
 4.5 Test-mode gain at the slow hot crossing (project aim)
 ---------------------------------------------------------
 
-At ss, 85 C and 1.71 V test_gain is +1.31 dB, within the specification's
-1.5 dB and above the project's aim of 1.2 dB at every crossing. The LO
-buffer's edges are slowest there, so the switching loss at LO 0.9 GHz that
-the conversion gain carries and test mode does not is largest. The case is
-kept as row test_gain_ss_hot, and the aim stays in signoff/pending.
+At ss, 85 C and 1.71 V test_gain is +1.31 dB on the extracted core, within
+the specification's 1.5 dB and above the project's aim of 1.2 dB at every
+crossing. The LO buffer's edges are slowest there, so the switching loss at
+LO 0.9 GHz that the conversion gain carries and test mode does not is
+largest, and the gate RC at 1.0 GHz adds to it. The attempts below were run
+at that crossing on copies of the project. The first two ran on the core's
+schematic, which gives +1.20 dB against the extracted core's +1.31 dB, and
+the last two on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - test_gain
+     - IIP3 at the crossing
+     - power at the crossing
+   * - as kept (schematic core)
+     - +1.20 dB
+     - +8.85 dBm
+     - 34.0 mW
+   * - 1. Rg 75 ohm instead of 100 ohm (schematic core)
+     - +1.07 dB
+     - +8.38 dBm
+     - 34.0 mW
+   * - 2. LO output stage with 3.2 mA fixed instead of 2.4 mA
+     - +1.31 dB
+     - +8.82 dBm
+     - 34.0 mW
+   * - 3. LO third stage loads of 400 ohm instead of 500 ohm
+     - +1.32 dB
+     - +8.88 dBm
+     - 33.9 mW
+
+Only the first reaches the aim, by 0.13 dB against the 0.11 dB missing, and
+it costs about 0.5 dB of IIP3, which at ss_cold would leave the main figure
+of the specification near +6.5 dBm against its +5 dBm limit. It was not
+kept: the IIP3 margin ranks above a project aim on a row that is met. The
+case is kept as row test_gain_ss_hot, and the aim stays in signoff/pending.
 
 5. Crossings of the specification's ranges
 ==========================================
