@@ -167,7 +167,9 @@ between the rows. The quad has no dummies, and the P and N nets are mirrored
 in their vertical trunks but not in the order of the metal2 bands within
 each row. The drawn core is 140.7 um by 116.3 um (16,420 um2 as signoff measures it), and Magic
 extracts 1,975 fF of wiring capacitance. The extraction holds no wire
-resistance, so the drop along the tail strap is not simulated.
+resistance, so the drop along the tail strap is not simulated. The picture
+below was drawn by `make layout` (tools/plot_layout.py) from the GDS that
+layout/mixer_core.tcl writes.
 
 ![Drawn core](doc/img/mixer_core_layout.png)
 
