@@ -228,4 +228,6 @@ at tt, and the command's own work around ngspice.
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. `signoff run signoff/mixer.toml` took 3 min 37 s of wall
 time (26 CPU minutes) on 8 cores, and `signoff run signoff/mixer_core.toml`
-47 s.
+47 s. The whole of `.ci/run` on a clean clone with an empty HOME took 249 s of
+wall time (27.5 CPU minutes) on this 8-core machine, against the 10-minute
+aim; on 2 cores the same work comes to about 14 minutes.
