@@ -546,6 +546,16 @@ proc land {x band {w 2.0}} {
     via via2 [expr {$x - $w / 2.0 + 0.1}] [expr {$y0 + 0.05}] [expr {$x + $w / 2.0 - 0.1}] [expr {$y1 - 0.05}]
 }
 
+# metal3 trunk from a band of a lower row to a band of an upper row, labelled
+# on the upper band
+proc join_rows {net x lower upper {port 0}} {
+    trunk $x [expr {[lindex $lower 0] - 0.2}] [expr {[lindex $upper 1] + 0.2}]
+    land $x $lower
+    land $x $upper
+    lassign $upper b0 b1
+    place_label $net m3 [expr {$x - 0.5}] $b0 [expr {$x + 0.5}] $b1 $port
+}
+
 # metal2 reach for a trunk at x
 proc span {x {w 2.0}} {
     return [list [expr {$x - $w / 2.0 - 0.1}] [expr {$x + $w / 2.0 + 0.1}]]
@@ -827,13 +837,7 @@ set quad [draw_row quad $quad_yc $quad_inst {gm_p OUT_P OUT_N gm_n} {LOB_P LOB_N
 
 # gm trunks
 foreach {net sign} {gm_p -1 gm_n 1} {
-    set x [expr {$sign * $gmt_x}]
-    set b [dict get $gm bands $net]
-    set q [dict get $quad bands $net]
-    trunk $x [expr {[lindex $b 0] - 0.2}] [expr {[lindex $q 1] + 0.2}]
-    land $x $b
-    land $x $q
-    place_label $net m3 [expr {$x - 0.5}] [lindex $q 0] [expr {$x + 0.5}] [lindex $q 1]
+    join_rows $net [expr {$sign * $gmt_x}] [dict get $gm bands $net] [dict get $quad bands $net]
 }
 
 foreach net {LOB_P LOB_N} {
@@ -892,13 +896,7 @@ place_label VDD m1 [expr {$well_x0 + 0.5}] [expr {$well_y1 - 0.9}] [expr {$well_
 
 # OUT trunks from the quad up to the bleed row
 foreach {net sign} {OUT_P -1 OUT_N 1} {
-    set x [expr {$sign * $out_x}]
-    set q [dict get $quad bands $net]
-    set b [dict get $bleed bands $net]
-    trunk $x [expr {[lindex $q 0] - 0.2}] [expr {[lindex $b 1] + 0.2}]
-    land $x $q
-    land $x $b
-    place_label $net m3 [expr {$x - 0.5}] [lindex $b 0] [expr {$x + 0.5}] [lindex $b 1] 1
+    join_rows $net [expr {$sign * $out_x}] [dict get $quad bands $net] [dict get $bleed bands $net] 1
 }
 
 # VDD trunks from the loads and from XCP
