@@ -18,14 +18,15 @@ Vtestn  test_n  0  0
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save vdd#branch v(vdd)
+save vdd#branch v(vdd) v(if_p) v(if_n)
 tran 10p 15n 0 10p
 let supply_power = -v(vdd) * vdd#branch
 let supply_current = -vdd#branch
 meas tran power_w avg supply_power from=5n to=15n
 meas tran current_a avg supply_current from=5n to=15n
+meas tran if_dc_v avg v(if_p) from=5n to=15n
 let power_mw = 1000 * power_w
 let current_ma = 1000 * current_a
-print current_ma power_mw
+print current_ma power_mw if_dc_v
 .endc
 .end

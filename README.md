@@ -115,11 +115,11 @@ The supply current and power at each corner, from the power bench (`signoff
 sim signoff/mixer.toml power --corner C`), are given below. The limit of
 44 mW applies at tt only.
 
-| Corner | Current | Power |
-|---|---|---|
-| tt | 23.1 mA | 41.6 mW |
-| ss_cold | 16.3 mA | 27.9 mW |
-| ff_hot | 33.8 mA | 63.8 mW |
+| Corner | Current | Power | IF_P DC level |
+|---|---|---|---|
+| tt | 23.1 mA | 41.6 mW | 0.68 V |
+| ss_cold | 16.3 mA | 27.9 mW | 0.64 V |
+| ff_hot | 33.8 mA | 63.8 mW | 0.68 V |
 
 The two curves below were made by `make plots` (tools/plot_datasheet.py) from
 the runs of benches main and test at tt, on the extracted core.
@@ -137,7 +137,7 @@ The pins of mixer_top are listed below, at 1.80 V and 27 C unless noted.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential |
 | LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 100 ohm termination, AC-coupled inside |
-| IF_P, IF_N | output | 0.68 V DC. Load 200 ohm differential and 0.3 pF from each pin to VSS |
+| IF_P, IF_N | output | 0.68 V DC (0.64 V at ss_cold, 0.68 V at ff_hot, power bench, extracted core). Load 200 ohm differential and 0.3 pF from each pin to VSS |
 | LO_SEL, TEST_P, TEST_N | input | CMOS, from the test sequencer. LO_SEL high hands the quad to TEST_P and TEST_N |
 
 The sequencer test_seq (rtl/test_seq.sv) is placed beside the analog IP and
