@@ -30,7 +30,7 @@ carries 2 mA per side through 50 ohm source resistors to a common 4 mA tail
 of three devices. The quad M3 to M6 (W 150 L 0.35) switches the pair's
 current between the two 500 ohm loads, and PMOS bleed sources (L 0.35) feed
 1.10 mA into each load node, so the quad carries the whole 2 mA while RL
-drops about 0.42 V (load nodes at 1.38 V at tt).
+carries 0.9 mA.
 
 The IF buffer's input is a unity-gain Sallen-Key low-pass. An 840 ohm
 resistor leads from each load node to its follower's gate, and a 1 pF

@@ -181,7 +181,8 @@ At the crossing of ff, 85 C and 1.71 V with the RF common mode at 1.15 V the
 gm pair kept only 21 mV above Vdsat. The LO buffer's output stage had a fixed
 4.8 mA of tail, which the reference scales to about 7.2 mA there, so the
 common-mode loop ran out of range with the outputs at 1.36 V against the
-1.42 V it aims for, and the quad pulled the gm drains down to 0.64 V. The
+1.42 V it aims for, and the quad pulled the gm drains down to 0.64 V (both
+read from that crossing run's deck, rerun with those nets saved). The
 fixed part is now 2.4 mA and the loop controls the rest, which gives 54 mV
 there with no change at the three corners (phase margin 87.2 to
 88.4 degrees). The case is kept as rows headroom_m1_ff_low_supply and

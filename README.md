@@ -111,8 +111,9 @@ gain only at ff_hot (-1.00 dB at tt and -1.47 dB at ss_cold), which is
 listed in signoff/pending with its attempts. Every test-mode state lasts
 400.0 ns at every corner.
 
-The supply current and power at each corner, from the power bench (`signoff
-sim signoff/mixer.toml power --corner C`), are given below. The limit of
+The supply current, the power and the DC level of the IF outputs at each
+corner, from the power bench (`signoff sim signoff/mixer.toml power --corner
+C`, extracted core), are given below. The limit of
 44 mW applies at tt only.
 
 | Corner | Current | Power | IF_P DC level |
