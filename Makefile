@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/mixer_core.gds
 CORE_IMG := doc/img/mixer_core_layout.png
 CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
 
-.PHONY: all main rtl gds layout seq-bench unit test pending plots crossings clean
+.PHONY: all main rtl gds layout seq-bench unit test pending plots crossings model sweeps clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -86,6 +86,19 @@ plots: rtl
 	$(SIGNOFF) sim signoff/mixer.toml main --corner tt
 	$(SIGNOFF) sim signoff/mixer.toml test --corner tt
 	$(PYTHON) tools/plot_datasheet.py
+
+# ------------------------------------------------------------------------------
+# Behavioural model, outside CI
+# ------------------------------------------------------------------------------
+# The model bench fits the model at the three corners and compares it with
+# the transistors. It exits 1 when a row misses, and then no sweep is made.
+MODEL_FITS := $(BUILD)/model
+
+model: rtl layout
+	$(SIGNOFF) sim signoff/mixer.toml model --corner tt,ss_cold,ff_hot --out $(MODEL_FITS)
+
+sweeps: model
+	$(PYTHON) model/sweep.py $(MODEL_FITS)
 
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI

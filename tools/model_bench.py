@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_bench.py : fits the model at a corner and compares it
+# ==============================================================================
+# Every parameter of the model comes from the block runs below, made at the
+# corner that this bench runs at. The transistor figures that the model is
+# compared with come from the project's own benches, rerun here.
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import model_fit
+from ngspice_log import BenchError, figures, trouble
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
+
+LEVEL_M10   = 10 ** (5 / 20)          # -10 dBm tones against the -15 dBm of ip3.sp
+TONES_M15   = {"frf1": 1.38e9, "arf1": 0.0803, "frf2": 1.42e9, "arf2": 0.0803}
+TONES_M10   = {"frf1": 1.38e9, "arf1": 0.0803 * LEVEL_M10, "frf2": 1.42e9, "arf2": 0.0803 * LEVEL_M10}
+GM3_RANGE   = (1e-5, 1.0)
+GM3_STEPS   = 12
+ILIM_RANGE  = (0.2e-3, 100e-3)
+ILIM_STEPS  = 12
+
+# Fitted parameters as printed: name, unit suffix, scale from SI
+PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
+           ("gm3", "_ma_per_v3", 1e3), ("lo_gain", "", 1), ("lo_amp", "_mv", 1e3), ("vsw", "_mv", 1e3),
+           ("ilim", "_ma", 1e3), ("g1", "_ms", 1e3), ("c1", "_ff", 1e15), ("c2", "_ff", 1e15),
+           ("ck", "_ff", 1e15), ("a1", "", 1), ("a3", "_per_v2", 1), ("go", "_ms", 1e3),
+           ("isink", "_ma", 1e3), ("vcm", "_mv", 1e3)]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck_text(name, lines_before, tones=None, lets=None):
+    """A bench deck with lines_before in front and its includes made absolute.
+    tones sets values on its .param lines, and lets the values of its control
+    lets. A name that the deck does not hold fails."""
+    body = (BENCHES / name).read_text().splitlines()
+    text = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"] + lines_before
+    tones, lets = dict(tones or {}), dict(lets or {})
+    found = set()
+    for line in body[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        let = re.match(r"let\s+(\w+)\s*=", line)
+        if include:
+            line = f'.include "{(BENCHES / include[1]).resolve()}"'
+        elif line.lower().startswith(".param") and tones:
+            fields = []
+            for field in line.split()[1:]:
+                key, _, value = field.partition("=")
+                if key in tones:
+                    value = f"{tones[key]:.6g}"
+                    found.add(key)
+                fields.append(f"{key}={value}")
+            line = ".param " + " ".join(fields)
+        elif let and let[1] in lets:
+            line = f"let {let[1]} = {lets[let[1]]:.6g}"
+            found.add(let[1])
+        text.append(line)
+    missing = (set(tones) | set(lets)) - found
+    if missing:
+        raise BenchError(f"{name} sets no {', '.join(sorted(missing))}")
+    return "\n".join(text) + "\n"
+
+
+def grid_lets(frf, flo, grid=10e6):
+    """The lets of model_conv.sp for an RF and LO on the 10 MHz grid."""
+    nrf, nif = round(frf / grid), round(abs(frf - flo) / grid)
+    if abs(nrf * grid - frf) > 1 or abs(nif * grid - abs(frf - flo)) > 1:
+        raise BenchError(f"RF {frf:.4g} Hz and LO {flo:.4g} Hz are off the {grid:.3g} Hz grid")
+    return {"fgrid": grid, "nif": nif, "nrf": nrf}
+
+
+def simulate(folder, label, text, wanted):
+    deck = folder / f"{label}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{label}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {label}")
+    if found := trouble(log):
+        raise BenchError(f"{label}: {found[0]}")
+    return figures(log, wanted) if wanted else {}
+
+
+class Corner:
+    """The corner's header, netlist and run folder."""
+
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.osdi = self.folder / "mixer.osdi"
+        self.card = self.folder / "mixer_fit.spice"
+
+    def transistors(self, label, name, wanted, extra=(), **options):
+        before = [f'.include "{self.header}"', f'.include "{self.netlist}"', *extra]
+        return simulate(self.folder, label, deck_text(name, before, **options), wanted)
+
+    def model(self, label, name, wanted, **options):
+        before = [".control", f"pre_osdi {self.osdi}", ".endc",
+                  f'.include "{self.card}"', f".param vdd={self.vdd}"]
+        return simulate(self.folder, label, deck_text(name, before, **options), wanted)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+def fit(corner):
+    subprocess.run(["openvaf", str(MODEL / "mixer.va"), "-o", str(corner.osdi)],
+                   check=True, capture_output=True)
+
+    levels = corner.transistors("fit_core_ac", "model_core_ac.sp", ["load_dc", "if_dc"])
+    held = [f".param load_dc={levels['load_dc']:.6f}"]
+    corner.transistors("fit_core_held", "model_core_held.sp", [], extra=held)
+    corner.transistors("fit_ifbuf_dc", "model_ifbuf_dc.sp", [], extra=held)
+    corner.transistors("fit_lo", "model_lo.sp", [])
+
+    read = lambda name: model_fit.read_columns(corner.folder / name)
+    parameters = {}
+    parameters.update(model_fit.fit_transconductor(read("core_rf_dc.txt")))
+    pole, _, _ = model_fit.fit_rf_pole(read("core_gm_ac.txt"))
+    parameters.update(pole)
+    parameters.update(model_fit.fit_lo_stage(read("lo_waves.txt"), 1.3e9))
+    parameters.update(model_fit.fit_quad(read("core_lo_dc.txt")))
+    buffer, buffer_rms = model_fit.fit_if_buffer(read("ifbuf_dc.txt"))
+    parameters.update(buffer)
+    ladder, ladder_rms = model_fit.fit_ladder(buffer, read("core_ac.txt"), read("core_gm_ac.txt"))
+    parameters.update(ladder)
+    parameters["ilim"] = ILIM_RANGE[1]
+    return parameters, {"buffer_rms_mv": 1e3 * buffer_rms, "ladder_rms_pct": 100 * ladder_rms}
+
+
+def write_card(corner, parameters):
+    corner.card.write_text(model_fit.model_card(parameters))
+
+
+def bisect_log(function, target, bounds, rising, steps):
+    """The argument, searched on its logarithm within bounds, at which a
+    monotonic function meets target. None where the bounds do not bracket it."""
+    low, high = (math.log(value) for value in bounds)
+    ends = [function(math.exp(low)), function(math.exp(high))]
+    if not min(ends) <= target <= max(ends):
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = function(math.exp(middle)) > target
+        if above == rising:
+            high = middle
+        else:
+            low = middle
+    return math.exp((low + high) / 2)
+
+
+def fit_distortion(corner, parameters, core_m15_dbm, core_m10_dbm):
+    """gm3 and ilim from the core's IIP3 at its load nodes in the transistors'
+    two-tone runs: the cubic sets the IIP3 at -15 dBm and the knee of the load
+    limit the fall to -10 dBm. Two rounds, because each moves the other a little."""
+    trial = dict(parameters)
+
+    def core_iip3(tones, **change):
+        write_card(corner, dict(trial, **change))
+        return corner.model("fit_distortion", "model_ip3.sp", ["iip3_core_dbm"], tones=tones)["iip3_core_dbm"]
+
+    for _ in range(2):
+        gm3 = bisect_log(lambda value: core_iip3(TONES_M15, gm3=value), core_m15_dbm, GM3_RANGE, False, GM3_STEPS)
+        if gm3 is None:
+            raise BenchError("no cubic term within its range meets the core's IIP3 at -15 dBm")
+        trial["gm3"] = gm3
+        ilim = bisect_log(lambda value: core_iip3(TONES_M10, ilim=value), core_m10_dbm, ILIM_RANGE, True, ILIM_STEPS)
+        trial["ilim"] = ilim if ilim is not None else ILIM_RANGE[1]
+    return trial
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    corner = Corner()
+    parameters, quality = fit(corner)
+
+    main_run = corner.transistors("ref_main", "main.sp", ["gain_db"])
+    ip3_m15 = corner.transistors("ref_ip3_m15", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"])
+    ip3_m10 = corner.transistors("ref_ip3_m10", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"], tones=TONES_M10)
+    band = corner.transistors("ref_ifband", "ifband.sp", ["gain_50m_db", "gain_100m_db", "gain_200m_db"])
+
+    gm3_dc = parameters["gm3"]
+    parameters = fit_distortion(corner, parameters, ip3_m15["iip3_core_dbm"], ip3_m10["iip3_core_dbm"])
+    write_card(corner, parameters)
+
+    model_gain = {}
+    for label, frf in (("50m", 1.35e9), ("100m", 1.40e9), ("200m", 1.50e9)):
+        tones = {"frf1": frf, "arf1": 0.0803, "frf2": 1.42e9, "arf2": 0}
+        run = corner.model(f"model_conv_{label}", "model_conv.sp", ["gain_db"], tones=tones,
+                           lets=grid_lets(frf, 1.3e9))
+        model_gain[label] = run["gain_db"]
+    model_m15 = corner.model("model_ip3_m15", "model_ip3.sp", ["iip3_dbm", "iip3_core_dbm"])
+    model_m10 = corner.model("model_ip3_m10", "model_ip3.sp", ["iip3_dbm", "iip3_core_dbm"], tones=TONES_M10)
+
+    # ------------------------------------------------------------------------
+    # Figures
+    # ------------------------------------------------------------------------
+    droop = {label: model_gain[label] - model_gain["100m"] for label in ("50m", "200m")}
+    droop_xtor = {label: band[f"gain_{label}_db"] - band["gain_100m_db"] for label in ("50m", "200m")}
+    out = {
+        "gain_db":             model_gain["100m"],
+        "gain_xtor_db":        main_run["gain_db"],
+        "gain_error_db":       model_gain["100m"] - main_run["gain_db"],
+        "iip3_m15_dbm":        model_m15["iip3_dbm"],
+        "iip3_m15_xtor_dbm":   ip3_m15["iip3_dbm"],
+        "iip3_m15_error_db":   model_m15["iip3_dbm"] - ip3_m15["iip3_dbm"],
+        "iip3_m10_dbm":        model_m10["iip3_dbm"],
+        "iip3_m10_xtor_dbm":   ip3_m10["iip3_dbm"],
+        "iip3_m10_error_db":   model_m10["iip3_dbm"] - ip3_m10["iip3_dbm"],
+        "core_iip3_m15_dbm":   model_m15["iip3_core_dbm"],
+        "core_iip3_m15_xtor_dbm": ip3_m15["iip3_core_dbm"],
+        "core_iip3_m10_dbm":   model_m10["iip3_core_dbm"],
+        "core_iip3_m10_xtor_dbm": ip3_m10["iip3_core_dbm"],
+        "gm3_dc_ma_per_v3":    1e3 * gm3_dc,
+        "droop_50m_db":        droop["50m"],
+        "droop_50m_xtor_db":   droop_xtor["50m"],
+        "droop_50m_error_db":  droop["50m"] - droop_xtor["50m"],
+        "droop_200m_db":       droop["200m"],
+        "droop_200m_xtor_db":  droop_xtor["200m"],
+        "droop_200m_error_db": droop["200m"] - droop_xtor["200m"],
+        "fit_buffer_rms_mv":   quality["buffer_rms_mv"],
+        "fit_ladder_rms_pct":  quality["ladder_rms_pct"],
+    }
+    for key, unit, scale in PRINTED:
+        out[f"par_{key}{unit}"] = parameters[key] * scale
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_fit.FitError, subprocess.CalledProcessError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
