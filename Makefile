@@ -12,7 +12,7 @@ CORE_GDS := $(BUILD)/layout/mixer_core.gds
 CORE_IMG := doc/img/mixer_core_layout.png
 CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
 
-.PHONY: all main rtl gds layout seq-bench unit test pending plots crossings clean
+.PHONY: all main rtl gds layout seq-bench flow unit test pending plots crossings clean
 
 # ------------------------------------------------------------------------------
 # Whole circuit at tt
@@ -57,6 +57,10 @@ seq-bench:
 	iverilog -g2012 -Wall -o $(OUT)/test_seq_reset_tb.vvp $(RTL) tb/test_seq_reset_tb.sv
 	vvp -n $(OUT)/test_seq_tb.vvp
 	vvp -n $(OUT)/test_seq_reset_tb.vvp
+
+# The stock OpenROAD flow places and routes the sequencer on sky130hd.
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,7 +12,8 @@ schematic, partly from block testbenches that are not kept in the project.
 Sections 2.15 to 2.18, 3.8 to 3.11 and 4 come from the project's benches
 under ``signoff sim``, on copies of the project that held each change. Where
 the core was drawn by then, they say whether its extraction or its schematic
-was simulated; the other blocks are always schematic.
+was simulated; the other blocks are always schematic. Section 3.12 comes from
+runs of the sequencer's OpenROAD flow.
 
 2. Circuits
 ===========
@@ -290,6 +291,16 @@ L 0.35, so main read the bleed headroom of another device. The probe test
 (tests/test_probes.py) caught it once the bleed width changed too. Every
 bleed headroom figure read before that fix is void; those in section 2.16
 and the README come from the corrected probe.
+
+3.12 Flow synthesis hung with a long TMPDIR
+-------------------------------------------
+
+With TERM unset and TMPDIR set to an 84-character folder, the flow's
+synthesis of the sequencer stopped in its ABC mapping step and was killed by
+a 180 s time-out. With TMPDIR=/tmp the same synthesis finished in 7 s of wall
+time, so flow/run_flow.py now gives the flow that folder. The script also
+ends the flow and fails after 900 s, because a hang would otherwise hold CI
+until its own limit.
 
 4. Rows and aims, and their attempts
 ====================================

@@ -12,8 +12,9 @@ reference and a SystemVerilog test sequencer complete the IP.
 This release closes the corners and draws the core. Every analog block is on
 transistors, the core (mixer_core) is drawn in Magic and passes DRC and LVS,
 and every whole-circuit row simulates the core's extracted layout with the
-other blocks on their schematics. The behavioural model and the sequencer's
-OpenROAD flow are not built (section 4).
+other blocks on their schematics. The sequencer is placed and routed by the
+stock OpenROAD flow for sky130hd. The behavioural model is not built
+(section 4).
 
 ## 1. Block diagram
 
@@ -40,7 +41,9 @@ margin.
 ## 2. Results
 
 Every figure below comes from one run of `signoff run signoff/mixer.toml` on
-this release (ngspice 45 with the kit's models). mixer_core is simulated
+this release (ngspice 45 with the kit's models), except the six rows of the
+sequencer's layout, which come from `signoff sim signoff/mixer.toml flow -j 2`
+(section 4). mixer_core is simulated
 from its extracted layout (Magic, capacitance only, fingers joined by
 tools/merge_fingers.py), and bias_ref, lo_buffer and if_buffer from their
 schematics. The tt column is the typical corner (1.80 V, 27 C). The worst
@@ -64,7 +67,12 @@ the schematic" because three of the four blocks are not drawn.
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
-| route_violations, derate, setup and hold rows | flow.* | see the limits file | not built | | | open |
+| route_violations | flow.route_violations | 0 | 0 | no corners | routed sequencer, OpenROAD | met |
+| derate | flow.derate_pct | >= 5 % | 5.0 % | no corners | routed sequencer, OpenROAD | met |
+| setup_slow | flow.setup_slack_slow_ns | >= 0 ns | +78.13 ns | no corners | routed sequencer, OpenROAD | met |
+| hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed sequencer, OpenROAD | met |
+| setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed sequencer, OpenROAD | met |
+| hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed sequencer, OpenROAD | met |
 | iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.19 dBm | +6.98 dBm (ss_cold) | extracted core | missed at tt and ss_cold, gates nothing |
 | nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 16.0 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
 
@@ -154,7 +162,7 @@ takes the two tester pins below.
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it. Every
 transistor row of the specification is met at all three corners with the
-core extracted. The model, the OpenROAD flow and the model fault are not
+core extracted. The model and the model fault are not
 built. Two aims of the project are missed and listed there: the gain at IF
 200 MHz at ss_cold (section 2) and the test-mode difference at the slow hot
 crossing (+1.31 dB against an aim of 1.2 dB, within the 1.5 dB limit).
@@ -178,6 +186,37 @@ The IF buffer is not drawn. Its followers sit in isolated p-wells over deep
 n-well, whose junctions are carried in its schematic as capacitance
 estimates (design notes, section 3.8).
 
+### Sequencer layout
+
+The sequencer is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts for sky130hd (flow/config.mk, flow/constraint.sdc),
+driven by `make flow` or by the bench flow of signoff/mixer.toml. The routed
+design is timed at a 100 ns clock on TEST_CLK with the parasitics that the
+flow extracts from its own wires (one nominal RC corner), at the kit's slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, which
+bracket the IP's supply and temperature range. Every cell and net delay is derated by 5% (0.95 early,
+1.05 late), and hold is repaired with a margin of 0.1 ns. The tester's
+inputs and outputs are budgeted at 20% of the period, and TEST_EN, whose
+release the sequencer retimes in two flip-flops, has no timed path. Tie
+cells are kept one site apart from their neighbours to avoid the kit's npc.2
+rule, which the router does not check. The flow's six figures are the flow
+rows of section 2, and four runs gave the same values.
+
+The layout that the flow builds is summarised below.
+
+| Item | Value |
+|---|---|
+| Die | 60 um by 60 um (3,600 um2), core 2,432 um2 |
+| Cells after routing | 61: 9 flip-flops, 14 logic and tie cells, 4 clock-tree buffers (one a dummy load), 4 port buffers and 30 taps |
+| Cell area | 464 um2 (19% of the core) |
+| Detailed route | clean after the router's second pass |
+| Wall time | 56.5 s, with NUM_CORES = 2 on this 8-core machine |
+| CPU time | 65.3 s (54.3 s user, 10.9 s system) |
+
+The times were measured with /usr/bin/time -v around `python3
+flow/run_flow.py build/flow`. The flow's DRC and LVS are not run on the
+sequencer.
+
 ## 5. Use
 
 The commands below drive the project.
@@ -189,13 +228,15 @@ The commands below drive the project.
 | `make test` | builds the sequencer and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/ (mixer.toml and mixer_core.toml), and prints signoff/pending |
 | `make crossings` | runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, and prints the table of design notes section 5 |
 | `make plots` | remakes the two curves of section 2 from fresh tt runs |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and prints its six figures |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
 calls `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine
-with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130 kit
-under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is
+with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 kit
+under $PDK_ROOT, and OpenROAD and Yosys with OpenROAD-flow-scripts under
+$FLOW_HOME. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. In this release signoff/mixer_core.toml ends SIGNOFF PASS and
 signoff/mixer.toml ends SIGNOFF OPEN, because the items of section 4 are
 open.
@@ -225,10 +266,12 @@ at tt, and the command's own work around ngspice.
 | iffilter (no row) | op, AC sweep of 1 MHz to 3 GHz | 1 | 5.7 s |
 | core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
 | seq | two Icarus testbenches | 1 | 1.6 s |
+| flow | stock OpenROAD flow of the sequencer, NUM_CORES = 2 | 1 | 63.0 s |
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. `signoff run signoff/mixer.toml` took 3 min 37 s of wall
 time (26 CPU minutes) on 8 cores, and `signoff run signoff/mixer_core.toml`
 47 s. The whole of `.ci/run` on a clean clone with an empty HOME took 249 s of
 wall time (27.5 CPU minutes) on this 8-core machine, against the 10-minute
-aim; on 2 cores the same work comes to about 14 minutes.
+aim; on 2 cores the same work comes to about 14 minutes. The flow bench was
+added after these two measurements and was not part of them.
