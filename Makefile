@@ -86,9 +86,8 @@ clean:
 # ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------
-plots: rtl
-	$(SIGNOFF) sim signoff/mixer.toml main --corner tt
-	$(SIGNOFF) sim signoff/mixer.toml test --corner tt
+# The curves are drawn from the run of make test and the model's sweep records.
+plots:
 	$(PYTHON) tools/plot_datasheet.py
 
 # ------------------------------------------------------------------------------

@@ -10,17 +10,336 @@ conversion of a cable-modem tuner, built with the 1.8 V MOS devices of SKY130.
 It converts RF from 1.0 to 1.8 GHz with an LO from 0.9 to 1.7 GHz to an IF of
 100 MHz (band 50 to 200 MHz). Linearity comes from resistive source
 degeneration and a resistive gate attenuator, so the signal path holds no
-inductor or LC network. The IP runs from 1.71 to 1.89 V at -20 to 85 C.
+inductor or LC network. The IP runs from 1.71 to 1.89 V at -20 to 85 C and
+takes 41.6 mW at the typical corner.
 
-The measured figures of this release, with the run that made each, are in
-section 2 of the README. They come from simulation of the core's extracted
-layout with the LO buffer, the IF buffer and the reference on their
-schematics.
+The IP holds five blocks: a resistively degenerated Gilbert cell
+(mixer_core, drawn), a limiting LO buffer with an output common-mode loop
+(lo_buffer), a source-follower IF buffer with a Sallen-Key input
+(if_buffer), a self-biased reference (bias_ref) and a test sequencer
+(test_seq, synthesised). A Verilog-A model of the whole circuit, fitted at
+each corner, carries the long sweeps.
 
-2. Operation
+.. code-block:: text
+
+                     +-------------------- mixer_core (drawn) --------------------+
+    RF_P/RF_N ------>| Rg, Rsh -> gm pair M1 M2 -> quad M3..M6 -> RL, bleed M9 M10 |--+
+                     |            Rs, tail M7        ^                             |  |
+                     +-------------------------------|-----------------------------+  |
+                          | RFCM                     | LOB_P/N                        v
+                          v                          |              if_buffer: Sallen-Key input,
+    LO_P/LO_N ------> lo_buffer: 100 ohm, AC coupling, mux, 4 CML stages, CM loop   followers --> IF_P/IF_N
+                          ^
+    LO_SEL, TEST_P, TEST_N <-- test_seq <-- TEST_EN, TEST_CLK
+    bias_ref (beta multiplier, start-up) --> 50 uA to lo_buffer, mixer_core and if_buffer
+
+Every figure in this datasheet is simulated. Each names its source: the
+extracted layout of the core with the other analog blocks on their
+schematics (extracted), a block alone on its schematic (schematic), the
+behavioural model (model), the RTL (RTL) or the routed sequencer (routed).
+The runs are ``signoff run signoff/mixer.toml`` and ``signoff run
+signoff/mixer_core.toml`` of this release (``make test``), with ngspice 45
+and the PDK's models, unless another command is named.
+
+2. Pins
+=======
+
+The pins of the analog IP (mixer_top) are listed below, at 1.80 V and 27 C
+unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Level, load and requirement on the driving stage
+   * - VDD, VSS
+     - supply
+     - 1.71 to 1.89 V, 23.1 mA at tt (section 5)
+   * - RF_P, RF_N
+     - input
+     - DC-coupled. The driving stage sets the common mode, 1.10 V nominal,
+       accepted from 1.05 to 1.15 V, and must hold its differential DC
+       offset within 1 mV. Source 20 ohm differential. Input resistance
+       1.8 kohm differential at DC (1.6 kohm at ff_hot, 2.0 kohm at ss_cold,
+       fitted by the model bench)
+   * - LO_P, LO_N
+     - input
+     - 0 dBm from 100 ohm differential into the on-chip 100 ohm termination,
+       AC-coupled inside
+   * - IF_P, IF_N
+     - output
+     - 0.68 V DC (0.64 V at ss_cold, 0.68 V at ff_hot, bench power,
+       extracted). Load 200 ohm differential and 0.3 pF from each pin to VSS
+   * - LO_SEL, TEST_P, TEST_N
+     - input
+     - CMOS from test_seq. LO_SEL high hands the quad to TEST_P and TEST_N
+
+The sequencer test_seq (rtl/test_seq.sv) is placed beside the analog IP and
+takes the two tester pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - TEST_EN
+     - input
+     - CMOS. Low holds the sequencer in reset and selects the LO pins
+   * - TEST_CLK
+     - input
+     - CMOS, 10 MHz tester clock, used only in test mode
+
+3. Operating conditions
+=======================
+
+The IP is specified, and every bench is run, under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V, 1.80 V nominal
+   * - Temperature
+     - -20 to 85 C
+   * - RF frequency
+     - 1.0 to 1.8 GHz
+   * - LO frequency and level
+     - 0.9 to 1.7 GHz, 0 dBm from 100 ohm differential
+   * - IF
+     - 100 MHz, band 50 to 200 MHz
+   * - RF common mode and offset
+     - 1.05 to 1.15 V, at most 1 mV differential DC
+   * - RF source
+     - 20 ohm differential
+   * - IF load
+     - 200 ohm differential, 0.3 pF a pin
+   * - TEST_EN, TEST_CLK
+     - CMOS, 10 MHz clock
+
+The three corners of the tables below are tt (tt devices, 1.80 V, 27 C),
+ss_cold (ss devices, 1.71 V, -20 C, resistors and capacitors high) and ff_hot
+(ff devices, 1.89 V, 85 C, resistors and capacitors low).
+
+4. Electrical characteristics
+=============================
+
+The rows of the specification are listed below at tt and at the worst of
+the three corners. The conditions are those of section 3, with RF at 1.4 GHz
+and -15 dBm, LO at 1.3 GHz and 0 dBm, and an RF common mode of 1.10 V,
+unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 25 11 11 15 21
+
+   * - Row
+     - Conditions
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source, bench
+   * - gain
+     - conversion gain at 1.4 GHz, IF 100 MHz
+     - >= 0 dB
+     - +3.67 dB
+     - +3.45 dB (ss_cold)
+     - extracted, band
+   * - iip3
+     - two -15 dBm tones at 1.38 and 1.42 GHz
+     - >= +5 dBm
+     - +9.19 dBm
+     - +6.98 dBm (ss_cold)
+     - extracted, ip3
+   * - flatness
+     - gain at 1.8 GHz minus gain at 1.0 GHz, IF 100 MHz
+     - -3 to +3 dB
+     - -1.00 dB
+     - -1.15 dB (ss_cold)
+     - extracted, band
+   * - lo_feedthrough
+     - LO at the IF pins against the IF, 60 mismatch samples a corner
+     - <= -30 dBc
+     - -43.4 dBc
+     - -37.7 dBc (ff_hot)
+     - extracted, feed
+   * - test_gain
+     - test-mode gain minus conversion gain at 1.0 GHz, sequencer acting
+     - -1.5 to +1.5 dB
+     - +0.86 dB
+     - +1.09 dB (ss_cold)
+     - extracted, test
+   * - power
+     - whole IP converting
+     - <= 44 mW at tt
+     - 41.6 mW
+     - tt only
+     - extracted, power
+   * - main_typical, main_corners
+     - whole circuit converting 1.4 GHz to 100 MHz
+     - >= 0 dB
+     - +3.67 dB
+     - +3.45 dB (ss_cold)
+     - extracted, main
+   * - startup
+     - supply ramp until the reference is within 5% of its final current
+     - <= 5 us
+     - 0.65 us
+     - 1.10 us (ss_cold)
+     - schematic, startup
+   * - lo_cm_stability
+     - phase margin of the LO buffer's common-mode loop
+     - >= 60 deg
+     - 87.2 deg
+     - 87.2 deg (tt)
+     - extracted, cmloop
+   * - model_gain
+     - model gain at 1.4 GHz minus the transistors'
+     - -1 to +1 dB
+     - +0.29 dB
+     - +0.32 dB (ss_cold)
+     - model against extracted, model
+   * - core_iip3
+     - core alone, IIP3 at its load nodes
+     - >= +5 dBm
+     - +10.08 dBm
+     - +8.47 dBm (ss_cold)
+     - extracted, core (mixer_core.toml)
+   * - iip3_stretch
+     - as iip3, stretch goal
+     - >= +10 dBm
+     - +9.19 dBm
+     - +6.98 dBm (ss_cold)
+     - extracted, ip3, missed
+   * - nf_ssb
+     - SSB noise figure, estimate from .noise with the quad frozen, stretch
+       goal
+     - <= 20 dB
+     - 15.8 dB
+     - 16.0 dB (ss_cold)
+     - extracted, noise
+
+The project adds the rows below for the driving stage's window, the
+headroom of the core and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 12 12 26
+
+   * - Row
+     - Conditions
+     - Limit
+     - tt
+     - Worst (corner), source
+   * - rfcm_window_gain
+     - gain at RF common mode 1.05 and 1.15 V
+     - >= 0 dB
+     - +3.64 dB
+     - +3.42 dB (ss_cold, 1.05 V), extracted
+   * - rfcm_window_iip3
+     - IIP3 at RF common mode 1.05 and 1.15 V
+     - >= +5 dBm
+     - +9.08 dBm
+     - +6.87 dBm (ss_cold, 1.05 V), extracted
+   * - headroom_m1, headroom_m2
+     - worst Vds - Vdsat of M1, M2 over the LO period, RF CM 1.05 to 1.15 V
+     - >= 50 mV
+     - 124 mV
+     - 68 mV (ff_hot, 1.05 V), extracted
+   * - headroom_m7
+     - as above, tail M7
+     - >= 50 mV
+     - 124 mV
+     - 56 mV (ff_hot, 1.05 V), extracted
+   * - lo_feedthrough_offset
+     - LO feedthrough with +1 mV and -1 mV of driver offset, 60 samples
+     - <= -30 dBc
+     - -40.6 dBc
+     - -35.0 dBc (ff_hot), extracted
+   * - offset_sigma
+     - sigma of the input offset that the quad switches, 60 samples
+     - <= 1.33 mV
+     - 0.93 mV
+     - 0.99 mV (ff_hot), extracted
+   * - model_iip3
+     - model IIP3, two -15 dBm tones
+     - >= +5 dBm
+     - +8.90 dBm
+     - +6.64 dBm (ss_cold), model
+   * - model_iip3_m15, model_iip3_m10
+     - model IIP3 minus the transistors', -15 and -10 dBm tones
+     - -1 to +1 dB
+     - -0.29, -0.12 dB
+     - -0.33 dB (ss_cold, -15 dBm), model against extracted
+   * - model_if50, model_if200
+     - model gain at IF 50 and 200 MHz against 100 MHz, minus the
+       transistors'
+     - -0.3 to +0.3 dB
+     - -0.00, -0.04 dB
+     - -0.06 dB (ss_cold, 200 MHz), model against extracted
+
+The gain at IF 50, 100 and 200 MHz with the LO at 1.3 GHz (bench ifband,
+extracted) is +3.93, +3.67 and +2.67 dB at tt, +3.82, +3.45 and +1.99 dB at
+ss_cold, and +3.71, +3.53 and +2.87 dB at ff_hot. The project aims at 1 dB
+or less between 200 and 100 MHz, which is missed by 0.47 dB at ss_cold
+(section 11).
+
+5. Power
+========
+
+The supply current and power of the whole IP at each corner, from bench
+power (extracted), are given below. The specification limits the power at
+tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current
+     - Power
+   * - tt
+     - 23.1 mA
+     - 41.6 mW
+   * - ss_cold
+     - 16.3 mA
+     - 27.9 mW
+   * - ff_hot
+     - 33.8 mA
+     - 63.8 mW
+
+The reference's current scales with 1/(mu R^2), to about 0.7 of its tt value
+at ss_cold and 1.5 at ff_hot, and every block mirrors it. The design
+currents of the blocks at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Branches
+     - Current at tt
+   * - bias_ref
+     - core, cascode bias, three outputs, start-up
+     - 0.3 mA
+   * - lo_buffer
+     - four CML stages, output stage 8.0 mA, CM loop
+     - about 10 mA
+   * - mixer_core
+     - 4.0 mA tail (1.8 mA in RL, 2.2 mA from the bleed sources)
+     - 4.0 mA
+   * - if_buffer
+     - two followers
+     - 9.0 mA
+
+6. Operation
 ============
 
-2.1 Signal path
+6.1 Signal path
 ---------------
 
 The RF input is DC-coupled. Two 200 ohm resistors in parallel (Rg, 100 ohm)
@@ -42,7 +361,7 @@ by 20.0 dB against 100 MHz at tt (15.1 dB at ff_hot, bench iffilter). The
 NMOS source followers of 4.5 mA sit in isolated p-wells with their bodies on
 their sources, which gives them a gain of 0.79 into the 200 ohm load.
 
-2.2 LO path
+6.2 LO path
 -----------
 
 The LO pins see an on-chip 100 ohm termination and 0.8 pF coupling capacitors.
@@ -52,30 +371,15 @@ loop. Its common mode is held by that loop at the RF common mode plus
 0.27 V, which the core brings out as the midpoint of Rsh (RFCM), so the gm
 pair keeps its drain headroom across the accepted RF common-mode window.
 
-2.3 Bias
+6.3 Bias
 --------
 
 A beta-multiplier reference with a res_high_po resistor and a start-up branch
 gives one 50 uA output to each of the three other blocks. Each block mirrors
-its own currents from that input. The currents scale with 1/(mu R^2), to
-about 0.7 times at ss_cold and 1.5 times at ff_hot, while gains set by ratios
-of like resistors hold.
+its own currents from that input, so gains set by ratios of like resistors
+hold over the corners.
 
-The design currents of the blocks at tt are listed below.
-
-=============  ===============================================  ==========
-Block          Branches                                          Current
-=============  ===============================================  ==========
-bias_ref       core, cascode bias, three outputs, start-up       0.3 mA
-lo_buffer      four CML stages, output stage 8.0 mA, CM loop     about 10 mA
-mixer_core     4.0 mA tail (1.8 mA in RL, 2.2 mA from bleeds)    4.0 mA
-if_buffer      two followers                                     9.0 mA
-=============  ===============================================  ==========
-
-The measured supply current of the whole IP is 23.1 mA (41.6 mW) at tt,
-16.3 mA (27.9 mW) at ss_cold and 33.8 mA (63.8 mW) at ff_hot (power bench).
-
-3. Test mode
+7. Test mode
 ============
 
 While TEST_EN is low the sequencer holds its registers in reset, LO_SEL is
@@ -88,43 +392,269 @@ TEST_CLK.
 The sequence of states is given in the table below, one step a TEST_CLK
 period.
 
-=========  ======  ======  ======================================
-Steps      TEST_P  TEST_N  Quad
-=========  ======  ======  ======================================
-0 to 3     1       1       HOLD, LO buffer idle and balanced
-4 to 7     1       0       POS, LOB_P high
-8 to 11    0       1       NEG, LOB_N high
-=========  ======  ======  ======================================
+.. list-table::
+   :header-rows: 1
+
+   * - Steps
+     - TEST_P
+     - TEST_N
+     - Quad
+   * - 0 to 3
+     - 1
+     - 1
+     - HOLD, LO buffer idle and balanced
+   * - 4 to 7
+     - 1
+     - 0
+     - POS, LOB_P high
+   * - 8 to 11
+     - 0
+     - 1
+     - NEG, LOB_N high
 
 With a DC differential input the IF output is a square wave. The test program
 applies +40 mV and then -40 mV and takes the test-mode gain as (2/pi) times
 the difference of the two amplitudes over 80 mV, where each amplitude is half
 of POS minus NEG read over the last half of each plateau. The difference
-cancels the input offset.
+cancels the input offset. Every state lasts 400 ns at every corner.
 
-4. Conditions of use
+The expected figures, from bench test (extracted, sequencer in co-simulation),
+are listed below. A part whose test-mode gain lies more than 1.5 dB from its
+conversion gain at 1.0 GHz fails the specification's row test_gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Test-mode gain
+     - Conversion gain at 1.0 GHz
+     - Difference
+   * - tt
+     - +4.99 dB
+     - +4.12 dB
+     - +0.86 dB
+   * - ss_cold
+     - +5.06 dB
+     - +3.98 dB
+     - +1.09 dB
+   * - ff_hot
+     - +4.68 dB
+     - +3.95 dB
+     - +0.73 dB
+
+.. figure:: img/test_mode_tt.png
+
+   Test mode at tt: the sequencer's outputs and the IF output with +40 mV at
+   the RF pins (bench test, extracted).
+
+8. Behavioural model
 ====================
 
-The driving stage must meet the conditions below, which the benches apply.
+model/mixer.va is a Verilog-A model of mixer_top for OpenVAF, continuous in
+time. It has the pins RF_P, RF_N, LO_P, LO_N, IF_P and IF_N, a terminal
+for the core's differential load-node voltage, and VSS, and
+model/mixer_top_model.spice places it in the place of mixer_top. Its
+equations follow the signal: input resistance rin, gate attenuator att, RF
+pole frf, transconductor gm1 v - gm3 v^3, LO stage lo_amp tanh(lo_gain
+v_LO / lo_amp), quad tanh(v_LOB / vsw), load current limit
+i / (1 + (i / ilim)^4)^(1/4), the ladder of the load node (g1, c1), the IF
+filter (r2, c2) and the Sallen-Key capacitor ck, and the follower
+a1 v + a3 v^3 driving the pins through go with the sink limit isink.
+Voltages are differential and currents are the signal current of one side.
+The model holds no offset, mismatch, noise, test mode, supply or RF common
+mode.
 
-==============================  ======================================
-Condition                       Value
-==============================  ======================================
-RF common mode                  1.05 to 1.15 V, 1.10 V nominal
-RF differential DC offset       at most 1 mV
-RF source                       20 ohm differential
-LO drive                        0 dBm from 100 ohm differential
-IF load                         200 ohm differential, 0.3 pF a pin
-TEST_EN, TEST_CLK               CMOS, 10 MHz clock
-==============================  ======================================
+The bench model (``signoff sim signoff/mixer.toml model --corner C``, or
+``make model`` for the three corners) fits the parameters at the corner from
+block runs of the transistors (design notes, section 6.1) and writes the card
+mixer_fit.spice. The fitted parameters are listed below.
 
-5. Limitations
-==============
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - rin (ohm)
+     - 1796
+     - 1993
+     - 1591
+   * - att
+     - 0.889
+     - 0.888
+     - 0.889
+   * - frf (GHz)
+     - 3.48
+     - 3.16
+     - 3.82
+   * - gm1 (mS)
+     - 4.55
+     - 4.12
+     - 5.03
+   * - gm3 (mA/V3)
+     - 3.91
+     - 5.24
+     - 3.54
+   * - lo_gain
+     - 3.37
+     - 2.24
+     - 4.55
+   * - lo_amp (mV)
+     - 696
+     - 555
+     - 841
+   * - vsw (mV)
+     - 188
+     - 144
+     - 267
+   * - ilim (mA)
+     - 2.00
+     - 1.62
+     - 2.38
+   * - g1 (mS)
+     - 1.14
+     - 1.01
+     - 1.34
+   * - c1 (fF)
+     - 274
+     - 254
+     - 290
+   * - r2 (ohm), design value
+     - 1680
+     - 1680
+     - 1680
+   * - c2 (fF)
+     - 135
+     - 159
+     - 114
+   * - ck (fF)
+     - 569
+     - 660
+     - 485
+   * - a1
+     - 0.972
+     - 0.974
+     - 0.968
+   * - a3 (1/V2)
+     - -0.005
+     - 0.000
+     - -0.005
+   * - go (mS)
+     - 21.8
+     - 19.7
+     - 24.3
+   * - isink (mA)
+     - 5.35
+     - 3.30
+     - 8.00
+   * - vcm (mV)
+     - 681
+     - 639
+     - 686
+
+The model against the transistors, from the same bench, is given below. The
+transistor figures come from the project's decks main, ip3 and ifband, rerun
+by the bench at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt model / transistors
+     - ss_cold model / transistors
+     - ff_hot model / transistors
+   * - gain at 1.4 GHz
+     - +3.96 / +3.67 dB
+     - +3.77 / +3.45 dB
+     - +3.77 / +3.53 dB
+   * - IIP3, -15 dBm tones
+     - +8.90 / +9.19 dBm
+     - +6.64 / +6.98 dBm
+     - +10.16 / +10.43 dBm
+   * - IIP3, -10 dBm tones
+     - +8.26 / +8.38 dBm
+     - +6.06 / +6.25 dBm
+     - +9.47 / +9.58 dBm
+   * - gain at IF 50 MHz against 100 MHz
+     - +0.25 / +0.25 dB
+     - +0.35 / +0.36 dB
+     - +0.18 / +0.18 dB
+   * - gain at IF 200 MHz against 100 MHz
+     - -1.03 / -1.00 dB
+     - -1.52 / -1.47 dB
+     - -0.69 / -0.66 dB
+
+The sweeps of ``make sweeps`` (model/sweep.py) run the fitted model at each
+corner and are recorded in model/iip3_vs_level.csv, model/if_band.csv and
+model/rf_band.csv, with any point that failed (none in this release).
+Section 9 draws them. The model's IIP3 keeps the 3:1 slope of its third-order
+products up to about -20 dBm and falls by 1.7 dB at tt from there to -5 dBm.
+Across RF the model's gain falls by 0.7 dB from 1.0 to 1.8 GHz at tt where
+the transistors' falls by 1.0 dB (bench band), because its RF pole is fitted
+with the LO held and misses the loss at the switching quad's common-source
+node.
+
+9. Typical curves
+=================
+
+The curves below were drawn by ``make plots`` (tools/plot_datasheet.py)
+from the sweep records of section 8 and the runs of ``make test``. The
+caption of each names its source.
+
+.. figure:: img/gain_vs_rf.png
+
+   Conversion gain against RF frequency at IF 100 MHz: model lines and
+   transistor points of bench band (extracted).
+
+.. figure:: img/if_band.png
+
+   Conversion gain across the IF band: model lines at LO 1.3 GHz for the
+   three corners and at LO 0.95 and 1.6 GHz at tt, and transistor points of
+   bench ifband (extracted).
+
+.. figure:: img/iip3_vs_level.png
+
+   IF tone and third-order product against the level of each of two tones
+   at 1.38 and 1.42 GHz (model), and the IIP3 read from them, with the
+   transistors' IIP3 at -15 and -10 dBm from bench model (extracted).
+
+.. figure:: img/lo_feedthrough.png
+
+   LO feedthrough over the 60 mismatch samples of each corner (row
+   lo_feedthrough, bench feed, extracted).
+
+.. figure:: img/main_tt.png
+
+   Conversion of 1.4 GHz at -15 dBm with the LO at 1.3 GHz at tt (bench
+   main, extracted).
+
+10. Layout
+==========
+
+The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
+generators and measures 140.7 um by 116.3 um (16,420 um2). Its DRC is clean
+with the KLayout deck and Magic's full rules, and its LVS against
+cells/mixer_core.spice matches (signoff/mixer_core.toml). Magic extracts
+1,975 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
+buffer and the reference are not drawn. The sequencer is placed and routed
+by the stock OpenROAD flow on a 60 um by 60 um die with no route violation
+and positive slack at the slow and fast Liberty corners with a 5% derate
+(README, section 2).
+
+.. figure:: img/mixer_core_layout.png
+
+   The drawn core (``make layout``, tools/plot_layout.py).
+
+11. Limitations
+===============
 
 The noise figure is an estimate from .noise with the quad frozen in the POS
 state through the test pins, plus 3.92 dB for the folding of white noise by a
-square-wave LO; ngspice has no periodic noise analysis. The IIP3 at -15 dBm a
-tone is +9.19 dBm at tt and +6.98 dBm at ss_cold on the extracted core. The
-IP3-against-level sweeps are left to the behavioural model, which is not yet
-built. The gain at IF 200 MHz is 1.00 dB (tt) to 1.47 dB (ss_cold) below the
-gain at 100 MHz, and the IF buffer is not yet drawn.
+square-wave LO, because ngspice has no periodic noise analysis. The IIP3
+stretch goal of +10 dBm is missed at tt and ss_cold. The gain at IF 200 MHz
+is 1.00 dB (tt) to 1.47 dB (ss_cold) below the gain at 100 MHz, against the
+project's aim of 1 dB. The extraction of the core holds capacitance only,
+so the drop along the tail strap is not simulated. The behavioural model
+follows the transistors at the figures of section 8 only, and holds no
+offset, feedthrough or noise.

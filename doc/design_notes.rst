@@ -13,7 +13,8 @@ Sections 2.15 to 2.18, 3.8 to 3.11 and 4 come from the project's benches
 under ``signoff sim``, on copies of the project that held each change. Where
 the core was drawn by then, they say whether its extraction or its schematic
 was simulated; the other blocks are always schematic. Section 3.12 comes from
-runs of the sequencer's OpenROAD flow.
+runs of the sequencer's OpenROAD flow, and section 6 from the model bench at
+the three corners, with the core extracted.
 
 2. Circuits
 ===========
@@ -834,3 +835,142 @@ signoff/mixer.toml. No other row misses at any crossing.
      - 10.35
      - 9.617
      - 9.099
+
+6. Behavioural model
+====================
+
+6.1 Structure and fit
+---------------------
+
+model/mixer.va carries the whole circuit between its RF, LO and IF pins as
+differential quantities: the input resistance, the gate attenuator, one RF
+pole, the transconductor with a cubic term, the LO buffer as a limiting
+stage, the quad as a tanh of the LO buffer's output, the load with a
+current limit, the load node and the IF buffer's input filter as one coupled
+RC ladder with the Sallen-Key capacitor CK, and the IF buffer as a follower
+with a cubic term, an output conductance and the current limit of its
+sinks. The bench model (tools/model_bench.py) fits every parameter at the
+corner at which it runs, from the block runs in the table below, and then
+compares the model with the whole circuit. No parameter is typed in from an
+earlier run. R2 keeps the design value of the IF buffer's resistor, because
+the split between R2 and the gate node's capacitance shows at neither the
+load node nor the IF pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Parameters
+     - Run (deck)
+     - Fit
+   * - rin, att, gm1
+     - core with the LO held and the load nodes held at their level, DC sweep
+       of the RF input (model_core_held.sp)
+     - slopes at zero
+   * - frf
+     - the same core, AC from the RF pins
+     - one pole to the fall of the transconductance from 1.0 to 1.8 GHz
+   * - lo_gain, lo_amp
+     - whole circuit with the RF quiet, 0 dBm LO at 1.3 GHz (model_lo.sp)
+     - slope at the quad-gate crossings, and the quad-gate peak
+   * - vsw
+     - core with the load nodes held, DC sweep of the quad gates at 50 mV of
+       RF imbalance
+     - least squares of a tanh over the sweep
+   * - a1, go, a3, isink, vcm
+     - two IF buffers into 200 and 400 ohm, DC sweep of the input
+       (model_ifbuf_dc.sp)
+     - a1 and go from the two small-signal gains, a3 and isink from both
+       curves
+   * - g1, c1, c2, ck
+     - core and IF buffer, LO held, one AC run from 10 MHz to 3 GHz
+       (model_core_ac.sp)
+     - Levenberg-Marquardt on the load node and the IF pins together, up to
+       400 MHz
+   * - gm3, ilim
+     - the transistors' two-tone runs (deck ip3.sp) at -15 and -10 dBm,
+       IIP3 at the load nodes
+     - bisection of the model's own load-node IIP3, two rounds
+
+The fit at each corner, from ``signoff sim signoff/mixer.toml model --corner
+tt,ss_cold,ff_hot`` (extracted core), is given in the datasheet, section 8.
+The ladder matches the AC run within 0.5% rms up to 400 MHz at every corner,
+and its CK comes out at 1.1 to 1.3 pF per side against the 1.0 pF drawn,
+because the follower's gate-source capacitance feeds the output back as CK
+does.
+
+6.2 Cubic from a DC sweep read the core's IIP3 3 dB high
+--------------------------------------------------------
+
+With gm3 fitted to the DC sweep of the transconductor over the gate span of
+two -15 dBm tones, the model's IIP3 at the load nodes was +13.1 dBm at tt
+against +10.0 dBm on the transistors, and its IIP3 at the pins +11.5 against
++9.2 dBm. The DC sweep holds the quad and the load nodes still, so it misses
+what the switching quad and the moving drain voltages add at 1.4 GHz. The
+cubic is now fitted to the load-node IIP3 of the transistors' two-tone run
+at -15 dBm, which gives 2.1 times the DC value at tt (3.9 against
+1.8 mA/V3). The DC value is still printed as gm3_dc_ma_per_v3.
+
+6.3 A tanh load limit gave a flat IIP3 against level
+----------------------------------------------------
+
+The first load limit was ilim tanh(i / ilim). Fitted to the load-node IIP3
+at -10 dBm, it gave +8.97 dBm at -15 dBm against +10.03 dBm on the
+transistors at tt, because a tanh adds a cubic term at every level and so
+moves the IIP3 at -15 dBm as much as at -10 dBm. The transistors' core
+IIP3 falls by 0.9 dB from -15 to -10 dBm at tt (finding 21 of the design
+review), which is the bleed sources leaving saturation at the IF peaks, a
+knee. The limit is now i / (1 + (i / ilim)^4)^(1/4), which adds no cubic
+term at small signals, and gm3 and ilim are fitted together (section 6.1).
+The model's core IIP3 then lies within 0.13 dB of the transistors' at both
+levels at every corner.
+
+6.4 RF sweep recorded at one LO
+-------------------------------
+
+The first RF sweep wrote gains near -270 dB from 1.05 GHz up, each marked
+ok. The sweep set flo on the first .param line of the deck, and the deck's
+second .param line set flo again to 1.3 GHz, so the IF was never at the bin
+that was read. The deck builder now sets a value on whichever .param line
+holds it, and fails on a name or line that the deck does not hold.
+
+6.5 Numerical floor of the IP3 sweep
+------------------------------------
+
+At -30 dBm the third-order products lie 80 dB under the IF tones. With the
+bench's settings (reltol 1e-6, 5 ps steps, a Fourier grid of 4096) the
+model's IIP3 at -30 dBm scattered by 0.5 dB between settings. With reltol
+1e-9, 1 ps steps and a grid of 16384 it settles within 0.02 dB, and moves
+the IIP3 at -15 dBm by 0.005 dB. The sweep uses those settings, and the
+bench, which compares at -15 and -10 dBm only, keeps its own.
+
+6.6 Tolerances of the model rows
+--------------------------------
+
+Row model_gain holds the model's conversion gain at 1.4 GHz within the
+specification's 1 dB of the transistors'. The project adds four rows on the
+same runs. The IIP3 rows (model_iip3_m15 and model_iip3_m10) allow 1 dB.
+The IP3 sweep is recorded to show where the 3:1 slope bends and by how much,
+and the IIP3 row of the specification has 2.0 dB of margin at ss_cold
+(+6.98 against +5 dBm), so a model within 1 dB puts every recorded point on
+the same side of the limit as the transistors where the margin is more than
+1 dB. The IF-band rows (model_if50 and model_if200) allow 0.3 dB, a third of
+the project's aim of 1 dB for the gain at IF 200 MHz against 100 MHz, so
+that the recorded IF band can tell a 1 dB droop from the aim. Row model_iip3
+holds the model's own IIP3 at -15 dBm to the specification's +5 dBm, so
+that the model that carries the sweeps shows the linearity that is
+specified. The figures of the last run are in the datasheet, section 8.
+
+6.7 Planted fault on the model
+------------------------------
+
+tests/faults/ifbuf_sink_width.patch types the IF buffer's sinks with
+W=43 in place of W=430. In the fault run of ``signoff run
+signoff/mixer.toml`` the fit read a sink limit of 0.5 mA at tt and ss_cold
+and 0.7 mA at ff_hot (5.35, 3.30 and 8.00 mA without the fault; the fit's
+grid stops at 0.5 mA), and the model's IIP3 at -15 dBm fell to -3.9 dBm at
+tt, -3.1 dBm at ss_cold and -2.3 dBm at ff_hot, so row model_iip3 failed at
+every corner. In the same run the agreement rows held except at ss_cold,
+where the model's IIP3 read 2.5 dB above the transistors' and its droop at
+IF 200 MHz 0.53 dB below, because the model's sinks limit symmetrically and
+the starved followers do not.

@@ -151,10 +151,16 @@ Each was run or entered as listed below.
        a linear IF buffer, so IP3 sweeps on the model would read about 2.6 dB
        high and miss the followers running out of sink current.
      - serious for the recorded sweeps
-     - The model, when built, gives its IF buffer a fitted nonlinearity and
-       current limit, and its IIP3 at -15 dBm is compared with the
-       transistors' at each corner before any sweep is recorded.
-     - not yet, the model is not built
+     - The model gives its IF buffer a fitted cubic term, output
+       conductance and sink current limit, fitted from a DC sweep of the IF
+       buffer into two loads at each corner, and its IIP3 at -15 dBm is
+       compared with the transistors' at each corner before any sweep is
+       recorded (``make sweeps`` stops when a row of the model bench misses).
+     - bench model at every corner: rows model_iip3_m15 and model_iip3_m10
+       (model IIP3 within 1 dB of the transistors' at -15 and -10 dBm; worst
+       -0.33 dB at ss_cold) and row model_iip3; the planted fault
+       ifbuf_sink_width, which starves the sinks and must fail row
+       model_iip3
    * - 11
      - The RF input is DC-coupled, so a differential offset from the driving
        stage is switched to the LO frequency like the pair's own offset, and
@@ -300,3 +306,19 @@ where a case names a run.
      - every whole-circuit row on the extracted core; tests/test_probes.py,
        which caught a bleed probe left at L 0.25 after the bleed moved to
        L 0.35
+   * - 21
+     - The model's load is linear, but at ss_cold the bleed sources leave
+       saturation about 2 dB above -15 dBm, so a cubic fitted at -15 dBm
+       sweeps wrong above it. The IF poles fitted apart lose their
+       interaction and miss the droop at IF 200 MHz by about 0.9 dB.
+     - serious for the recorded sweeps
+     - The model's load has a smooth current limit, a fourth-order knee
+       fitted with the cubic term to the transistors' load-node IIP3 at
+       -15 and -10 dBm in the two-tone runs of the core. The load node, the
+       IF filter and CK are one coupled ladder, fitted from one AC run of the
+       core and the IF buffer. The model is compared at -10 dBm and at IF
+       50 and 200 MHz too.
+     - bench model at every corner: row model_iip3_m10 (worst -0.19 dB at
+       ss_cold), rows model_if50 and model_if200 against the ifband deck
+       (model within 0.3 dB; worst -0.06 dB at ss_cold for 200 MHz), and
+       model_gain (worst +0.32 dB at ss_cold)

@@ -24,6 +24,12 @@ RF_BAND_HZ = [1.0e9 + 50e6 * step for step in range(17)]
 IF_LO_HZ = [0.95e9, 1.3e9, 1.6e9]
 HERE = Path(__file__).resolve().parent
 
+# The third-order products of -30 dBm tones lie 80 dB under the IF tones, where
+# the bench's tolerances leave about 0.5 dB of numerical scatter in the IIP3.
+PRECISE_IP3 = {".option reltol=1e-6":   ".option reltol=1e-9 vntol=1e-12 abstol=1e-18",
+               "tran 5p 70n 0 5p":      "tran 1p 70n 0 1p",
+               "set fourgridsize=4096": "set fourgridsize=16384"}
+
 
 class FittedCorner(model_bench.Corner):
     """A corner whose model card and compiled model the model bench left."""
@@ -62,7 +68,8 @@ def iip3_against_level(corner, name):
         tones = {"frf1": 1.38e9, "arf1": amplitude(level), "frf2": 1.42e9, "arf2": amplitude(level)}
         wanted = ["pin_dbm", "if_fund_dbm", "if_im3_dbm", "iip3_dbm"]
         rows.append(attempt({"corner": name, "tone_dbm": level},
-                            lambda: corner.model("sweep_ip3", "model_ip3.sp", wanted, tones=tones)))
+                            lambda: corner.model("sweep_ip3", "model_ip3.sp", wanted, tones=tones,
+                                                         swaps=PRECISE_IP3)))
     return rows
 
 

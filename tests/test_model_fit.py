@@ -162,6 +162,10 @@ def test_deck_text_replaces_tones_and_lets():
         model_bench.deck_text("model_core_ac.sp", [], tones={"frf1": 1e9})
     with pytest.raises(model_bench.BenchError):
         model_bench.deck_text("model_conv.sp", [], lets={"nlo": 3})
+    text = model_bench.deck_text("model_ip3.sp", [], swaps={"tran 5p 70n 0 5p": "tran 1p 70n 0 1p"})
+    assert "tran 1p 70n 0 1p" in text and "tran 5p" not in text
+    with pytest.raises(model_bench.BenchError):
+        model_bench.deck_text("model_ip3.sp", [], swaps={"tran 5p 71n 0 5p": "tran 1p 70n 0 1p"})
 
 
 def test_bisection_in_both_directions_and_outside_its_range():

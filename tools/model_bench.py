@@ -40,18 +40,22 @@ PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck_text(name, lines_before, tones=None, lets=None):
+def deck_text(name, lines_before, tones=None, lets=None, swaps=None):
     """A bench deck with lines_before in front and its includes made absolute.
-    tones sets values on its .param lines, and lets the values of its control
-    lets. A name that the deck does not hold fails."""
+    tones sets values on its .param lines, lets the values of its control
+    lets, and swaps replaces whole lines. A name or line that the deck does
+    not hold fails."""
     body = (BENCHES / name).read_text().splitlines()
     text = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"] + lines_before
-    tones, lets = dict(tones or {}), dict(lets or {})
+    tones, lets, swaps = dict(tones or {}), dict(lets or {}), dict(swaps or {})
     found = set()
     for line in body[1:]:
         include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
         let = re.match(r"let\s+(\w+)\s*=", line)
-        if include:
+        if line in swaps:
+            found.add(line)
+            line = swaps[line]
+        elif include:
             line = f'.include "{(BENCHES / include[1]).resolve()}"'
         elif line.lower().startswith(".param") and tones:
             fields = []
@@ -66,7 +70,7 @@ def deck_text(name, lines_before, tones=None, lets=None):
             line = f"let {let[1]} = {lets[let[1]]:.6g}"
             found.add(let[1])
         text.append(line)
-    missing = (set(tones) | set(lets)) - found
+    missing = (set(tones) | set(lets) | set(swaps)) - found
     if missing:
         raise BenchError(f"{name} sets no {', '.join(sorted(missing))}")
     return "\n".join(text) + "\n"
@@ -179,6 +183,9 @@ def fit_distortion(corner, parameters, core_m15_dbm, core_m10_dbm):
             raise BenchError("no cubic term within its range meets the core's IIP3 at -15 dBm")
         trial["gm3"] = gm3
         ilim = bisect_log(lambda value: core_iip3(TONES_M10, ilim=value), core_m10_dbm, ILIM_RANGE, True, ILIM_STEPS)
+        if ilim is None:
+            print("note: no load limit within its range meets the core's IIP3 at -10 dBm; "
+                  "the widest is kept, and row model_iip3_m10 judges the result", file=sys.stderr)
         trial["ilim"] = ilim if ilim is not None else ILIM_RANGE[1]
     return trial
 
@@ -211,32 +218,24 @@ def main():
     # ------------------------------------------------------------------------
     # Figures
     # ------------------------------------------------------------------------
-    droop = {label: model_gain[label] - model_gain["100m"] for label in ("50m", "200m")}
-    droop_xtor = {label: band[f"gain_{label}_db"] - band["gain_100m_db"] for label in ("50m", "200m")}
-    out = {
-        "gain_db":             model_gain["100m"],
-        "gain_xtor_db":        main_run["gain_db"],
-        "gain_error_db":       model_gain["100m"] - main_run["gain_db"],
-        "iip3_m15_dbm":        model_m15["iip3_dbm"],
-        "iip3_m15_xtor_dbm":   ip3_m15["iip3_dbm"],
-        "iip3_m15_error_db":   model_m15["iip3_dbm"] - ip3_m15["iip3_dbm"],
-        "iip3_m10_dbm":        model_m10["iip3_dbm"],
-        "iip3_m10_xtor_dbm":   ip3_m10["iip3_dbm"],
-        "iip3_m10_error_db":   model_m10["iip3_dbm"] - ip3_m10["iip3_dbm"],
-        "core_iip3_m15_dbm":   model_m15["iip3_core_dbm"],
-        "core_iip3_m15_xtor_dbm": ip3_m15["iip3_core_dbm"],
-        "core_iip3_m10_dbm":   model_m10["iip3_core_dbm"],
-        "core_iip3_m10_xtor_dbm": ip3_m10["iip3_core_dbm"],
-        "gm3_dc_ma_per_v3":    1e3 * gm3_dc,
-        "droop_50m_db":        droop["50m"],
-        "droop_50m_xtor_db":   droop_xtor["50m"],
-        "droop_50m_error_db":  droop["50m"] - droop_xtor["50m"],
-        "droop_200m_db":       droop["200m"],
-        "droop_200m_xtor_db":  droop_xtor["200m"],
-        "droop_200m_error_db": droop["200m"] - droop_xtor["200m"],
-        "fit_buffer_rms_mv":   quality["buffer_rms_mv"],
-        "fit_ladder_rms_pct":  quality["ladder_rms_pct"],
-    }
+    out = {}
+
+    def beside(name, model_value, transistor_value, unit):
+        out[f"{name}_{unit}"] = model_value
+        out[f"{name}_xtor_{unit}"] = transistor_value
+        out[f"{name}_error_db"] = model_value - transistor_value
+
+    beside("gain", model_gain["100m"], main_run["gain_db"], "db")
+    beside("iip3_m15", model_m15["iip3_dbm"], ip3_m15["iip3_dbm"], "dbm")
+    beside("iip3_m10", model_m10["iip3_dbm"], ip3_m10["iip3_dbm"], "dbm")
+    beside("core_iip3_m15", model_m15["iip3_core_dbm"], ip3_m15["iip3_core_dbm"], "dbm")
+    beside("core_iip3_m10", model_m10["iip3_core_dbm"], ip3_m10["iip3_core_dbm"], "dbm")
+    for label in ("50m", "200m"):
+        beside(f"droop_{label}", model_gain[label] - model_gain["100m"],
+               band[f"gain_{label}_db"] - band["gain_100m_db"], "db")
+    out["gm3_dc_ma_per_v3"] = 1e3 * gm3_dc
+    out["fit_buffer_rms_mv"] = quality["buffer_rms_mv"]
+    out["fit_ladder_rms_pct"] = quality["ladder_rms_pct"]
     for key, unit, scale in PRINTED:
         out[f"par_{key}{unit}"] = parameters[key] * scale
     for name, value in out.items():

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_datasheet.py : datasheet curves from the tt bench runs
+# plot_datasheet.py : datasheet curves from the sign-off run and the sweeps
 # ==============================================================================
+# Reads the folder of the last `signoff run signoff/mixer.toml` (make test)
+# and the model's sweep records in model/. Every curve names its source.
+import csv
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -11,59 +15,200 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+sys.path.insert(0, str(ROOT / "tools"))
+
+from ngspice_log import BenchError, figures  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "mixer" / "spec"
 IMAGES = ROOT / "doc" / "img"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+RUN_NAME = "signoff run signoff/mixer.toml"
+SWEEP_NAME = "make sweeps (model/sweep.py)"
 
 
-def columns(path, count):
-    """wrdata writes a time and a value column for every vector."""
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+def printed(bench, corner, names):
+    """Figures that a bench printed at a corner in the sign-off run."""
+    folder = RUN / bench / corner
+    for log in (folder / "run.log", folder / "command.log"):
+        if log.exists():
+            return figures(log.read_text(), names)
+    raise BenchError(f"no log of bench {bench} at {corner} in {RUN}: run make test first")
+
+
+def row_values(row):
+    """Every value of a row in the sign-off run's values.csv, by corner."""
+    path = RUN / "values.csv"
     if not path.exists():
-        raise SystemExit(f"no waveform file {path}: run the bench at tt first")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * count:
-        raise SystemExit(f"{path} has {data.shape} values, expected {2 * count} columns")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+        raise BenchError(f"{path} is missing: run make test first")
+    found = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] == row:
+                found.setdefault(entry["where"].split()[0], []).append(float(entry["value"]))
+    if not found:
+        raise BenchError(f"values.csv holds no row {row}")
+    return found
 
 
-def finish(figure, axes, unit, what, bench, name):
-    """Label the IF trace and name the run that made the figure."""
-    axes.set_ylabel("IF_P - IF_N (mV)")
-    axes.set_xlabel(f"time ({unit})")
-    figure.suptitle(f"{what}\nextracted core, other blocks schematic, bench {bench} at tt "
-                    f"(signoff sim signoff/mixer.toml {bench} --corner tt)", fontsize=9)
-    figure.tight_layout()
+def record(name):
+    """Rows of a sweep record. A point that failed is reported and left out."""
+    path = ROOT / "model" / name
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run make sweeps first")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    failed = [row for row in rows if row["status"] != "ok"]
+    for row in failed:
+        print(f"{name}: point left out, {row['status']}", file=sys.stderr)
+    return [row for row in rows if row["status"] == "ok"]
+
+
+def column(rows, corner, key, **match):
+    chosen = [row for row in rows if row["corner"] == corner
+              and all(abs(float(row[k]) - v) < 1 for k, v in match.items())]
+    return np.array([float(row[key]) for row in chosen])
+
+
+def finish(figure, name, source):
+    figure.text(0.01, 0.005, source, fontsize=6.5, va="bottom")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(IMAGES / name, dpi=90)
+    plt.close(figure)
 
 
 # ------------------------------------------------------------------------------
-# Conversion at 1.4 GHz
+# Gain against RF frequency and across the IF band
 # ------------------------------------------------------------------------------
-def main_plot():
-    time, (if_out, rf_in) = columns(RUNS / "mixer.sim.main/spec/main/tt/main_waves.txt", 2)
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    axes[0].plot(time * 1e9, rf_in * 1e3, linewidth=0.6)
-    axes[0].set_ylabel("RF_P - RF_N (mV)")
-    axes[1].plot(time * 1e9, if_out * 1e3, linewidth=0.8)
-    finish(figure, axes[1], "ns", "Conversion of 1.4 GHz at -15 dBm, LO 1.3 GHz", "main", "main_tt.png")
+def gain_curves(name, rows, x_key, x_scale, match, bench, points, x_label, extra=()):
+    """Model lines at each corner with the transistor points of a bench.
+    points maps each x of the bench to the figure that it prints there."""
+    figure, axes = plt.subplots(figsize=(6.5, 3.8))
+    for corner in CORNERS:
+        axes.plot(column(rows, corner, x_key, **match) / x_scale, column(rows, corner, "gain_db", **match),
+                  color=COLOURS[corner], label=f"{corner}, model")
+        found = printed(bench, corner, list(points.values()))
+        axes.plot(list(points), [found[key] for key in points.values()], "o", color=COLOURS[corner],
+                  label=f"{corner}, transistors")
+    for label, style, other in extra:
+        axes.plot(column(rows, "tt", x_key, **other) / x_scale, column(rows, "tt", "gain_db", **other),
+                  style, color=COLOURS["tt"], label=label)
+    axes.set_xlabel(x_label)
+    axes.set_ylabel("conversion gain (dB)")
+    axes.legend(fontsize=6.5, ncol=2)
+    axes.grid(alpha=0.3)
+    finish(figure, name, f"lines: model, {SWEEP_NAME}; dots: bench {bench}, {RUN_NAME}, extracted core")
+
+
+def gain_against_rf():
+    gain_curves("gain_vs_rf.png", record("rf_band.csv"), "rf_hz", 1e9, {}, "band",
+                {1.0: "gain_1g0_db", 1.4: "gain_1g4_db", 1.8: "gain_1g8_db"}, "RF frequency (GHz), IF 100 MHz")
+
+
+def if_band():
+    extra = [(f"tt, model, LO {lo / 1e9:.2f} GHz", style, {"lo_hz": lo}) for lo, style in ((0.95e9, ":"), (1.6e9, "--"))]
+    gain_curves("if_band.png", record("if_band.csv"), "if_hz", 1e6, {"lo_hz": 1.3e9}, "ifband",
+                {50: "gain_50m_db", 100: "gain_100m_db", 200: "gain_200m_db"},
+                "IF frequency (MHz), LO 1.3 GHz unless noted", extra)
+
+
+# ------------------------------------------------------------------------------
+# Third-order intercept against tone level
+# ------------------------------------------------------------------------------
+def iip3_against_level():
+    rows = record("iip3_vs_level.csv")
+    figure, (power, intercept) = plt.subplots(1, 2, figsize=(8, 3.8))
+    for corner in CORNERS:
+        level = column(rows, corner, "tone_dbm")
+        power.plot(level, column(rows, corner, "if_fund_dbm"), color=COLOURS[corner], label=f"{corner} IF tone")
+        power.plot(level, column(rows, corner, "if_im3_dbm"), "--", color=COLOURS[corner],
+                   label=f"{corner} third order")
+        intercept.plot(level, column(rows, corner, "iip3_dbm"), color=COLOURS[corner], label=f"{corner}, model")
+        model = printed("model", corner, ["iip3_m15_xtor_dbm", "iip3_m10_xtor_dbm"])
+        intercept.plot([-15, -10], [model["iip3_m15_xtor_dbm"], model["iip3_m10_xtor_dbm"]], "o",
+                       color=COLOURS[corner], label=f"{corner}, transistors")
+    power.set_xlabel("each tone at the RF pins (dBm)")
+    power.set_ylabel("at the IF pins, 200 ohm (dBm)")
+    power.legend(fontsize=6)
+    power.grid(alpha=0.3)
+    intercept.axhline(5, color="black", linewidth=0.8)
+    intercept.set_xlabel("each tone at the RF pins (dBm)")
+    intercept.set_ylabel("input IP3 (dBm)")
+    intercept.legend(fontsize=6)
+    intercept.grid(alpha=0.3)
+    finish(figure, "iip3_vs_level.png",
+           f"lines: model, {SWEEP_NAME}; dots: bench model's transistor runs, {RUN_NAME}, extracted core")
+
+
+# ------------------------------------------------------------------------------
+# LO feedthrough over the mismatch samples
+# ------------------------------------------------------------------------------
+def lo_feedthrough():
+    values = row_values("lo_feedthrough")
+    figure, axes = plt.subplots(figsize=(6.5, 3.4))
+    for index, corner in enumerate(CORNERS):
+        samples = np.array(values[corner])
+        jitter = np.linspace(-0.25, 0.25, len(samples))
+        axes.plot(index + jitter, samples, "o", markersize=3, color=COLOURS[corner])
+        axes.text(index, samples.max() + 1.5, f"{len(samples)} samples, worst {samples.max():.1f} dBc",
+                  ha="center", fontsize=7)
+    axes.axhline(-30, color="black", linewidth=0.8)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("LO at the IF pins (dBc)")
+    axes.grid(alpha=0.3)
+    finish(figure, "lo_feedthrough.png", f"row lo_feedthrough, bench feed, {RUN_NAME}, extracted core, mismatch")
 
 
 # ------------------------------------------------------------------------------
 # Test mode with the sequencer acting
 # ------------------------------------------------------------------------------
-def test_plot():
-    time, (if_out, lo_sel, test_p, test_n) = columns(RUNS / "mixer.sim.test/spec/test/tt/test_mode_waves.txt", 4)
+def waves(path, count):
+    """wrdata writes a time and a value column for every vector."""
+    if not path.exists():
+        raise BenchError(f"no waveform file {path}: run make test first")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise BenchError(f"{path} has {data.shape} values, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def test_mode():
+    time, (if_out, lo_sel, test_p, test_n) = waves(RUN / "test" / "tt" / "test_mode_waves.txt", 4)
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True, gridspec_kw={"height_ratios": [1, 2]})
     axes[0].plot(time * 1e6, lo_sel, label="LO_SEL")
     axes[0].plot(time * 1e6, test_p + 2.2, label="TEST_P + 2.2 V")
     axes[0].plot(time * 1e6, test_n + 4.4, label="TEST_N + 4.4 V")
     axes[0].set_ylabel("V")
     axes[0].legend(fontsize=7, loc="upper left")
-    axes[1].plot(time * 1e6, if_out * 1e3)
-    finish(figure, axes[1], "us", "Test mode, +40 mV then -40 mV DC input, sequencer RTL in d_cosim", "test",
-           "test_mode_tt.png")
+    axes[1].plot(time * 1e6, if_out * 1e3, linewidth=0.8)
+    axes[1].set_ylabel("IF_P - IF_N (mV)")
+    axes[1].set_xlabel("time (us)")
+    finish(figure, "test_mode_tt.png", f"bench test at tt, sequencer in d_cosim, {RUN_NAME}, extracted core")
+
+
+def conversion():
+    time, (if_out, rf_in) = waves(RUN / "main" / "tt" / "main_waves.txt", 2)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    axes[0].plot(time * 1e9, rf_in * 1e3, linewidth=0.6)
+    axes[0].set_ylabel("RF_P - RF_N (mV)")
+    axes[1].plot(time * 1e9, if_out * 1e3, linewidth=0.8)
+    axes[1].set_ylabel("IF_P - IF_N (mV)")
+    axes[1].set_xlabel("time (ns)")
+    finish(figure, "main_tt.png", f"bench main at tt, 1.4 GHz at -15 dBm, LO 1.3 GHz, {RUN_NAME}, extracted core")
+
+
+def main():
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    for plot in (gain_against_rf, if_band, iip3_against_level, lo_feedthrough, test_mode, conversion):
+        plot()
 
 
 if __name__ == "__main__":
-    IMAGES.mkdir(parents=True, exist_ok=True)
-    main_plot()
-    test_plot()
+    try:
+        main()
+    except BenchError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -9,12 +9,13 @@ resistors and source resistors take the place of LC matching and degeneration.
 A limiting LO buffer, a source-follower IF buffer, a self-biased beta-multiplier
 reference and a SystemVerilog test sequencer complete the IP.
 
-This release closes the corners and draws the core. Every analog block is on
-transistors, the core (mixer_core) is drawn in Magic and passes DRC and LVS,
-and every whole-circuit row simulates the core's extracted layout with the
-other blocks on their schematics. The sequencer is placed and routed by the
-stock OpenROAD flow for sky130hd. The behavioural model is not built
-(section 4).
+Every analog block is on transistors, the core (mixer_core) is drawn in
+Magic and passes DRC and LVS, and every whole-circuit row simulates the
+core's extracted layout with the other blocks on their schematics. The
+sequencer is placed and routed by the stock OpenROAD flow for sky130hd. A
+Verilog-A model of the whole circuit, fitted at each corner from block runs,
+carries the IP3-against-level and IF-band sweeps. Both sign-off
+configurations end SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -41,9 +42,8 @@ margin.
 ## 2. Results
 
 Every figure below comes from one run of `signoff run signoff/mixer.toml` on
-this release (ngspice 45 with the kit's models), except the six rows of the
-sequencer's layout, which come from `signoff sim signoff/mixer.toml flow -j 2`
-(section 4). mixer_core is simulated
+this release (ngspice 45 with the kit's models), made by `make test`, which
+ends SIGNOFF PASS. mixer_core is simulated
 from its extracted layout (Magic, capacitance only, fingers joined by
 tools/merge_fingers.py), and bias_ref, lo_buffer and if_buffer from their
 schematics. The tt column is the typical corner (1.80 V, 27 C). The worst
@@ -63,7 +63,7 @@ the schematic" because three of the four blocks are not drawn.
 | main_corners | main.gain_db | >= 0 dB | +3.67 dB | +3.45 dB (ss_cold) | extracted core | met |
 | startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic (bias_ref alone) | met |
 | lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
-| model_gain | model.gain_error_db | -1 to +1 dB | not built | | | open |
+| model_gain | model.gain_error_db | -1 to +1 dB | +0.29 dB | +0.32 dB (ss_cold) | model against extracted core | met |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
@@ -104,6 +104,26 @@ section 5). They come from the same run, on the extracted core.
 | headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 54 mV (RF CM 1.15 V) | met |
 | test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.31 dB | met |
 
+The model bench (`tools/model_bench.py`) fits the model at each corner and
+compares it with the transistors, whose figures it takes from the project's
+decks main, ip3 and ifband rerun at the corner (design notes, section 6).
+Its project rows are below, from the same run.
+
+| Row | Figure | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|---|
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.90 dBm | +6.64 dBm (ss_cold) | met |
+| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.29 dB | -0.33 dB (ss_cold) | met |
+| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.12 dB | -0.19 dB (ss_cold) | met |
+| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.01 dB (ss_cold) | met |
+| model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.06 dB (ss_cold) | met |
+
+The four planted faults are caught in the same run: a drain of the
+reference's start-up device left open (row startup), the sequencer's NEG
+steps driving the POS levels (row logic_bench), the IF buffer's sinks typed
+at a tenth of their width, which the model's fit reads (row model_iip3), and,
+in signoff/mixer_core.toml, the quad device XM3 drawn with its gate on LOB_N
+(LVS).
+
 Other figures printed by the same run, on the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -130,12 +150,12 @@ C`, extracted core), are given below. The limit of
 | ss_cold | 16.3 mA | 27.9 mW | 0.64 V |
 | ff_hot | 33.8 mA | 63.8 mW | 0.68 V |
 
-The two curves below were made by `make plots` (tools/plot_datasheet.py) from
-the runs of benches main and test at tt, on the extracted core.
+The datasheet's curves (gain against RF frequency, the IF band, IIP3
+against tone level, LO feedthrough over the samples, test mode, layout) are
+in doc/img/. `make plots` (tools/plot_datasheet.py) draws them from the run
+of `make test` and the model's sweep records.
 
-![Conversion at 1.4 GHz](doc/img/main_tt.png)
-
-![Test mode](doc/img/test_mode_tt.png)
+![IIP3 against tone level](doc/img/iip3_vs_level.png)
 
 ## 3. Pins
 
@@ -160,12 +180,21 @@ takes the two tester pins below.
 ## 4. Open items
 
 signoff/pending lists every figure that is not met and every part of the
-specification that is not built, with its reason. `make test` prints it. Every
-transistor row of the specification is met at all three corners with the
-core extracted. The model and the model fault are not
-built. Two aims of the project are missed and listed there: the gain at IF
-200 MHz at ss_cold (section 2) and the test-mode difference at the slow hot
-crossing (+1.31 dB against an aim of 1.2 dB, within the 1.5 dB limit).
+specification that is not built, with its reason. `make test` prints it.
+Every row of the specification is met at all three corners with the core
+extracted, and every part of it is built. Two aims of the project, which are
+not limits of the specification, are missed and stay listed there with three
+recorded attempts each (design notes, sections 4.4 and 4.5): the gain at IF
+200 MHz at ss_cold (1.47 dB below 100 MHz against an aim of 1 dB) and the
+test-mode difference at the slow hot crossing (+1.31 dB against an aim of
+1.2 dB, within the 1.5 dB limit). The stretch row iip3_stretch (+10 dBm) is
+missed at tt and ss_cold and gates nothing.
+
+The behavioural model follows the transistors within the rows of section 2
+at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
+Its gain falls by 0.7 dB from RF 1.0 to 1.8 GHz where the transistors' falls
+by 1.0 dB at tt, because its RF pole is fitted with the LO held and misses
+the loss of the switching quad's common-source node (datasheet, section 9).
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
 generators, with every device of the cell: the gm pair common-centroid with a
@@ -227,7 +256,9 @@ The commands below drive the project.
 | `make layout` | draws the core in Magic (build/layout/mixer_core.gds), remakes its picture, and writes the extracted netlist that the benches simulate (build/extracted/mixer_core.merged.spice) |
 | `make test` | builds the sequencer and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/ (mixer.toml and mixer_core.toml), and prints signoff/pending |
 | `make crossings` | runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, and prints the table of design notes section 5 |
-| `make plots` | remakes the two curves of section 2 from fresh tt runs |
+| `make plots` | redraws the datasheet's curves in doc/img/ from the run of `make test` and the sweep records in model/ |
+| `make model` | fits the model at the three corners and compares it with the transistors (bench model), in build/model |
+| `make sweeps` | after `make model`, sweeps the fitted model (IIP3 against tone level from -30 to -5 dBm, the IF band at three LO frequencies, RF from 1.0 to 1.8 GHz) and writes model/*.csv |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and prints its six figures |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
@@ -236,10 +267,9 @@ calls `make test`.
 The project needs the sign-off command `signoff`, installed on the machine
 with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 kit
 under $PDK_ROOT, and OpenROAD and Yosys with OpenROAD-flow-scripts under
-$FLOW_HOME. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. In this release signoff/mixer_core.toml ends SIGNOFF PASS and
-signoff/mixer.toml ends SIGNOFF OPEN, because the items of section 4 are
-open.
+$FLOW_HOME, and OpenVAF for the model. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. In this release both
+signoff/mixer_core.toml and signoff/mixer.toml end SIGNOFF PASS.
 
 ## 6. CPU time
 
@@ -267,6 +297,11 @@ at tt, and the command's own work around ngspice.
 | core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
 | seq | two Icarus testbenches | 1 | 1.6 s |
 | flow | stock OpenROAD flow of the sequencer, NUM_CORES = 2 | 1 | 63.0 s |
+| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO), the decks main, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 63.2 s |
+
+`make sweeps` runs 273 points of the fitted model over the three corners
+(python3 model/sweep.py build/model): 196 s of wall time and 196 s of CPU
+(162 s user, 34 s system), after `make model`.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. `signoff run signoff/mixer.toml` took 3 min 37 s of wall
