@@ -304,9 +304,9 @@ at tt, and the command's own work around ngspice.
 (162 s user, 34 s system), after `make model`.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
-the core extracted. `signoff run signoff/mixer.toml` took 3 min 37 s of wall
-time (26 CPU minutes) on 8 cores, and `signoff run signoff/mixer_core.toml`
-47 s. The whole of `.ci/run` on a clean clone with an empty HOME took 249 s of
-wall time (27.5 CPU minutes) on this 8-core machine, against the 10-minute
-aim; on 2 cores the same work comes to about 14 minutes. The flow bench was
-added after these two measurements and was not part of them.
+the core extracted. In the last `make test`, `signoff run
+signoff/mixer.toml` spent 252 s on its rows and 105 s on its three faults, and
+`signoff run signoff/mixer_core.toml` about 40 s. The whole of `.ci/run` on
+a clean clone with an empty HOME took 391 s of wall time (36.2 CPU minutes)
+on this 8-core machine, against the specification's aim of 30 minutes; on 2
+cores the same work would come to about 18 minutes.
