@@ -974,3 +974,30 @@ every corner. In the same run the agreement rows held except at ss_cold,
 where the model's IIP3 read 2.5 dB above the transistors' and its droop at
 IF 200 MHz 0.53 dB below, because the model's sinks limit symmetrically and
 the starved followers do not.
+
+6.8 Ladder fitted in closed form
+--------------------------------
+
+The first ladder fit solved the load-node equation by linear least squares
+for each value of c2 on a grid. The load-node response alone trades c1, c2
+and ck against each other, so c2 ran to the end of its grid (1 pF), and the
+model's gain at IF 200 MHz fell 1.35 dB below 100 MHz where the AC run fell
+0.92 dB at tt. The fit now adjusts g1, c1, c2 and ck together on the load
+node and the IF pins (Levenberg-Marquardt on their logarithms), which
+matches the AC run within 0.4% rms up to 400 MHz at tt.
+
+6.9 Fits that a known answer caught
+-----------------------------------
+
+The unit tests of tools/model_fit.py feed each fit a signal made from known
+parameters, and three fits missed them. The LO stage took the quad-gate peak
+as lo_amp, but lo_amp tanh(lo_gain v / lo_amp) peaks below lo_amp, so lo_amp
+read 4% low; it is now solved so that the model's peak equals the measured
+one. The quad's vsw came from the slope at zero against the swing at the end
+of the sweep, which read 5% high where the tanh is not yet flat; it is now a
+least-squares fit of the tanh over the whole sweep. The follower's cubic
+term and its sink limit traded against each other on the 200 ohm curve
+alone, which put isink 17% high; both loads now enter the fit, because they
+reach the limit at different output levels. The new fits of vsw and lo_amp
+moved the model's gain at 1.4 GHz from +0.19 to +0.29 dB above the
+transistors' at tt.

@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "tools"))
 
 import cmloop_bench  # noqa: E402
+import ngspice_log  # noqa: E402
 
 CASES = HERE / "cases"
 
@@ -82,7 +83,7 @@ def test_two_pole_loop_in_ngspice(tmp_path):
     control = cmloop_bench.analysis("cm_probe", "vprobe#branch", "voltage_run.txt", "current_run.txt",
                                     sweep="dec 40 1k 10g")
     deck = f"{circuit}\n.control\nset num_threads=1\n{control}.endc\n.end\n"
-    cmloop_bench.run(tmp_path, "two_pole.sp", deck)
+    ngspice_log.run_deck(tmp_path, "two_pole.sp", deck)
     result = cmloop_bench.measure(tmp_path)
     assert result["dc_gain_db"] == pytest.approx(20 * math.log10(DC_GAIN), abs=0.05)
     assert result["unity_gain_mhz"] == pytest.approx(UNITY_MHZ, rel=0.01)

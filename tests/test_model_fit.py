@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 
 import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+import ngspice_log  # noqa: E402
 
 CASES = HERE / "cases" / "model"
 
@@ -152,20 +153,20 @@ def test_grid_lets_and_off_grid_tones():
 
 
 def test_deck_text_replaces_tones_and_lets():
-    text = model_bench.deck_text("model_conv.sp", ["* front"], tones={"frf1": 1.5e9, "arf1": 0.1},
+    text = ngspice_log.deck_text("model_conv.sp", ["* front"], tones={"frf1": 1.5e9, "arf1": 0.1},
                                  lets={"nif": 20, "nrf": 150})
     assert "* front" in text and ".param frf1=1.5e+09 arf1=0.1 frf2=1.42e9 arf2=0" in text
     assert "let nif = 20" in text and "let nrf = 150" in text and "let fgrid = 10e6" in text
-    text = model_bench.deck_text("model_conv.sp", [], tones={"flo": 1.2e9})
+    text = ngspice_log.deck_text("model_conv.sp", [], tones={"flo": 1.2e9})
     assert ".param flo=1.2e+09 alo=0.447" in text and "flo=1.3e9" not in text
     with pytest.raises(model_bench.BenchError):
-        model_bench.deck_text("model_core_ac.sp", [], tones={"frf1": 1e9})
+        ngspice_log.deck_text("model_core_ac.sp", [], tones={"frf1": 1e9})
     with pytest.raises(model_bench.BenchError):
-        model_bench.deck_text("model_conv.sp", [], lets={"nlo": 3})
-    text = model_bench.deck_text("model_ip3.sp", [], swaps={"tran 5p 70n 0 5p": "tran 1p 70n 0 1p"})
+        ngspice_log.deck_text("model_conv.sp", [], lets={"nlo": 3})
+    text = ngspice_log.deck_text("model_ip3.sp", [], swaps={"tran 5p 70n 0 5p": "tran 1p 70n 0 1p"})
     assert "tran 1p 70n 0 1p" in text and "tran 5p" not in text
     with pytest.raises(model_bench.BenchError):
-        model_bench.deck_text("model_ip3.sp", [], swaps={"tran 5p 71n 0 5p": "tran 1p 70n 0 1p"})
+        ngspice_log.deck_text("model_ip3.sp", [], swaps={"tran 5p 71n 0 5p": "tran 1p 70n 0 1p"})
 
 
 def test_bisection_in_both_directions_and_outside_its_range():

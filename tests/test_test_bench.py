@@ -9,6 +9,7 @@ import pytest
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "tools"))
 
+import ngspice_log  # noqa: E402
 import test_bench  # noqa: E402
 
 CASES = HERE / "cases"
@@ -43,13 +44,13 @@ def test_missing_figure_fails():
 
 
 def test_failed_measure_voids_the_log():
-    lines = test_bench.trouble((CASES / "test_mode_failed_measure.log").read_text())
+    lines = ngspice_log.trouble((CASES / "test_mode_failed_measure.log").read_text())
     assert any("failed!" in line for line in lines)
 
 
 def test_transient_fallback_voids_the_log():
-    assert test_bench.trouble("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert ngspice_log.trouble("Note: Transient op started\nNote: Transient op finished successfully\n")
 
 
 def test_clean_log_has_no_trouble():
-    assert test_bench.trouble((CASES / "test_mode_good.log").read_text()) == []
+    assert ngspice_log.trouble((CASES / "test_mode_good.log").read_text()) == []

@@ -11,11 +11,10 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, figures, trouble  # noqa: F401
+from ngspice_log import BenchError, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mixer_top.spice"
@@ -198,19 +197,6 @@ def margins(frequency, gain):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def run(folder, deck_name, text):
-    deck = folder / deck_name
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {deck_name}")
-    if found := trouble(log):
-        raise BenchError(f"{deck_name}: {found[0]}")
-    return log
-
-
 def measure(folder):
     first = read_run(folder / "voltage_run.txt")
     second = read_run(folder / "current_run.txt")
@@ -228,7 +214,7 @@ def main():
     probed.write_text(insert_probe(netlist.read_text()))
     for stale in ("voltage_run.txt", "current_run.txt"):
         (folder / stale).unlink(missing_ok=True)
-    log = run(folder, "cmloop.sp", deck_text(header, probed, corner))
+    log = run_deck(folder, "cmloop.sp", deck_text(header, probed, corner))
 
     state = figures(log, ["lob_cm_v", "lob_offset_mv"])
     low, high = OFFSET_WINDOW_MV

@@ -7,7 +7,6 @@
 # compared with come from the project's own benches, rerun here.
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,10 +14,9 @@ from pathlib import Path
 import numpy as np
 
 import model_fit
-from ngspice_log import BenchError, figures, trouble
+from ngspice_log import BenchError, deck_text, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 
 LEVEL_M10   = 10 ** (5 / 20)          # -10 dBm tones against the -15 dBm of ip3.sp
@@ -40,42 +38,6 @@ PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck_text(name, lines_before, tones=None, lets=None, swaps=None):
-    """A bench deck with lines_before in front and its includes made absolute.
-    tones sets values on its .param lines, lets the values of its control
-    lets, and swaps replaces whole lines. A name or line that the deck does
-    not hold fails."""
-    body = (BENCHES / name).read_text().splitlines()
-    text = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"] + lines_before
-    tones, lets, swaps = dict(tones or {}), dict(lets or {}), dict(swaps or {})
-    found = set()
-    for line in body[1:]:
-        include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        let = re.match(r"let\s+(\w+)\s*=", line)
-        if line in swaps:
-            found.add(line)
-            line = swaps[line]
-        elif include:
-            line = f'.include "{(BENCHES / include[1]).resolve()}"'
-        elif line.lower().startswith(".param") and tones:
-            fields = []
-            for field in line.split()[1:]:
-                key, _, value = field.partition("=")
-                if key in tones:
-                    value = f"{tones[key]:.6g}"
-                    found.add(key)
-                fields.append(f"{key}={value}")
-            line = ".param " + " ".join(fields)
-        elif let and let[1] in lets:
-            line = f"let {let[1]} = {lets[let[1]]:.6g}"
-            found.add(let[1])
-        text.append(line)
-    missing = (set(tones) | set(lets) | set(swaps)) - found
-    if missing:
-        raise BenchError(f"{name} sets no {', '.join(sorted(missing))}")
-    return "\n".join(text) + "\n"
-
-
 def grid_lets(frf, flo, grid=10e6):
     """The lets of model_conv.sp for an RF and LO on the 10 MHz grid."""
     nrf, nif = round(frf / grid), round(abs(frf - flo) / grid)
@@ -85,15 +47,7 @@ def grid_lets(frf, flo, grid=10e6):
 
 
 def simulate(folder, label, text, wanted):
-    deck = folder / f"{label}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{label}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {label}")
-    if found := trouble(log):
-        raise BenchError(f"{label}: {found[0]}")
+    log = run_deck(folder, f"{label}.sp", text)
     return figures(log, wanted) if wanted else {}
 
 

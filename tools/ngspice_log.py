@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# ngspice_log.py : figures and faults in an ngspice log
+# ngspice_log.py : bench decks, ngspice runs and their logs
 # ==============================================================================
 import math
+import os
 import re
+import subprocess
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(?:error\b|fatal\b)|\bfailed!|Transient op|simulation\(s\) aborted|Timestep too small",
@@ -39,3 +44,57 @@ def figures(text, wanted):
 def trouble(text):
     """Lines of an ngspice log that void its results."""
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+
+
+# ------------------------------------------------------------------------------
+# Decks and runs
+# ------------------------------------------------------------------------------
+def deck_text(name, lines_before, tones=None, lets=None, swaps=None):
+    """A bench deck with lines_before in front and its includes made absolute.
+    tones sets values on its .param lines, lets the values of its control
+    lets, and swaps replaces whole lines. A name or line that the deck does
+    not hold fails."""
+    body = (BENCHES / name).read_text().splitlines()
+    text = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}"] + lines_before
+    tones, lets, swaps = dict(tones or {}), dict(lets or {}), dict(swaps or {})
+    found = set()
+    for line in body[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        let = re.match(r"let\s+(\w+)\s*=", line)
+        if line in swaps:
+            found.add(line)
+            line = swaps[line]
+        elif include:
+            line = f'.include "{(BENCHES / include[1]).resolve()}"'
+        elif line.lower().startswith(".param") and tones:
+            fields = []
+            for field in line.split()[1:]:
+                key, _, value = field.partition("=")
+                if key in tones:
+                    value = f"{tones[key]:.6g}"
+                    found.add(key)
+                fields.append(f"{key}={value}")
+            line = ".param " + " ".join(fields)
+        elif let and let[1] in lets:
+            line = f"let {let[1]} = {lets[let[1]]:.6g}"
+            found.add(let[1])
+        text.append(line)
+    missing = (set(tones) | set(lets) | set(swaps)) - found
+    if missing:
+        raise BenchError(f"{name} sets no {', '.join(sorted(missing))}")
+    return "\n".join(text) + "\n"
+
+
+def run_deck(folder, deck_name, text):
+    """Runs a deck in folder and returns its log, which is kept beside it.
+    A non-zero exit or a line that voids the run fails."""
+    deck = Path(folder) / deck_name
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / (deck.stem + ".log")).write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode} on {deck_name}")
+    if found := trouble(log):
+        raise BenchError(f"{deck_name}: {found[0]}")
+    return log

@@ -6,15 +6,13 @@
 # ngspice run, so the test-mode transient (0.5 ns steps) and the RF transient
 # (5 ps steps) are two runs, and this script joins their figures.
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, figures, trouble
+from ngspice_log import BenchError, deck_text, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
 RTL = ROOT / "rtl" / "test_seq.sv"
 
 
@@ -22,34 +20,9 @@ def delta_db(test_gain_db, conversion_db):
     return test_gain_db - conversion_db
 
 
-# ------------------------------------------------------------------------------
-# Deck assembly
-# ------------------------------------------------------------------------------
-def deck_text(name, header, netlist):
-    """A bench deck with the corner's header and cells in front and its own
-    includes made absolute."""
-    body = (BENCHES / name).read_text().splitlines()
-    lines = [f"* {name} at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
-             f'.include "{header}"', f'.include "{netlist}"']
-    for line in body[1:]:
-        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            line = f'.include "{(BENCHES / match[1]).resolve()}"'
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def simulate(name, folder, header, netlist, wanted):
-    deck = folder / name
-    deck.write_text(deck_text(name, header, netlist))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (deck.stem + ".log")).write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}")
-    if found := trouble(log):
-        raise BenchError(f"{name}: {found[0]}")
-    return figures(log, wanted)
+    text = deck_text(name, [f'.include "{header}"', f'.include "{netlist}"'])
+    return figures(run_deck(folder, name, text), wanted)
 
 
 # ------------------------------------------------------------------------------
