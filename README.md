@@ -305,8 +305,8 @@ at tt, and the command's own work around ngspice.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. In the last `make test`, `signoff run
-signoff/mixer.toml` spent 252 s on its rows and 105 s on its three faults, and
+signoff/mixer.toml` spent 251 s on its rows and 104 s on its three faults, and
 `signoff run signoff/mixer_core.toml` about 40 s. The whole of `.ci/run` on
-a clean clone with an empty HOME took 391 s of wall time (36.2 CPU minutes)
+a clean clone with an empty HOME took 386 s of wall time (35.9 CPU minutes)
 on this 8-core machine, against the specification's aim of 30 minutes; on 2
 cores the same work would come to about 18 minutes.
