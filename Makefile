@@ -5,6 +5,7 @@ PYTHON  ?= python3
 BUILD   := build
 OUT     ?= $(BUILD)/seq
 RTL     := rtl/test_seq.sv
+LOGIC   := $(RTL) rtl/gain_decoder.sv rtl/mixer_logic.sv
 SIGNOFF := signoff
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -54,11 +55,13 @@ $(CORE_NET): $(CORE_GDS) tools/merge_fingers.py
 seq-bench:
 	mkdir -p $(OUT)
 	iverilog -g2012 -Wall -o $(OUT)/test_seq_tb.vvp $(RTL) tb/test_seq_tb.sv
-	iverilog -g2012 -Wall -o $(OUT)/test_seq_reset_tb.vvp $(RTL) tb/test_seq_reset_tb.sv
+	iverilog -g2012 -Wall -o $(OUT)/gain_decoder_tb.vvp $(LOGIC) tb/gain_decoder_tb.sv
+	iverilog -g2012 -Wall -o $(OUT)/mixer_logic_reset_tb.vvp $(LOGIC) tb/mixer_logic_reset_tb.sv
 	vvp -n $(OUT)/test_seq_tb.vvp
-	vvp -n $(OUT)/test_seq_reset_tb.vvp
+	vvp -n $(OUT)/gain_decoder_tb.vvp
+	vvp -n $(OUT)/mixer_logic_reset_tb.vvp
 
-# The stock OpenROAD flow places and routes the sequencer on sky130hd.
+# The stock OpenROAD flow places and routes the logic block on sky130hd.
 flow:
 	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
@@ -111,11 +114,14 @@ CROSS_AT    := --at vdd=1.71,1.89 --at temp=-20,85
 CROSS_WHOLE := main band ip3 test startup cmloop
 
 # signoff sim exits 1 when a row misses, which a crossing may, so each run goes
-# on to the next. The table fails on any run that left a value out.
+# on to the next. The table fails on any run that left a value out. The
+# passives are also swept over supply and temperature, because rows that set
+# their own supply or temperature would otherwise stand at places of their
+# own, which the table reads as a run that failed.
 crossings: rtl layout
 	mkdir -p $(CROSS)
 	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_cold,ff_hot $(CROSS_AT) --out $(CROSS)/whole_pvt > $(CROSS)/whole_pvt.log 2>&1 || true
-	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_rc_low,ff_rc_high --out $(CROSS)/whole_rc > $(CROSS)/whole_rc.log 2>&1 || true
+	$(SIGNOFF) sim signoff/crossings/mixer_crossings.toml $(CROSS_WHOLE) --corner ss_rc_low,ff_rc_high $(CROSS_AT) --out $(CROSS)/whole_rc > $(CROSS)/whole_rc.log 2>&1 || true
 	$(SIGNOFF) sim signoff/crossings/mixer_core_crossings.toml core --corner ss_cold,ff_hot $(CROSS_AT) --out $(CROSS)/core_pvt > $(CROSS)/core_pvt.log 2>&1 || true
 	$(SIGNOFF) sim signoff/crossings/mixer_core_crossings.toml core --corner ss_rc_low,ff_rc_high --out $(CROSS)/core_rc > $(CROSS)/core_rc.log 2>&1 || true
 	$(PYTHON) tools/crossings_table.py $(CROSS)/whole_pvt $(CROSS)/whole_rc $(CROSS)/core_pvt $(CROSS)/core_rc

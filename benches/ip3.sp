@@ -41,9 +41,13 @@ tran 5p 70n 0 5p
 let ifd   = v(if_p) - v(if_n)
 let cored = v(xmixer.out_p) - v(xmixer.out_n)
 let rfd   = v(rf_p) - v(rf_n)
-set nfreqs=72
+
+* gm pair output at the RF, quad output at the IF, from the probe currents
+let gmd   = @m.xprobe_m3.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m4.xm.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xprobe_m5.xm.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xprobe_m6.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+let quadd = @m.xprobe_m4.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m5.xm.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xprobe_m3.xm.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xprobe_m6.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+set nfreqs=74
 set fourgridsize=4096
-fourier 20e6 ifd cored rfd
+fourier 20e6 ifd cored rfd gmd quadd
 
 let pin_dbm   = 10 * log10((fourier13[1][69]^2 + fourier13[1][71]^2) / 4 / 100 / 1e-3)
 let if_fund   = (fourier11[1][4] + fourier11[1][6]) / 2
@@ -53,12 +57,20 @@ let core_im3  = (fourier12[1][2] + fourier12[1][8] + abs(fourier12[1][2] - fouri
 let iip3_dbm      = pin_dbm + db(if_fund / if_im3) / 2
 let iip3_core_dbm = pin_dbm + db(core_fund / core_im3) / 2
 
+* IM3 of the gm current at 1.34 and 1.46 GHz, of the quad current at 40 and 160 MHz
+let gm_fund   = (fourier14[1][69] + fourier14[1][71]) / 2
+let gm_im3    = (fourier14[1][67] + fourier14[1][73] + abs(fourier14[1][67] - fourier14[1][73])) / 2
+let quad_fund = (fourier15[1][4] + fourier15[1][6]) / 2
+let quad_im3  = (fourier15[1][2] + fourier15[1][8] + abs(fourier15[1][2] - fourier15[1][8])) / 2
+let iip3_gm_dbm   = pin_dbm + db(gm_fund / gm_im3) / 2
+let iip3_quad_dbm = pin_dbm + db(quad_fund / quad_im3) / 2
+
 * quad pair currents over the last 50 ns
 let window = time ge 20e-9
 let pair_p = @m.xprobe_m3.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m4.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 let pair_n = @m.xprobe_m5.xm.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xprobe_m6.xm.msky130_fd_pr__nfet_01v8_lvt[id]
 let quad_min_p_ma = 1000 * vecmin(pair_p * window + 1 * (1 - window))
 let quad_min_n_ma = 1000 * vecmin(pair_n * window + 1 * (1 - window))
-print pin_dbm iip3_dbm iip3_core_dbm quad_min_p_ma quad_min_n_ma
+print pin_dbm iip3_dbm iip3_core_dbm iip3_quad_dbm iip3_gm_dbm quad_min_p_ma quad_min_n_ma
 .endc
 .end

@@ -19,7 +19,7 @@ Xloadb  lo_b core_b if_b  load_diodes
 Xloadc  lo_c core_c if_c  load_diodes
 
 * working state of copy c for the operating point
-.nodeset v(xrefc.nbias)=0.55 v(xrefc.pbias)=1.1
+.nodeset v(xrefc.nbias)=0.55 v(xrefc.pbias)=1.1 v(xrefc.vref)=0.6 v(xrefc.vdrive)=1.3
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -35,7 +35,10 @@ let working_core = v.xloadc.vcore#branch
 let working_if = v.xloadc.vif#branch
 let lowest = (working_lo + working_core - abs(working_lo - working_core)) / 2
 let working_ua = 1e6 * (lowest + working_if - abs(lowest - working_if)) / 2
-print working_ua
+let lo_ua = 1e6 * working_lo
+let core_ua = 1e6 * working_core
+let if_ua = 1e6 * working_if
+print working_ua lo_ua core_ua if_ua
 set work_lo = "$&working_lo"
 set work_core = "$&working_core"
 set work_if = "$&working_if"

@@ -28,10 +28,20 @@ XMP3 pcasc   pcasc VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=8    L=2   nf=1 ad=2.
 * ------------------------------------------------------------------------------
 XMP4 mid4    pbias VDD   VDD sky130_fd_pr__pfet_01v8     W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA, 1:1 with XMP2
 XMC4 IB_LO   pcasc mid4  VDD sky130_fd_pr__pfet_01v8_lvt W=30   L=0.5 nf=3 ad=8.7    as=8.7    pd=61.74  ps=61.74  $ compliance to about 1.2 V
-XMP5 mid5    pbias VDD   VDD sky130_fd_pr__pfet_01v8     W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA, 1:1 with XMP2
-XMC5 IB_CORE pcasc mid5  VDD sky130_fd_pr__pfet_01v8_lvt W=30   L=0.5 nf=3 ad=8.7    as=8.7    pd=61.74  ps=61.74  $ compliance to about 1.2 V
-XMP6 mid6    pbias VDD   VDD sky130_fd_pr__pfet_01v8     W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA, 1:1 with XMP2
-XMC6 IB_IF   pcasc mid6  VDD sky130_fd_pr__pfet_01v8_lvt W=30   L=0.5 nf=3 ad=8.7    as=8.7    pd=61.74  ps=61.74  $ compliance to about 1.2 V
+
+* ------------------------------------------------------------------------------
+* Threshold-referenced loop for the core and the IF buffer
+* ------------------------------------------------------------------------------
+* The loop current is Vgs(XMV1) over XRV. The threshold rises with ss and
+* cold as the resistor does, so this current holds within about 5% of tt at
+* both corners, where the beta multiplier's moves from 0.7 to 1.5 of it.
+XMV1 vdrive  vref   VSS    VSS sky130_fd_pr__nfet_01v8     W=160  L=1   nf=8 ad=46.4   as=46.4   pd=324.64 ps=324.64 $ Vov near 60 mV, Vgs mostly threshold
+XMV2 vmirror vdrive vref   VSS sky130_fd_pr__nfet_01v8     W=40   L=0.5 nf=4 ad=11.6   as=11.6   pd=82.32  ps=82.32  $ puts Vgs of XMV1 across XRV
+XRV  vref    VSS    VSS        sky130_fd_pr__res_high_po   w=1    l=36                                               $ about 11.8 kohm, 50 uA at tt
+XMVA vmirror vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ lvt leaves the follower headroom at 1.71 V
+XMVB vdrive  vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 1:1 into XMV1
+XMV5 IB_CORE vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=86   L=2   nf=8 ad=24.94  as=24.94  pd=176.64 ps=176.64 $ 53.75 uA, 7.5% more core current
+XMV6 IB_IF   vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -42,10 +52,16 @@ XMS1 sense   VSS   VDD   VDD sky130_fd_pr__pfet_01v8     W=0.42 L=10  nf=1 ad=0.
 XMS2 sense   nbias VSS   VSS sky130_fd_pr__nfet_01v8     W=4    L=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ can sink 10 uA, holds sense near 12 mV
 XMS3 VDD     sense nbias VSS sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ start-up injector
 
+* same scheme for the threshold-referenced loop, released by current in XRV
+XMS4 vsense  VSS   VDD   VDD sky130_fd_pr__pfet_01v8     W=0.42 L=10  nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, about 1 uA
+XMS5 vsense  vref  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=4    L=2   nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ lvt, vref is only 0.6 V at ss_cold
+XMS6 VDD     vsense vdrive VSS sky130_fd_pr__nfet_01v8   W=1    L=1   nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ start-up injector
+
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 Cw1  pbias   VSS   20f                                                                                                 $ wire estimate
 Cw2  pcasc   VSS   20f                                                                                                 $ wire estimate
+Cw3  vmirror VSS   20f                                                                                                 $ wire estimate
 
 .ends bias_ref

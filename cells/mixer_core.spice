@@ -41,6 +41,9 @@ XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
 * ------------------------------------------------------------------------------
 * Tail and bias
 * ------------------------------------------------------------------------------
+* Currents here are for 50 uA at IBIAS. The reference gives 53.75 uA, so the
+* tail runs at 4.3 mA and the bleed at 1.18 mA a side.
+*
 * The tail sits at about 0.25 V against 0.55 V on the diode, so it carries 88
 * times the diode finger rather than 80 to reach 4 mA. It is three instances
 * because a low Vdsat is needed at ff_hot with the RF common mode at 1.05 V,
@@ -70,8 +73,8 @@ XRL2 VDD OUT_N VSS sky130_fd_pr__res_high_po w=5.73 l=7.53 $ 500 ohm, 0.9 mA
 * of it. L=0.35 is the compromise between their output resistance, which
 * shunts RL (at L=0.25 it cost 1.7 dB of gain at ff_hot), and their Vdsat.
 * RL carries the difference of the gm current and the bleed current, so its
-* drop moves with the tail current. At 1.10 mA the bleed keeps more than
-* 110 mV above Vdsat at every corner and RF common mode.
+* drop moves with the tail current. The bleed keeps at least 80 mV above
+* Vdsat at every corner and RF common mode, the least at ff_hot and 1.05 V.
 XM9  OUT_P bleed VDD VDD sky130_fd_pr__pfet_01v8     W=562.5 L=0.35 nf=75 ad=163.125 as=163.125 pd=1168.5  ps=1168.5  $ 1.10 mA, 25 times XM12
 XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=562.5 L=0.35 nf=75 ad=163.125 as=163.125 pd=1168.5  ps=1168.5  $ matches XM9
 XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=22.5  L=0.35 nf=3   ad=6.525   as=6.525   pd=46.74  ps=46.74  $ 50 uA diode

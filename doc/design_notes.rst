@@ -14,7 +14,9 @@ under ``signoff sim``, on copies of the project that held each change. Where
 the core was drawn by then, they say whether its extraction or its schematic
 was simulated; the other blocks are always schematic. Section 3.12 comes from
 runs of the sequencer's OpenROAD flow, and section 6 from the model bench at
-the three corners, with the core extracted.
+the three corners, with the core extracted. Sections 2.19, 3.13, 3.14, 4.6
+and 7 come from the work on the IIP3 stretch row and on gain control, on the
+extracted core unless noted.
 
 2. Circuits
 ===========
@@ -190,6 +192,18 @@ there with no change at the three corners (phase margin 87.2 to
 88.4 degrees). The case is kept as rows headroom_m1_ff_low_supply and
 headroom_m2_ff_low_supply.
 
+2.19 Threshold-referenced loop held off by its mirror
+----------------------------------------------------
+
+The first cut of the threshold-referenced loop (section 4.6), run as
+operating points of the loop alone on its schematic and not kept as a
+bench, mirrored its current with pfet_01v8 devices at L 2. Their threshold is near 1 V, so the
+mirror diode took 1.27 V of the 1.8 V supply at tt and left the follower
+XMV2 in triode with 30 mV across it. The loop then sat at Vgs(XMV1)/R with
+XMV1's drain at VDD, a state in which its current moved with the corner as
+the resistor alone did. The mirror is now pfet_01v8_lvt, which leaves XMV2
+in saturation at 1.71 V and ss_cold.
+
 3. Benches and tools
 ====================
 
@@ -302,6 +316,26 @@ a 180 s time-out. With TMPDIR=/tmp the same synthesis finished in 7 s of wall
 time, so flow/run_flow.py now gives the flow that folder. The script also
 ends the flow and fails after 900 s, because a hang would otherwise hold CI
 until its own limit.
+
+3.13 Decoder outputs unknown at time zero in the reset test
+----------------------------------------------------------
+
+With the gain decoder in the logic block, the reset test counted one
+unknown output at time zero. The decoder's outputs are combinational and
+settle in the active region of time zero, while the sequencer's reset lands
+in its non-blocking region, so the check on a change of the output vector
+saw the legs settled and LO_SEL still unknown in the same time step. The
+change check now starts after time zero, and the sampler at 1 ps, which
+runs after the reset, covers time zero itself. A GAIN left unknown still
+gives 1,532 unknown samples.
+
+3.14 A case statement hid an unknown GAIN
+-----------------------------------------
+
+The first decoder was a case statement on GAIN with a default branch. With
+GAIN unknown, Icarus took the default branch and drove all three legs
+closed, so the reset test could not see an undriven pin. The thermometer is
+now written as logic equations, which carry the unknown to the legs.
 
 4. Rows and aims, and their attempts
 ====================================
@@ -619,26 +653,162 @@ of the specification near +6.5 dBm against its +5 dBm limit. It was not
 kept: the IIP3 margin ranks above a project aim on a row that is met. The
 case is kept as row test_gain_ss_hot, and the aim stays in signoff/pending.
 
+4.6 Input IP3 of +10 dBm (stretch row)
+-------------------------------------
+
+The stretch row iip3_stretch asks for +10 dBm at every corner. The ip3 bench
+now prints, beside the IIP3 at the pins and at the load nodes, the IIP3 of
+the gm pair's differential current at the RF (iip3_gm_dbm) and of the quad's
+output current at the IF (iip3_quad_dbm), both from the probe copies of the
+quad devices. Taking the stages as a cascade (1/P adds), the difference
+between two neighbouring figures gives the input-referred IP3 of the stage
+between them. The quad's share is too small to separate, because its output
+products partly cancel those of the gm pair. The figures below are from
+``signoff sim signoff/mixer.toml ip3`` on the extracted core at the RF
+common mode of 1.10 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and corner
+     - gm current
+     - quad current
+     - load nodes
+     - pins
+     - load alone
+     - IF buffer alone
+   * - as built, tt
+     - +11.60 dBm
+     - +11.59 dBm
+     - +10.03 dBm
+     - +9.19 dBm
+     - +15.2 dBm
+     - +16.8 dBm
+   * - as built, ss_cold
+     - +9.85 dBm
+     - +9.58 dBm
+     - +8.12 dBm
+     - +6.98 dBm
+     - +13.6 dBm
+     - +13.3 dBm
+   * - as built, ff_hot
+     - +11.66 dBm
+     - +12.70 dBm
+     - +10.87 dBm
+     - +10.43 dBm
+     - +15.5 dBm
+     - +20.6 dBm
+   * - kept, ss_cold
+     - +11.13 dBm
+     - +11.07 dBm
+     - +9.75 dBm
+     - +8.64 dBm
+     - +15.6 dBm
+     - +15.1 dBm
+
+At ss_cold the gm pair's own current was the first limit, at +9.85 dBm,
+below the stretch row before any other stage. The load, where the bleed
+sources lose Vds at the IF peaks, and the IF buffer then took about 1.5 and
+1.1 dB. The quad pair current dipped to 0.07 mA in the two-tone run. All of
+this follows the bias, which the beta multiplier sets to about 0.7 of tt at
+ss_cold.
+
+The attempts were made on copies of the project, each with the extracted
+core and the other blocks on their schematics, and each judged at the three
+corners with the RF common mode at 1.05, 1.10 and 1.15 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IIP3 tt, ss_cold, ff_hot
+     - worst over the RF CM window
+     - power at tt
+   * - as built
+     - +9.19, +6.98, +10.43 dBm
+     - +6.87 dBm (ss_cold, 1.05 V)
+     - 41.6 mW
+   * - 1. core tail, bleed and IF buffer sinks from a threshold-referenced
+       loop in bias_ref, the LO buffer still from the beta multiplier
+     - +9.19, +8.59, +8.86 dBm
+     - +8.41 dBm (ff_hot, 1.05 V)
+     - 41.7 mW
+   * - 2. as 1, with the core's bias current 15% higher (57.5 uA)
+     - +9.46, +8.60, +9.59 dBm
+     - +8.30 dBm (ss_cold, 1.15 V)
+     - 42.6 mW
+   * - 3. as 2, with the IF buffer's bias current 10% higher (55 uA)
+     - +9.67, +8.82, +9.75 dBm
+     - +8.48 dBm (ss_cold, 1.15 V)
+     - 44.1 mW
+
+The threshold-referenced loop makes its current from Vgs of a wide
+nfet_01v8 across a res_high_po resistor. The threshold rises at ss and at
+cold as the resistor does. Bench startup, which prints each output's working
+current, gives the core 51.7, 53.7 and 55.9 uA at ss_cold, tt and ff_hot
+(0.96 and 1.04 of tt) in the kept circuit, against 35.4, 49.8 and 75.2 uA
+(0.71 and 1.51) from the beta multiplier to the LO buffer. The loop's
+current follows 1/R, so at the crossings with the passives against the
+process it moves from 0.75 to 1.32 of tt (section 5). Attempt 1 lifted ss_cold by 1.6 dB and freed headroom at
+ff_hot (M7 from 56 to 139 mV, M1 and M2 at the fast low-supply crossing from
+54 to 80 mV), where IIP3 fell by the same amount because the current there
+fell to tt. Attempt 2 spent that headroom on 15% more core current, which
+helped tt and ff_hot but added nothing at ss_cold, where the gm current's
+IIP3 stayed at +11.0 dBm and the load and IF buffer each still took about
+1.2 dB. Attempt 3 shows the IF buffer lever: 0.2 dB for 1.5 mW, past the
+power limit at tt.
+
+Attempt 2 is kept with half of its extra core current, 7.5%, because with
+15% the tail M7 missed its headroom at one crossing of section 5. The kept
+circuit, in the run of ``make test`` with the quad's dummies drawn, gives
++9.37, +8.64 and +9.31 dBm at tt, ss_cold and ff_hot. Against the release
+before it, on the extracted core, the worst gain moved from +3.45 to
++2.97 dB (now at ff_hot), the worst LO feedthrough from -37.7 to -38.9 dBc,
+test_gain from +1.09 to +1.00 dB and test_gain_ss_hot from +1.31 to
++1.34 dB, the gain at IF 200 MHz at ss_cold from -1.47 to -1.22 dB, M7's
+worst headroom from 56 to 92 mV, and the power at tt from 41.6 to 42.2 mW.
+No binding row gave up more than a third of its margin. The bleed sources
+keep 80 mV above Vdsat at ff_hot and 1.05 V, against 125 mV before, since
+the load current no longer rises there. Reaching +10 dBm at ss_cold would
+need the gm pair near +12.5 dBm and the load and IF buffer near +17 dBm
+each, which the current lever does not reach within the power limit at tt,
+so iip3_stretch stays in signoff/pending with +8.64 dBm.
+
 5. Crossings of the specification's ranges
 ==========================================
 
 Each block's shortest benches were run once, outside CI, at every
-combination of ss and ff with 1.71 and 1.89 V and -20 and 85 C (the passives
-following the process, high with ss and low with ff), and at ss with the
-passives low and ff with them high, by ``make crossings``. It runs
-``signoff sim`` on signoff/crossings/mixer_crossings.toml (benches main,
-band, ip3, test, startup and cmloop) and on
-signoff/crossings/mixer_core_crossings.toml (bench core), and
-tools/crossings_table.py printed the table below from their values.csv. The
-core is extracted in every run and the other blocks are schematic. Each cell
-is the worst value of the row at that crossing, over the RF common-mode
-window where the row has one. The core bench takes its LO drive figures from
-the supply, so at a crossing it uses those of the corner with that supply.
+combination of ss and ff with 1.71 and 1.89 V and -20 and 85 C, first with
+the passives following the process (high with ss and low with ff) and then
+with them against it (low with ss and high with ff), by ``make crossings``.
+It runs ``signoff sim`` on signoff/crossings/mixer_crossings.toml (benches
+main, band, ip3, test, startup and cmloop) and on
+signoff/crossings/mixer_core_crossings.toml (bench core, whose passives
+against the process are run at the two corners ss_rc_low and ff_rc_high
+only), and tools/crossings_table.py printed the table below from their
+values.csv. The core is extracted in every run and the other blocks are
+schematic. Each cell is the worst value of the row at that crossing, over
+the RF common-mode window where the row has one. The core bench takes its
+LO drive figures from the supply, so at a crossing it uses those of the
+corner with that supply.
 
 Before the LO buffer change of section 2.18, headroom_m1 and headroom_m2 were
 21 and 20 mV at ff, 1.71 V, 85 C with the RF common mode at 1.15 V. That case
 and the slow hot case of section 4.5 are kept as rows of
-signoff/mixer.toml. No other row misses at any crossing.
+signoff/mixer.toml. With 15% more core current (section 4.6, attempt 2),
+headroom_m7 fell to 47.8 mV at ss, 1.71 V, -20 C with the passives low and
+the RF common mode at 1.05 V, because the threshold-referenced loop's
+current rises as its resistor falls (70.0 uA into the core there with 7.5%,
+bench startup). The core's bias is therefore 7.5%
+above the loop's current, not 15%, which gives 60.9 mV there and changes
+the worst IIP3 by less than 0.1 dB. No row of the specification or of the
+project misses at any crossing. The stretch row iip3_stretch misses at every
+crossing but one.
+
+The passive corners were first run without the sweep of supply and
+temperature. The rows that set their own supply or temperature then stood
+at places of their own, which the table script reads as a run that failed,
+so that run now takes the same sweep as the first.
 
 .. list-table::
    :header-rows: 1
@@ -654,187 +824,341 @@ signoff/mixer.toml. No other row misses at any crossing.
      - ff, 1.71 V, 85 C, R low, C low
      - ff, 1.89 V, 85 C, R low, C low
      - ss, 1.71 V, -20 C, R low, C low
+     - ss, 1.89 V, -20 C, R low, C low
+     - ss, 1.71 V, 85 C, R low, C low
+     - ss, 1.89 V, 85 C, R low, C low
+     - ff, 1.71 V, -20 C, R high, C high
+     - ff, 1.89 V, -20 C, R high, C high
+     - ff, 1.71 V, 85 C, R high, C high
      - ff, 1.89 V, 85 C, R high, C high
    * - iip3
      - at least 5
-     - 6.977
-     - 6.994
-     - 8.838
-     - 9.664
-     - 8.782
-     - 8.933
-     - 8.297
-     - 10.43
-     - 8.932
-     - 9.257
+     - 8.636
+     - 9.186
+     - 8.56
+     - 8.967
+     - 9.297
+     - 9.928
+     - 8.922
+     - 9.309
+     - 9.605
+     - 10.23
+     - 9.21
+     - 9.544
+     - 8.148
+     - 8.728
+     - 8.02
+     - 8.334
    * - gain
      - at least 0
-     - 3.454
-     - 3.625
-     - 2.616
-     - 2.963
-     - 4.248
-     - 4.41
-     - 3.072
-     - 3.53
-     - 4.079
-     - 3.121
+     - 4.313
+     - 4.518
+     - 2.352
+     - 2.661
+     - 4.548
+     - 4.731
+     - 2.698
+     - 2.972
+     - 4.426
+     - 4.631
+     - 2.554
+     - 2.869
+     - 4.377
+     - 4.566
+     - 2.405
+     - 2.686
    * - flatness
      - -3 to 3
-     - -1.149
-     - -1.069
-     - -1.435
-     - -1.247
-     - -0.7941
-     - -0.7247
-     - -1.132
-     - -0.9309
-     - -0.827
-     - -1.241
+     - -1.125
+     - -1.02
+     - -1.421
+     - -1.245
+     - -0.8004
+     - -0.7148
+     - -1.045
+     - -0.9091
+     - -0.8284
+     - -0.7377
+     - -1.088
+     - -0.9325
+     - -1.102
+     - -1.001
+     - -1.394
+     - -1.235
    * - test_gain
      - -1.5 to 1.5
-     - 1.085
-     - 1.02
-     - 1.314
-     - 1.167
-     - 0.6433
-     - 0.5894
-     - 0.9072
-     - 0.7332
-     - 0.667
-     - 1.14
+     - 0.9966
+     - 0.901
+     - 1.344
+     - 1.213
+     - 0.6428
+     - 0.5694
+     - 0.8553
+     - 0.7576
+     - 0.6629
+     - 0.5836
+     - 0.8831
+     - 0.7716
+     - 0.9765
+     - 0.8854
+     - 1.323
+     - 1.201
    * - main_typical
      - at least 0
-     - 3.454
-     - 3.625
-     - 2.616
-     - 2.963
-     - 4.248
-     - 4.41
-     - 3.072
-     - 3.53
-     - 4.079
-     - 3.121
+     - 4.313
+     - 4.518
+     - 2.352
+     - 2.661
+     - 4.548
+     - 4.731
+     - 2.698
+     - 2.972
+     - 4.426
+     - 4.631
+     - 2.554
+     - 2.869
+     - 4.377
+     - 4.566
+     - 2.405
+     - 2.686
    * - main_corners
      - at least 0
-     - 3.454
-     - 3.625
-     - 2.616
-     - 2.963
-     - 4.248
-     - 4.41
-     - 3.072
-     - 3.53
-     - 4.079
-     - 3.121
+     - 4.313
+     - 4.518
+     - 2.352
+     - 2.661
+     - 4.548
+     - 4.731
+     - 2.698
+     - 2.972
+     - 4.426
+     - 4.631
+     - 2.554
+     - 2.869
+     - 4.377
+     - 4.566
+     - 2.405
+     - 2.686
    * - startup
      - at most 5
-     - 1.099
-     - 0.7561
-     - 0.6781
-     - 0.5278
-     - 0.8183
-     - 0.5875
-     - 0.5158
-     - 0.4208
-     - 1.014
-     - 0.4544
+     - 0.6822
+     - 0.4864
+     - 0.4372
+     - 0.3338
+     - 0.5093
+     - 0.3661
+     - 0.3406
+     - 0.2811
+     - 0.6441
+     - 0.4247
+     - 0.4062
+     - 0.312
+     - 0.5528
+     - 0.4186
+     - 0.3535
+     - 0.2788
    * - lo_cm_stability
      - at least 60
-     - 87.48
+     - 87.47
      - 86.24
      - 88.56
      - 87.36
      - 87.45
      - 86.21
-     - 89.33
+     - 89.34
      - 88.38
-     - 88.25
-     - 86.44
+     - 88.24
+     - 87.25
+     - 91.14
+     - 92.02
+     - 86.81
+     - 85.44
+     - 87.88
+     - 86.45
    * - iip3_stretch (stretch)
      - at least 10
-     - 6.977 (missed)
-     - 6.994 (missed)
-     - 8.838 (missed)
-     - 9.664 (missed)
-     - 8.782 (missed)
-     - 8.933 (missed)
-     - 8.297 (missed)
-     - 10.43
-     - 8.932 (missed)
-     - 9.257 (missed)
+     - 8.636 (missed)
+     - 9.186 (missed)
+     - 8.56 (missed)
+     - 8.967 (missed)
+     - 9.297 (missed)
+     - 9.928 (missed)
+     - 8.922 (missed)
+     - 9.309 (missed)
+     - 9.605 (missed)
+     - 10.23
+     - 9.21 (missed)
+     - 9.544 (missed)
+     - 8.148 (missed)
+     - 8.728 (missed)
+     - 8.02 (missed)
+     - 8.334 (missed)
    * - rfcm_window_gain
      - at least 0
-     - 3.419
-     - 3.536
-     - 2.458
-     - 2.916
-     - 4.216
-     - 4.339
-     - 2.761
-     - 3.495
-     - 4.048
-     - 3.085
+     - 4.24
+     - 4.441
+     - 2.224
+     - 2.611
+     - 4.477
+     - 4.665
+     - 2.572
+     - 2.925
+     - 4.348
+     - 4.539
+     - 2.401
+     - 2.804
+     - 4.308
+     - 4.503
+     - 2.295
+     - 2.641
    * - rfcm_window_iip3
      - at least 5
-     - 6.867
-     - 6.758
-     - 8.314
-     - 9.504
-     - 8.698
-     - 8.63
-     - 6.858
-     - 9.957
-     - 8.811
-     - 9.166
+     - 8.445
+     - 9.079
+     - 8.23
+     - 8.769
+     - 8.928
+     - 9.758
+     - 8.548
+     - 8.923
+     - 9.3
+     - 9.903
+     - 8.873
+     - 8.719
+     - 7.884
+     - 8.677
+     - 7.723
+     - 8.182
    * - headroom_m1
      - at least 50
-     - 150.3
-     - 188.6
-     - 83.05
-     - 116.6
-     - 126.7
-     - 146.4
-     - 54.3
-     - 68.26
-     - 131.9
-     - 104.2
+     - 123.8
+     - 143.2
+     - 89.49
+     - 127
+     - 112.9
+     - 124.4
+     - 75.34
+     - 105.2
+     - 116.8
+     - 127.6
+     - 77.19
+     - 113.4
+     - 120.5
+     - 138.3
+     - 86.46
+     - 121.4
    * - headroom_m2
      - at least 50
-     - 151
-     - 188.5
-     - 82.64
-     - 117.2
-     - 126
-     - 146.8
-     - 53.78
-     - 67.83
-     - 131.4
-     - 103.7
+     - 124
+     - 143.2
+     - 89.09
+     - 127.7
+     - 112.5
+     - 124.4
+     - 74.51
+     - 104.6
+     - 116
+     - 126.8
+     - 77.47
+     - 112.6
+     - 120.8
+     - 137
+     - 87.28
+     - 120.7
    * - headroom_m7
      - at least 50
-     - 157.9
-     - 153.8
-     - 94.52
-     - 90.86
-     - 147.6
-     - 142.4
-     - 60.22
-     - 55.72
-     - 104
-     - 134.3
+     - 92.07
+     - 88.49
+     - 111.6
+     - 108.9
+     - 110.1
+     - 106.3
+     - 126.6
+     - 123.5
+     - 60.87
+     - 57.34
+     - 71.71
+     - 69.2
+     - 141.4
+     - 137.6
+     - 165.7
+     - 162.5
+   * - headroom_m1_ff_low_supply
+     - at least 50
+     - 123.8
+     - 143.2
+     - 89.49
+     - 127
+     - 112.9
+     - 124.4
+     - 75.34
+     - 105.2
+     - 116.8
+     - 127.6
+     - 77.19
+     - 113.4
+     - 120.5
+     - 138.3
+     - 86.46
+     - 121.4
+   * - headroom_m2_ff_low_supply
+     - at least 50
+     - 124
+     - 143.2
+     - 89.09
+     - 127.7
+     - 112.5
+     - 124.4
+     - 74.51
+     - 104.6
+     - 116
+     - 126.8
+     - 77.47
+     - 112.6
+     - 120.8
+     - 137
+     - 87.28
+     - 120.7
+   * - test_gain_ss_hot
+     - -1.5 to 1.5
+     - 0.9966
+     - 0.901
+     - 1.344
+     - 1.213
+     - 0.6428
+     - 0.5694
+     - 0.8553
+     - 0.7576
+     - 0.6629
+     - 0.5836
+     - 0.8831
+     - 0.7716
+     - 0.9765
+     - 0.8854
+     - 1.323
+     - 1.201
    * - core_iip3
      - at least 5
-     - 8.47
-     - 7.674
-     - 9.736
-     - 8.72
-     - 9.382
-     - 9.342
-     - 8.395
-     - 10.35
-     - 9.617
-     - 9.099
+     - 9.954
+     - 9.529
+     - 9.693
+     - 8.436
+     - 9.728
+     - 10.33
+     - 9.425
+     - 9.487
+     - 10.19
+     -
+     -
+     -
+     -
+     -
+     -
+     - 8.564
+
+real	3m43.590s
+user	25m24.257s
+sys	0m26.801s
 
 6. Behavioural model
 ====================
@@ -1001,3 +1325,148 @@ alone, which put isink 17% high; both loads now enter the fit, because they
 reach the limit at different output levels. The new fits of vsw and lo_amp
 moved the model's gain at 1.4 GHz from +0.19 to +0.29 dB above the
 transistors' at tt.
+
+7. Attenuator bank
+==================
+
+The specification's later work replaces the fixed attenuation with a
+switched bank. A bank of three shunt legs between gate_p and gate_n was
+designed, sized and drawn into the core, and then taken out again, because
+its open legs cost code 0 more RF gain than the test-mode margin at the slow
+hot crossing allows. The drawn bank is the commit "Attenuator bank drawn in
+the core" of the project's history, and the commit after it removes it. The
+gain decoder and the quad's dummies, which came with the same work, are
+kept.
+
+7.1 Switch
+----------
+
+A switch between the gates sits at the RF common mode. Its resistance, for
+W 10 um and 1 mV across it, was read from operating points at each corner
+on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pfet_01v8_lvt, L 0.35, gate at VSS, RF CM 1.05 V
+     - 957 ohm
+     - 1,188 ohm
+     - 862 ohm
+   * - pfet_01v8_lvt, L 0.35, gate at VSS, RF CM 1.15 V
+     - 780 ohm
+     - 892 ohm
+     - 734 ohm
+   * - nfet_01v8, L 0.15, gate at VDD, terminals at VSS
+     - 76 ohm
+     - 75 ohm
+     - 86 ohm
+
+The lvt PMOS moves 1.6 to 1 over the corners and the window. The NMOS at
+VSS moves 1.14 to 1 and is ten times stronger for its width, so the legs
+were AC-coupled: each leg is a res_high_po half on each side, a MIM block
+of 30 by 30 um plates on each side, and an NMOS switch between the two
+switch nodes, which a 100k resistor each holds at VSS.
+
+7.2 Sizing and the open bank
+----------------------------
+
+Sized from the DC conductances of the plan, the steps at 1.4 GHz came out
+-2.65, -5.42 and -8.28 dB (schematic core, tt). A fit of the gate node as
+1/(1 + Rg (G + jB)) to those three steps gives B = 5.1 mS, the gate's own
+susceptance at 1.4 GHz, and the legs were resized from it to 5.44, 12.86
+and 23.17 mS a side in total. With five, three and two plates a side for
+legs C, B and A this gave -2.99 to -3.03, -5.95 to -5.99 and -8.90 to
+-8.95 dB over the three corners and both ends of the RF common-mode window.
+
+The open bank's cost to code 0, from runs of the schematic core with and
+without it at tt, was then worked down as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - cost at 1.0, 1.4, 1.8 GHz
+   * - 20k holds, switches a tenth of their legs
+     - 0.23, 0.31, 0.41 dB
+   * - 100k holds (three 20k a side had shunted each gate like 6.7k)
+     - 0.13, 0.22, 0.33 dB
+   * - switches a fifth of their legs
+     - 0.08, 0.13, 0.18 dB
+   * - two, one and one plates a side for legs C, B and A, switches about
+       30% of their legs, with 11 fF a plate and 8 fF of wiring added on
+       each switch node
+     - 0.15, 0.26, 0.38 dB
+
+Each plate's bottom plate adds 11 fF to its switch node (Magic extracts
+metal3 at 12.4 aF/um2), and the plates cannot be much fewer. The MIM moves
+11.5% at its corners and res_high_po 14%, in directions that part the
+reactance of a leg from its resistance. With Rg at 75 ohm (section 7.3) the
+code 3 step spread 0.85 dB between ss_cold and ff_hot with one or two
+plates a leg, and 0.49 dB with two or three.
+
+7.3 Test-mode margin
+--------------------
+
+The bank's MIMs pass no DC, and its open capacitance costs gain only at the
+RF, so all of that cost adds to the test-mode difference. At ss, 85 C and
+1.71 V (row test_gain_ss_hot) the difference on the schematic, without a
+bank, is +1.23, +1.10, +1.03 and +0.99 dB for Rg of 100, 75, 60 and 50 ohm;
+the extracted core reads about 0.12 dB higher. Rg was set to 75 ohm and the
+legs resized for it. Drawn and extracted, with two, two and three plates a
+side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - steps at 1.4 GHz, tt
+     - code 3 at ss_cold and ff_hot
+     - switch nodes to VSS
+     - test_gain_ss_hot
+   * - switches on the axis above the core
+     - -2.90, -5.84, -8.81 dB
+     - -8.94, -8.53 dB
+     - 47 to 73 fF
+     - +1.57 dB
+   * - each switch in two halves beside its plates
+     - -2.85, -5.80, -8.77 dB
+     - -8.89, -8.50 dB
+     - 34 to 59 fF
+     - +1.61 dB
+
+Both miss the 1.5 dB limit. Splitting the switch removed the long switch
+node wires, but the two halves, each twice as wide, brought back as much
+junction and overlap capacitance. The open bank costs about 0.35 to 0.4 dB
+at 1.0 GHz at the slow hot crossing. A DC-coupled lvt PMOS bank would not
+do better: by hand from the resistances of section 7.1, switches of 100 to
+200 um carry 35 to 80 fF of junction a terminal. A lower Rg does not help
+either, because the legs' conductance, and with it their capacitance, grows
+as Rg falls, so only the gate's own share of the difference falls. An
+estimate from the figures above gives about +1.45 dB with the bank at Rg
+50 ohm, at about 1 dB of IIP3.
+
+The core drawn with the bank measured 327.0 by 143.8 um (47,158 um2 as
+signoff measures it), against 16,420 um2 without it, and was DRC and LVS
+clean. A bank that fits the test-mode margin needs its open capacitance per
+gate about halved for the same conductance, or a test-mode difference that
+does not take the whole RF loss of the gate node. The gain-control items
+stay in signoff/pending with these figures.
+
+7.4 Layout of the bank
+----------------------
+
+Three slips of the drawn bank were caught by its checks and mended there.
+The first switch rows failed Magic's metal1 spacing, because the PDK's
+generator places 0.15 um gates at a 0.48 um pitch for their contacts, where
+layout/mixer_core.tcl assumed L + 0.29 um; the drawn bank took the larger of
+the two. The leg-node vias (via4) sat on the MIM's own top-plate contact,
+which Magic's rules forbid between cells; they moved beside each plate,
+with a metal4 link into its top plate. And Rg was changed to 75 ohm in the
+schematic but not in the layout script, which LVS reported as a length
+mismatch of XRG1 and XRG3. No device of the kept core has a gate this
+short, and Rg is 100 ohm again in both.
+

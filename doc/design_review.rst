@@ -50,9 +50,9 @@ The findings are listed below in the order in which they were raised.
        The gm pair is 80 um2 or more per device, Rs is wide, and the bleed
        current is no longer switched. Budget sigma 0.91 mV against 1.33 mV.
      - rows lo_feedthrough and lo_feedthrough_offset with 60 mismatch
-       samples at every corner (worst -37.7 and -35.0 dBc at ff_hot), and
+       samples at every corner (worst -38.9 and -36.2 dBc at ff_hot), and
        row offset_sigma, whose offset bench splits the input offset by
-       source on the same 60 samples (0.99 mV at ff_hot).
+       source on the same 60 samples (1.02 mV at ss_cold).
    * - 3
      - IIP3 was budgeted at tt. At ss_cold the reference gives 0.61 to 0.76
        of the bias while the IF buffer still carries 1.66 mA peak into
@@ -61,8 +61,9 @@ The findings are listed below in the order in which they were raised.
      - IIP3 is budgeted at ss_cold, the gain target is +4.4 dB (RL 500 ohm),
        and the IF buffer runs 4.5 mA per side. The ip3 bench prints the IIP3
        at the core load nodes beside the one at the pins.
-     - ip3 bench at every corner with both IIP3 figures (+6.98 dBm at the
-       pins at ss_cold, extracted core, IF buffer schematic).
+     - ip3 bench at every corner with the IIP3 at the pins, at the load
+       nodes, and of the gm and quad currents (+8.64 dBm at the pins at
+       ss_cold, extracted core, IF buffer schematic).
    * - 4
      - Thresholds were 0.2 V low, body effect and the LO crossing were
        missing, and drops were unscaled. At ss_cold the tail drain had
@@ -202,8 +203,8 @@ them are on the current circuit with the extracted core.
        unity-gain Sallen-Key section whose 1 pF feedback capacitor loads the
        load node fully only above the IF (design notes, section 4.1). The
        offset bench splits the input offset by source.
-     - rows lo_feedthrough (-37.7 dBc) and lo_feedthrough_offset
-       (-35.0 dBc), 60 samples at every corner; row offset_sigma
+     - rows lo_feedthrough (-38.9 dBc) and lo_feedthrough_offset
+       (-36.2 dBc), 60 samples at every corner; row offset_sigma
    * - 13
      - The load nodes carried about 1.2 pF at ss_cold, mostly the bleed
        drains, which put the first IF pole near 210 MHz. test_gain was
@@ -224,8 +225,8 @@ them are on the current circuit with the extracted core.
      - The followers sit in isolated p-wells with their bodies on their
        sources (+0.95 dB), and the bleed sources moved to L 0.35 with a
        lower current (+0.8 dB at ff_hot).
-     - rows gain and main_corners on the extracted core (worst +3.45 dB at
-       ss_cold, +2.62 dB at the slowest crossing)
+     - rows gain and main_corners on the extracted core (worst +2.97 dB at
+       ff_hot, +2.35 dB at the lowest crossing)
    * - 15
      - The LO buffer's output common-mode loop is a feedback amplifier, and
        no row judged its stability.
@@ -282,7 +283,8 @@ where a case names a run.
      - serious
      - The drawn core keeps the tail. Six 3 um metal3 straps join the three
        tail rows to a metal2 and metal3 strap under the Rs row.
-     - row headroom_m7 on the extracted core (55.7 mV at ff_hot and 1.05 V).
+     - row headroom_m7 on the extracted core (92.1 mV at ss_cold and
+       1.05 V).
        The extraction holds no wire resistance, so the strap's drop is not
        simulated.
    * - 19
@@ -293,7 +295,7 @@ where a case names a run.
        sources, loads it with the IF buffer and biases it from the
        reference itself (a fixed 50 uA read its IIP3 1.4 dB high at
        ss_cold).
-     - row core_iip3 of signoff/mixer_core.toml (worst +8.47 dBm at
+     - row core_iip3 of signoff/mixer_core.toml (worst +9.49 dBm at
        ss_cold)
    * - 20
      - Extracted devices are renumbered, so the @m probes of main, ip3 and
@@ -318,7 +320,70 @@ where a case names a run.
        IF filter and CK are one coupled ladder, fitted from one AC run of the
        core and the IF buffer. The model is compared at -10 dBm and at IF
        50 and 200 MHz too.
-     - bench model at every corner: row model_iip3_m10 (worst -0.19 dB at
-       ss_cold), rows model_if50 and model_if200 against the ifband deck
-       (model within 0.3 dB; worst -0.06 dB at ss_cold for 200 MHz), and
-       model_gain (worst +0.32 dB at ss_cold)
+     - bench model at every corner: row model_iip3_m10 (worst -0.13 dB at
+       tt), rows model_if50 and model_if200 against the ifband deck
+       (model within 0.3 dB; worst -0.08 dB at ss_cold for 200 MHz), and
+       model_gain (worst +0.34 dB at ss_cold)
+   * - 22
+     - The stretch row iip3_stretch misses at tt and ss_cold but is printed
+       only as a note of the sign-off run; signoff/pending does not list it
+       and no attempt is recorded.
+     - serious (record)
+     - The row is listed in signoff/pending under iip3_stretch with its best
+       figure. The ip3 bench prints the IIP3 of the gm current and of the
+       quad current beside the load nodes and the pins, and the split and
+       three attempts are in the design notes, section 4.6.
+     - signoff/pending, printed by every run; row iip3_stretch (worst
+       +8.64 dBm at ss_cold)
+   * - 23
+     - A bank switch at the RF common mode sized to 3% of its leg leaves
+       about 1 pF on each gate node, which costs code 0 2.4 to 4.6 dB over
+       the RF band, and its resistance moves about 2 to 1 over the corners.
+     - serious
+     - The bank was built with AC-coupled NMOS switches at VSS (1.14 to 1
+       over the corners, measured), sized against the extracted core's
+       1.4 GHz gain. Its open legs still leave 0.1 to 0.2 pF a gate, which
+       took test_gain_ss_hot to +1.57 dB, so the bank is not in this
+       release (design notes, section 7).
+     - not yet; the bank's figures are from runs of copies of the project,
+       and the item stands in signoff/pending
+   * - 24
+     - A decoder placed in the sequencer's block is held in reset by
+       TEST_EN and has no clock in normal operation, so a registered decoder
+       holds code 0 in every code. Test mode entered in code 3 reads 9 dB
+       low.
+     - serious
+     - The decoder (rtl/gain_decoder.sv) is combinational, written as logic
+       equations of GAIN[1:0] and TEST_EN, and forces code 0 while TEST_EN
+       is high. It sits in the logic block that the OpenROAD flow builds.
+       Its testbench checks every code with TEST_EN low and TEST_CLK
+       stopped, and every code on every step of a running test sequence. A
+       copy registered on TEST_CLK and reset by TEST_EN fails it in 51 of
+       67 checks, and is kept as the planted fault decoder_registered.
+     - rows decoder_bench and decoder_checks (0 failures in 67 checks),
+       logic_reset over the decoder's outputs, and the flow rows of the
+       logic block; the code benches in d_cosim and the test-mode run with
+       GAIN at 3 wait for the bank
+   * - 25
+     - The bank's conductances are DC values, but the step is measured at
+       1.4 GHz, where the gate capacitance loads code 0 more than code 3, so
+       the steps come out about -2.9, -5.8 and -8.8 dB.
+     - serious
+     - The legs were sized from a fit of the gate node to the 1.4 GHz steps
+       (B = 5.1 mS), which brought the schematic steps within 0.1 dB of
+       -3, -6 and -9 dB at every corner (design notes, section 7.2).
+     - not yet (the bank is not in this release)
+   * - 26
+     - The IIP3 plan's levers spend headroom that ff_hot lacks: more Rs
+       takes half of M7's 56 mV, and 20% more tail leaves M7 near 10 mV at
+       ff_hot and costs 1.4 mW of the 2.4 mW left at tt.
+     - serious
+     - A threshold-referenced loop biases the core and the IF buffer first
+       (0.96 of tt at ss_cold and 1.04 at ff_hot, bench startup), which
+       raised M7's worst headroom from 56 to 139 mV at ff_hot. Only then was
+       more core current spent, 7.5% (15% left M7 47.8 mV at the crossing
+       of ss, -20 C and low passives), and the Rs lever was not used.
+     - rows headroom_m7 (worst 92 mV at ss_cold, 1.05 V),
+       headroom_m1_ff_low_supply and headroom_m2_ff_low_supply (worst
+       75 mV), and power (42.2 mW at tt); make crossings (M7 57.3 mV at
+       its worst crossing)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# config.mk : OpenROAD flow settings of the test sequencer
+# config.mk : OpenROAD flow settings of the logic block
 # ==============================================================================
 FLOW_SOURCE := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 LIB_SOURCE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -7,10 +7,12 @@ LIB_SOURCE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
-export DESIGN_NAME        = test_seq
-export DESIGN_NICKNAME    = test_seq
+export DESIGN_NAME        = mixer_logic
+export DESIGN_NICKNAME    = mixer_logic
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/test_seq.sv
+export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/test_seq.sv \
+                            $(FLOW_SOURCE)/../rtl/gain_decoder.sv \
+                            $(FLOW_SOURCE)/../rtl/mixer_logic.sv
 export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,7 +1,7 @@
 # ==============================================================================
-# constraint.sdc : timing constraints of the test sequencer
+# constraint.sdc : timing constraints of the logic block
 # ==============================================================================
-current_design test_seq
+current_design mixer_logic
 
 set period     100.0
 set input_pct  0.20
@@ -21,6 +21,9 @@ set_output_delay -clock test_clk -min 0.0 [all_outputs]
 
 # test_en is an asynchronous reset whose release two flops retime, so no path from it is timed.
 set_false_path -from [get_ports test_en]
+
+# GAIN is a static pin and the decoder has no flop, so its paths are not timed.
+set_false_path -from [get_ports {gain[*]}]
 
 # On-chip variation
 set_timing_derate -early 0.95

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# run_flow.py : stock OpenROAD flow of the sequencer, with its figures
+# run_flow.py : stock OpenROAD flow of the logic block, with figures
 # ==============================================================================
 import json
 import os
@@ -15,7 +15,7 @@ from pathlib import Path
 
 FLOW_SOURCE = Path(__file__).resolve().parent
 PROJECT = FLOW_SOURCE.parent
-DESIGN = "test_seq"
+DESIGN = "mixer_logic"
 PLATFORM = "sky130hd"
 VARIANT = "base"
 CORNERS = ("slow", "fast")

@@ -42,7 +42,7 @@ set bdiode_w      22.5
 set bdiode_l      0.35
 set bdiode_nf     3
 
-# dummy fingers at the ends of the gm pair
+# dummy fingers at the ends of the gm pair and of the quad
 set dummy_nf      2
 
 # gate resistors XRG1..4 and shunt halves XRSH1..2
@@ -443,7 +443,7 @@ for {set i 0} {$i < $gm_split} {incr i} {
 }
 lappend gm_inst [list DGM2 $nfet $gm_fw $gm_l $dummy_nf VSS VSS dummy]
 
-# quad: M3 M4 M4 M3 on gm_p, mirrored M6 M5 M5 M6 on gm_n
+# quad: dummy, M3 M4 M4 M3 on gm_p, mirrored M6 M5 M5 M6 on gm_n, dummy
 set quad_p {}
 set quad_n {}
 for {set i 0} {$i < $quad_split} {incr i} {
@@ -459,7 +459,9 @@ for {set i 0} {$i < $quad_split} {incr i} {
         set quad_n [linsert $quad_n 0 $m5 $m6]
     }
 }
-set quad_inst [concat $quad_p [lreverse $quad_n]]
+set quad_inst [concat [list [list DQ1 $nfet $quad_fw $quad_l $dummy_nf VSS VSS dummy]] \
+                      $quad_p [lreverse $quad_n] \
+                      [list [list DQ2 $nfet $quad_fw $quad_l $dummy_nf VSS VSS dummy]]]
 
 # bleed sources interleaved about the diode
 set bleed_left {}
@@ -834,6 +836,8 @@ set quad_yc [expr {$y + $quad_fw / 2.0 + 0.45}]
 set quad_extend [list gm_p [span [expr {-$gmt_x}]] gm_n [span $gmt_x] \
                       OUT_P [span [expr {-$out_x}]] OUT_N [span $out_x]]
 set quad [draw_row quad $quad_yc $quad_inst {gm_p OUT_P OUT_N gm_n} {LOB_P LOB_N} $inst_gap $quad_extend]
+tie_dummy $quad DQ1 left [expr {$gm_cell_top + 0.3}]
+tie_dummy $quad DQ2 right [expr {$gm_cell_top + 0.3}]
 
 # gm trunks
 foreach {net sign} {gm_p -1 gm_n 1} {

@@ -6,16 +6,19 @@ devices. RF from 1.0 to 1.8 GHz is mixed with an LO from 0.9 to 1.7 GHz to an
 IF of 100 MHz (band 50 to 200 MHz), from a 1.71 to 1.89 V supply at -20 to
 85 C. The core is a resistively degenerated Gilbert cell, in which series gate
 resistors and source resistors take the place of LC matching and degeneration.
-A limiting LO buffer, a source-follower IF buffer, a self-biased beta-multiplier
-reference and a SystemVerilog test sequencer complete the IP.
+A limiting LO buffer, a source-follower IF buffer, a self-biased reference and
+a SystemVerilog logic block (test sequencer and gain decoder) complete the IP.
 
 Every analog block is on transistors, the core (mixer_core) is drawn in
 Magic and passes DRC and LVS, and every whole-circuit row simulates the
 core's extracted layout with the other blocks on their schematics. The
-sequencer is placed and routed by the stock OpenROAD flow for sky130hd. A
+logic block is placed and routed by the stock OpenROAD flow for sky130hd. A
 Verilog-A model of the whole circuit, fitted at each corner from block runs,
 carries the IP3-against-level and IF-band sweeps. Both sign-off
-configurations end SIGNOFF PASS. The datasheet is doc/datasheet.rst.
+configurations end SIGNOFF PASS. The switched attenuator bank for gain
+control, the specification's later work, is not yet in the core, and the
+stretch row of +10 dBm IIP3 is missed (section 4). The datasheet is
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -28,8 +31,10 @@ RF_P/RF_N ------>| Rg, Rsh -> gm pair M1 M2 -> quad M3..M6 -> RL, bleed M9 M10  
                       v                          |                     followers in isolated p-wells
 LO_P/LO_N ------> lo_buffer: 100 ohm, AC coupling, mux, 4 CML stages, CM loop          +--> IF_P/IF_N
                       ^                                                                     200 ohm
-LO_SEL, TEST_P, TEST_N (from test_seq.sv, driven by TEST_EN and TEST_CLK)
-bias_ref (beta multiplier, start-up) --> 50 uA to lo_buffer, mixer_core and if_buffer
+LO_SEL, TEST_P, TEST_N (from test_seq in mixer_logic, driven by TEST_EN and TEST_CLK)
+GAIN[1:0] --> gain_decoder in mixer_logic --> LEG_A..LEG_C (not connected in this release)
+bias_ref: beta multiplier --> 50 uA to lo_buffer
+          threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer
 ```
 
 The LO buffer's output common-mode loop holds the quad gates at the RF common
@@ -37,7 +42,10 @@ mode plus 0.27 V, so the gm pair's drain follows the driving stage's common
 mode. The IF buffer's input is a unity-gain Sallen-Key section: a 1 pF
 capacitor CK from each follower output back to its load node loads that node
 lightly at the IF and fully at the LO, which gives the LO feedthrough its
-margin.
+margin. The core and the IF buffer take their bias from a
+threshold-referenced loop, whose current holds within 5% of tt at ss_cold
+and ff_hot (bench startup, schematic), so the core's linearity no longer falls with the beta multiplier's
+current at the slow cold corner.
 
 ## 2. Results
 
@@ -53,17 +61,17 @@ the schematic" because three of the four blocks are not drawn.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.19 dBm | +6.98 dBm (ss_cold) | extracted core | met |
-| gain | band.gain_1g4_db | >= 0 dB | +3.67 dB | +3.45 dB (ss_cold) | extracted core | met |
-| flatness | band.droop_db | -3 to +3 dB | -1.00 dB | -1.15 dB (ss_cold) | extracted core | met |
-| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -43.4 dBc | -37.7 dBc (ff_hot, sample 10) | extracted core, mismatch | met |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.86 dB | +1.09 dB (ss_cold) | extracted core | met |
-| power | power.power_mw | <= 44 mW | 41.6 mW | tt only | extracted core | met |
-| main_typical | main.gain_db | >= 0 dB | +3.67 dB | tt only | extracted core | met |
-| main_corners | main.gain_db | >= 0 dB | +3.67 dB | +3.45 dB (ss_cold) | extracted core | met |
-| startup | startup.settle_us | <= 5 us | 0.65 us | 1.10 us (ss_cold) | schematic (bias_ref alone) | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.37 dBm | +8.64 dBm (ss_cold) | extracted core | met |
+| gain | band.gain_1g4_db | >= 0 dB | +3.76 dB | +2.97 dB (ff_hot) | extracted core | met |
+| flatness | band.droop_db | -3 to +3 dB | -1.00 dB | -1.13 dB (ss_cold) | extracted core | met |
+| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -42.3 dBc | -38.9 dBc (ff_hot, sample 60) | extracted core, mismatch | met |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.86 dB | +1.00 dB (ss_cold) | extracted core | met |
+| power | power.power_mw | <= 44 mW | 42.2 mW | tt only | extracted core | met |
+| main_typical | main.gain_db | >= 0 dB | +3.76 dB | tt only | extracted core | met |
+| main_corners | main.gain_db | >= 0 dB | +3.76 dB | +2.97 dB (ff_hot) | extracted core | met |
+| startup | startup.settle_us | <= 5 us | 0.43 us | 0.68 us (ss_cold) | schematic (bias_ref alone) | met |
 | lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
-| model_gain | model.gain_error_db | -1 to +1 dB | +0.29 dB | +0.32 dB (ss_cold) | model against extracted core | met |
+| model_gain | model.gain_error_db | -1 to +1 dB | +0.29 dB | +0.34 dB (ss_cold) | model against extracted core | met |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
@@ -73,8 +81,8 @@ the schematic" because three of the four blocks are not drawn.
 | hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed sequencer, OpenROAD | met |
 | setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed sequencer, OpenROAD | met |
 | hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed sequencer, OpenROAD | met |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.19 dBm | +6.98 dBm (ss_cold) | extracted core | missed at tt and ss_cold, gates nothing |
-| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 16.0 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.37 dBm | +8.64 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 15.9 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
 
 The drawn core has a configuration of its own, `signoff run
 signoff/mixer_core.toml`, of kind analog, which ends SIGNOFF PASS. Its row
@@ -83,7 +91,7 @@ the reference and loaded by the IF buffer.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.08 dBm | +8.47 dBm | +10.35 dBm | met |
+| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.32 dBm | +9.95 dBm | +9.49 dBm | met |
 | drc | KLayout deck and Magic's full rules | 0 errors | 0 | | | met |
 | lvs | netgen against cells/mixer_core.spice | match | match | | | met |
 
@@ -95,14 +103,16 @@ section 5). They come from the same run, on the extracted core.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.64 dB | +3.42 dB (ss_cold, 1.05 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.08 dBm | +6.87 dBm (ss_cold, 1.05 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 124 mV | 68 mV (ff_hot, 1.05 V) | met |
-| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 124 mV (1.05 V) | 56 mV (ff_hot, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -40.6 dBc (+1 mV, sample 10) | -35.0 dBc (ff_hot, +1 mV, sample 10) | met |
-| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.93 mV | 0.99 mV (ff_hot) | met |
-| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 54 mV (RF CM 1.15 V) | met |
-| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.31 dB | met |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.74 dB | +2.93 dB (ff_hot, 1.05 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.27 dBm | +8.45 dBm (ss_cold, 1.15 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 117 mV | 105 mV (ff_hot, 1.05 V) | met |
+| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 108 mV (1.05 V) | 92 mV (ss_cold, 1.05 V) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -39.6 dBc (+1 mV, sample 60) | -36.2 dBc (ff_hot, +1 mV, sample 60) | met |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 1.01 mV | 1.02 mV (ss_cold) | met |
+| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 75 mV (RF CM 1.15 V) | met |
+| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.34 dB | met |
+| decoder_bench | seq.decoder_failures | 0 | 0 | no corners | RTL, Icarus | met |
+| decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | RTL, Icarus | met |
 
 The model bench (`tools/model_bench.py`) fits the model at each corner and
 compares it with the transistors, whose figures it takes from the project's
@@ -111,33 +121,35 @@ Its project rows are below, from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.90 dBm | +6.64 dBm (ss_cold) | met |
-| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.29 dB | -0.33 dB (ss_cold) | met |
-| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.12 dB | -0.19 dB (ss_cold) | met |
-| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.01 dB (ss_cold) | met |
-| model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.06 dB (ss_cold) | met |
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +9.10 dBm | +8.38 dBm (ss_cold) | met |
+| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.27 dB | -0.29 dB (ff_hot) | met |
+| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.13 dB | -0.13 dB (tt) | met |
+| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.00 dB (ff_hot) | met |
+| model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold) | met |
 
-The four planted faults are caught in the same run: a drain of the
+The five planted faults are caught in the same run: a drain of the
 reference's start-up device left open (row startup), the sequencer's NEG
 steps driving the POS levels (row logic_bench), the IF buffer's sinks typed
-at a tenth of their width, which the model's fit reads (row model_iip3), and,
-in signoff/mixer_core.toml, the quad device XM3 drawn with its gate on LOB_N
-(LVS).
+at a tenth of their width, which the model's fit reads (row model_iip3), the
+gain decoder registered on TEST_CLK like the sequencer (row decoder_bench),
+and, in signoff/mixer_core.toml, the quad device XM3 drawn with its gate on
+LOB_N (LVS).
 
 Other figures printed by the same run, on the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 at the core load nodes (ip3 bench) | +10.03 dBm | +8.12 dBm | +10.87 dBm |
-| minimum current of a quad pair in the two-tone run | 0.10 mA | 0.07 mA | 0.27 mA |
-| worst Vds - Vdsat of the bleed sources M9 M10, RF CM window | 126 mV | 118 mV | 125 mV |
-| test-mode gain, conversion gain at 1.0 GHz | +4.99, +4.12 dB | +5.06, +3.98 dB | +4.68, +3.95 dB |
-| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +3.93, +3.67, +2.67 dB | +3.82, +3.45, +1.99 dB | +3.71, +3.53, +2.87 dB |
+| IIP3 at the core load nodes (ip3 bench) | +10.29 dBm | +9.75 dBm | +9.96 dBm |
+| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.71, +11.79 dBm | +11.13, +11.07 dBm | +12.30, +12.47 dBm |
+| minimum current of a quad pair in the two-tone run | 0.14 mA | 0.22 mA | 0.09 mA |
+| worst Vds - Vdsat of the bleed sources M9 M10, RF CM window | 140 mV | 194 mV | 80 mV |
+| test-mode gain, conversion gain at 1.0 GHz | +5.08, +4.21 dB | +5.82, +4.82 dB | +4.14, +3.38 dB |
+| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.01, +3.76, +2.78 dB | +4.60, +4.31, +3.09 dB | +3.18, +2.97, +2.19 dB |
 
 The gain at IF 200 MHz stays within the project's aim of 1 dB of the 100 MHz
-gain only at ff_hot (-1.00 dB at tt and -1.47 dB at ss_cold), which is
-listed in signoff/pending with its attempts. Every test-mode state lasts
-400.0 ns at every corner.
+gain at tt (-0.99 dB) and ff_hot (-0.78 dB) but not at ss_cold (-1.22 dB),
+which is listed in signoff/pending with its attempts. Every test-mode state
+lasts 400.0 ns at every corner.
 
 The supply current, the power and the DC level of the IF outputs at each
 corner, from the power bench (`signoff sim signoff/mixer.toml power --corner
@@ -146,9 +158,9 @@ C`, extracted core), are given below. The limit of
 
 | Corner | Current | Power | IF_P DC level |
 |---|---|---|---|
-| tt | 23.1 mA | 41.6 mW | 0.68 V |
-| ss_cold | 16.3 mA | 27.9 mW | 0.64 V |
-| ff_hot | 33.8 mA | 63.8 mW | 0.68 V |
+| tt | 23.4 mA | 42.2 mW | 0.66 V |
+| ss_cold | 19.5 mA | 33.3 mW | 0.50 V |
+| ff_hot | 28.6 mA | 54.0 mW | 0.82 V |
 
 The datasheet's curves (gain against RF frequency, the IF band, IIP3
 against tone level, LO feedthrough over the samples, test mode, layout) are
@@ -166,45 +178,71 @@ The pins of mixer_top are listed below, at 1.80 V and 27 C unless noted.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential |
 | LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 100 ohm termination, AC-coupled inside |
-| IF_P, IF_N | output | 0.68 V DC (0.64 V at ss_cold, 0.68 V at ff_hot, power bench, extracted core). Load 200 ohm differential and 0.3 pF from each pin to VSS |
+| IF_P, IF_N | output | 0.66 V DC (0.50 V at ss_cold, 0.82 V at ff_hot, power bench, extracted core). Load 200 ohm differential and 0.3 pF from each pin to VSS |
 | LO_SEL, TEST_P, TEST_N | input | CMOS, from the test sequencer. LO_SEL high hands the quad to TEST_P and TEST_N |
 
-The sequencer test_seq (rtl/test_seq.sv) is placed beside the analog IP and
-takes the two tester pins below.
+The logic block mixer_logic (rtl/mixer_logic.sv) is placed beside the analog
+IP. It holds the test sequencer test_seq and the gain decoder gain_decoder,
+and takes the pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| TEST_EN | input | CMOS. Low holds the sequencer in reset and selects the LO pins |
+| TEST_EN | input | CMOS. Low holds the sequencer in reset and selects the LO pins. High forces the gain decoder to code 0 |
 | TEST_CLK | input | CMOS, 10 MHz tester clock, used only in test mode |
+| GAIN[1:0] | input | CMOS, static. Code k asks for a gain 3k dB below code 0 |
+| LEG_A, LEG_B, LEG_C | output | thermometer of GAIN for the attenuator legs: code 1 raises LEG_A, code 2 LEG_A and LEG_B, code 3 all three; all low while TEST_EN is high. Not connected in this release |
+
+The decoder is combinational, because in normal operation the logic block is
+held in reset and has no clock. The attenuator bank that the leg lines are
+meant to switch is not in this release (section 4), so GAIN has no effect on
+the analog IP yet.
 
 ## 4. Open items
 
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it.
-Every row of the specification is met at all three corners with the core
-extracted, and every part of it is built. Two aims of the project, which are
-not limits of the specification, are missed and stay listed there with three
-recorded attempts each (design notes, sections 4.4 and 4.5): the gain at IF
-200 MHz at ss_cold (1.47 dB below 100 MHz against an aim of 1 dB) and the
-test-mode difference at the slow hot crossing (+1.31 dB against an aim of
-1.2 dB, within the 1.5 dB limit). The stretch row iip3_stretch (+10 dBm) is
-missed at tt and ss_cold and gates nothing.
+Every binding row of the specification is met at all three corners with the
+core extracted, and at every crossing of its ranges (design notes,
+section 5).
+
+The specification's later work, a switched attenuator bank for gain
+control, is not built. A bank of three AC-coupled shunt legs was sized and
+drawn into the core, DRC and LVS clean, with steps of -2.90, -5.84 and
+-8.81 dB at 1.4 GHz at tt on the extracted core. Its open legs load each
+gate with 0.1 to 0.2 pF, which costs code 0 about 0.4 dB at 1.0 GHz but
+nothing at DC, so the test-mode difference at the slow hot crossing rose to
++1.57 dB against the 1.5 dB limit, and the bank was taken out (design
+notes, section 7). The gain decoder, its testbench and its place in the
+routed logic block are built. The bank, its rows, its planted fault and the
+model's code parameter stay listed in signoff/pending.
+
+The stretch row iip3_stretch (+10 dBm) is missed at every corner and gates
+nothing. The core and the IF buffer are now biased from a
+threshold-referenced loop whose current holds within 5% of tt over the
+corners, which raised the worst IIP3 from +6.98 to +8.64 dBm, and the
+analysis and three attempts (design notes, section 4.6) show that the rest
+lies past the power limit at tt. Two aims of the project, which are not
+limits of the specification, are missed and stay listed with three recorded
+attempts each (design notes, sections 4.4 and 4.5): the gain at IF 200 MHz
+at ss_cold (1.22 dB below 100 MHz against an aim of 1 dB) and the test-mode
+difference at the slow hot crossing (+1.34 dB against an aim of 1.2 dB,
+within the 1.5 dB limit).
 
 The behavioural model follows the transistors within the rows of section 2
 at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
 Its gain falls by 0.7 dB from RF 1.0 to 1.8 GHz where the transistors' falls
 by 1.0 dB at tt, because its RF pole is fitted with the LO held and misses
-the loss of the switching quad's common-source node (datasheet, section 9).
+the loss of the switching quad's common-source node (datasheet, section 10).
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
 generators, with every device of the cell: the gm pair common-centroid with a
-dummy at each end, the quad as two cross-coupled pairs, the sixteen Rs
-segments interleaved with a dummy at each end, the tail in three rows with a
-wide strap, the bleed sources interleaved in one n-well, and substrate taps
-between the rows. The quad has no dummies, and the P and N nets are mirrored
+dummy at each end, the quad as two cross-coupled pairs with a dummy at each
+end, the sixteen Rs segments interleaved with a dummy at each end, the tail
+in three rows with a wide strap, the bleed sources interleaved in one
+n-well, and substrate taps between the rows. The P and N nets are mirrored
 in their vertical trunks but not in the order of the metal2 bands within
-each row. The drawn core is 140.7 um by 116.3 um (16,420 um2 as signoff measures it), and Magic
-extracts 1,975 fF of wiring capacitance. The extraction holds no wire
+each row. The drawn core is 140.7 um by 116.3 um (16,420 um2 as signoff
+measures it), and Magic extracts 1,977 fF of wiring capacitance. The extraction holds no wire
 resistance, so the drop along the tail strap is not simulated. The picture
 below was drawn by `make layout` (tools/plot_layout.py) from the GDS that
 layout/mixer_core.tcl writes.
@@ -215,9 +253,10 @@ The IF buffer is not drawn. Its followers sit in isolated p-wells over deep
 n-well, whose junctions are carried in its schematic as capacitance
 estimates (design notes, section 3.8).
 
-### Sequencer layout
+### Logic block layout
 
-The sequencer is synthesised, placed and routed by the stock
+The logic block mixer_logic, which holds the sequencer and the gain decoder,
+is synthesised, placed and routed by the stock
 OpenROAD-flow-scripts for sky130hd (flow/config.mk, flow/constraint.sdc),
 driven by `make flow` or by the bench flow of signoff/mixer.toml. The routed
 design is timed at a 100 ns clock on TEST_CLK with the parasitics that the
@@ -226,25 +265,26 @@ flow extracts from its own wires (one nominal RC corner), at the kit's slow
 bracket the IP's supply and temperature range. Every cell and net delay is derated by 5% (0.95 early,
 1.05 late), and hold is repaired with a margin of 0.1 ns. The tester's
 inputs and outputs are budgeted at 20% of the period, and TEST_EN, whose
-release the sequencer retimes in two flip-flops, has no timed path. Tie
-cells are kept one site apart from their neighbours to avoid the kit's npc.2
-rule, which the router does not check. The flow's six figures are the flow
-rows of section 2, and four runs gave the same values.
+release the sequencer retimes in two flip-flops, has no timed path. GAIN is
+a static pin and the decoder has no flip-flop, so no path from GAIN is timed
+either. Tie cells are kept one site apart from their neighbours to avoid the
+kit's npc.2 rule, which the router does not check. The flow's six figures
+are the flow rows of section 2.
 
 The layout that the flow builds is summarised below.
 
 | Item | Value |
 |---|---|
 | Die | 60 um by 60 um (3,600 um2), core 2,432 um2 |
-| Cells after routing | 61: 9 flip-flops, 14 logic and tie cells, 4 clock-tree buffers (one a dummy load), 4 port buffers and 30 taps |
-| Cell area | 464 um2 (19% of the core) |
-| Detailed route | clean after the router's second pass |
-| Wall time | 56.5 s, with NUM_CORES = 2 on this 8-core machine |
-| CPU time | 65.3 s (54.3 s user, 10.9 s system) |
+| Cells after routing | 70: 9 flip-flops, 18 logic and tie cells, 4 clock-tree buffers, 9 port and delay buffers and 30 taps |
+| Cell area | 534 um2 (22% of the core) |
+| Detailed route | clean after the router's third pass |
+| Wall time | 69.1 s, with NUM_CORES = 2 on this 8-core machine |
+| CPU time | 79.5 s (66.8 s user, 12.7 s system) |
 
 The times were measured with /usr/bin/time -v around `python3
 flow/run_flow.py build/flow`. The flow's DRC and LVS are not run on the
-sequencer.
+logic block.
 
 ## 5. Use
 
@@ -254,12 +294,12 @@ The commands below drive the project.
 |---|---|
 | `make` | runs the whole circuit at tt (bench main) and prints its figures |
 | `make layout` | draws the core in Magic (build/layout/mixer_core.gds), remakes its picture, and writes the extracted netlist that the benches simulate (build/extracted/mixer_core.merged.spice) |
-| `make test` | builds the sequencer and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/ (mixer.toml and mixer_core.toml), and prints signoff/pending |
+| `make test` | builds the logic and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/ (mixer.toml and mixer_core.toml), and prints signoff/pending |
 | `make crossings` | runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, and prints the table of design notes section 5 |
 | `make plots` | redraws the datasheet's curves in doc/img/ from the run of `make test` and the sweep records in model/ |
 | `make model` | fits the model at the three corners and compares it with the transistors (bench model), in build/model |
 | `make sweeps` | after `make model`, sweeps the fitted model (IIP3 against tone level from -30 to -5 dBm, the IF band at three LO frequencies, RF from 1.0 to 1.8 GHz) and writes model/*.csv |
-| `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and prints its six figures |
+| `make flow` | places and routes the logic block with the stock OpenROAD flow in build/flow and prints its six figures |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
 calls `make test`.
@@ -283,11 +323,11 @@ at tt, and the command's own work around ngspice.
 |---|---|---|---|
 | main | tran 30 ns, 5 ps step | 4 (RF CM default, 1.05, 1.10, 1.15 V) | 31.2 s |
 | band | three tran of 30 ns | 1 | 12.9 s |
-| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 29.1 s |
+| ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 36.6 s |
 | feed | tran 20 ns, mismatch | 180 (60 plain, 60 at each driver offset) | 430 s |
 | test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 2 (tt, and tt at 85 C for the crossing row) | 16.9 s |
 | power | tran 15 ns | 1 | 5.8 s |
-| startup | op, tran 1.02 ms of three starts | 1 | 12.8 s |
+| startup | op, tran 1.02 ms of three starts of both references | 1 | 17.5 s |
 | noise | op, .noise at 100 MHz | 1 | 5.0 s |
 | offset | six op, mismatch | 60 | 36.4 s |
 | cmloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 6.0 s |
@@ -295,18 +335,19 @@ at tt, and the command's own work around ngspice.
 | lodrive (no row) | tran 30 ns, AC at 10 MHz | 1 | 7.8 s |
 | iffilter (no row) | op, AC sweep of 1 MHz to 3 GHz | 1 | 5.7 s |
 | core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
-| seq | two Icarus testbenches | 1 | 1.6 s |
-| flow | stock OpenROAD flow of the sequencer, NUM_CORES = 2 | 1 | 63.0 s |
+| seq | three Icarus testbenches (sequencer, gain decoder, reset of the logic block) | 1 | 1.8 s |
+| flow | stock OpenROAD flow of the logic block, NUM_CORES = 2 | 1 | 86.8 s |
 | model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO), the decks main, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 63.2 s |
 
 `make sweeps` runs 273 points of the fitted model over the three corners
-(python3 model/sweep.py build/model): 196 s of wall time and 196 s of CPU
-(162 s user, 34 s system), after `make model`.
+(python3 model/sweep.py build/model): 202 s of wall time and 202 s of CPU
+(169 s user, 34 s system), after `make model`.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
-the core extracted. In the last `make test`, `signoff run
-signoff/mixer.toml` spent 251 s on its rows and 104 s on its three faults, and
-`signoff run signoff/mixer_core.toml` about 40 s. The whole of `.ci/run` on
-a clean clone with an empty HOME took 386 s of wall time (35.9 CPU minutes)
-on this 8-core machine, against the specification's aim of 30 minutes; on 2
-cores the same work would come to about 18 minutes.
+the core extracted. In the last clean-clone run of `.ci/run`, `signoff run
+signoff/mixer.toml` spent 334 s on its rows and 148 s on its four faults, and
+`signoff run signoff/mixer_core.toml` about 40 s. The whole of `.ci/run` on a
+clean clone with an empty HOME took 517 s of wall time and 48.4 CPU minutes
+(46.7 user, 1.6 system, /usr/bin/time) on this 8-core machine, against the
+specification's aim of 30 minutes; on 2 cores the same work would come to
+about 25 minutes.
