@@ -26,12 +26,16 @@ main: rtl
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# The co-simulated sequencer of the test bench runs from this compiled image.
-rtl: $(BUILD)/rtl/test_seq.vvp
+# The co-simulated logic of the whole-circuit benches runs from these images.
+rtl: $(BUILD)/rtl/test_seq.vvp $(BUILD)/rtl/mixer_logic.vvp
 
 $(BUILD)/rtl/test_seq.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+$(BUILD)/rtl/mixer_logic.vvp: $(LOGIC)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s mixer_logic -o $@ $(LOGIC)
 
 # ------------------------------------------------------------------------------
 # Drawn core

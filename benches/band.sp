@@ -10,6 +10,9 @@
 Vlosel  lo_sel  0  0
 Vtestp  test_p  0  0
 Vtestn  test_n  0  0
+Vlega   leg_on_a 0  0
+Vlegb   leg_on_b 0  0
+Vlegc   leg_on_c 0  0
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -42,7 +42,7 @@
 * IIP3 1.4 dB high at ss_cold. Its LO output feeds a copy of the LO buffer's
 * input diode.
 Vdd     vdd     0       {vdd}
-Xbias   vdd 0 ib_lo ib_core ib_if  bias_ref
+Xbias   vdd 0 ib_lo ib_core ib_if ib_bank  bias_ref
 XDlo    ib_lo   ib_lo   0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -74,7 +74,7 @@ Rlon    lon     lob_n   {lo_rout}
 * ------------------------------------------------------------------------------
 * Core and its next stage
 * ------------------------------------------------------------------------------
-Xcore   vdd 0 rf_p rf_n lob_p lob_n ib_core rfcm out_p out_n  mixer_core
+Xcore   vdd 0 rf_p rf_n lob_p lob_n ib_core rfcm out_p out_n 0 0 0  mixer_core
 Xifbuf  vdd 0 out_p out_n ib_if if_p if_n                     if_buffer
 Rload   if_p    if_n    200
 Cloadp  if_p    0       0.3p

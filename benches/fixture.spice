@@ -4,7 +4,7 @@
 * The including deck sets frf1 arf1 frf2 arf2 (RF tones, peak differential
 * open-circuit volts), flo alo (LO, peak open-circuit volts per side), rfcm,
 * rfdc (differential DC input, its sign flipped at tflip) and rsource, and
-* ties or drives LO_SEL, TEST_P and TEST_N.
+* ties or drives LO_SEL, TEST_P, TEST_N and the leg enables LEG_ON_A to C.
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -36,7 +36,7 @@ Rlon    lon     lo_n    50
 * ------------------------------------------------------------------------------
 * Mixer and IF load
 * ------------------------------------------------------------------------------
-Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n lo_sel test_p test_n  mixer_top
+Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n lo_sel test_p test_n leg_on_a leg_on_b leg_on_c  mixer_top
 Rload   if_p    if_n    200
 Cloadp  if_p    0       0.3p
 Cloadn  if_n    0       0.3p

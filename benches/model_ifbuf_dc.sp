@@ -2,8 +2,8 @@
 * model_ifbuf_dc.sp : IF buffer transfer into two loads
 * ==============================================================================
 Vdd     vdd     0       {vdd}
-Xbias1  vdd 0 ib_lo1 ib_core1 ib_if1  bias_ref
-Xbias2  vdd 0 ib_lo2 ib_core2 ib_if2  bias_ref
+Xbias1  vdd 0 ib_lo1 ib_core1 ib_if1 ib_bank1  bias_ref
+Xbias2  vdd 0 ib_lo2 ib_core2 ib_if2 ib_bank2  bias_ref
 XDlo1   ib_lo1   ib_lo1   0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDlo2   ib_lo2   ib_lo2   0 0  sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDco1   ib_core1 ib_core1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

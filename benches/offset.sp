@@ -16,7 +16,7 @@ Rrfp    rfsp    rf_p    {rsource/2}
 Rrfn    rfsn    rf_n    {rsource/2}
 Rlop    lo_p    0       50
 Rlon    lo_n    0       50
-Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n lo_sel test_p test_n  mixer_top
+Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n lo_sel test_p test_n 0 0 0  mixer_top
 Rload   if_p    if_n    200
 .include ../cells/mixer_top.spice
 

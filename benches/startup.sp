@@ -11,12 +11,12 @@
 Vdda    vdda    0  pwl(0 0 1u {vdd})
 Vddb    vddb    0  pwl(0 0 1m {vdd})
 Vddc    vddc    0  {vdd}
-Xrefa   vdda 0 lo_a core_a if_a  bias_ref
-Xrefb   vddb 0 lo_b core_b if_b  bias_ref
-Xrefc   vddc 0 lo_c core_c if_c  bias_ref
-Xloada  lo_a core_a if_a  load_diodes
-Xloadb  lo_b core_b if_b  load_diodes
-Xloadc  lo_c core_c if_c  load_diodes
+Xrefa   vdda 0 lo_a core_a if_a bank_a  bias_ref
+Xrefb   vddb 0 lo_b core_b if_b bank_b  bias_ref
+Xrefc   vddc 0 lo_c core_c if_c bank_c  bias_ref
+Xloada  lo_a core_a if_a bank_a  load_diodes
+Xloadb  lo_b core_b if_b bank_b  load_diodes
+Xloadc  lo_c core_c if_c bank_c  load_diodes
 
 * working state of copy c for the operating point
 .nodeset v(xrefc.nbias)=0.55 v(xrefc.pbias)=1.1 v(xrefc.vref)=0.6 v(xrefc.vdrive)=1.3
@@ -33,23 +33,27 @@ op
 let working_lo = v.xloadc.vlo#branch
 let working_core = v.xloadc.vcore#branch
 let working_if = v.xloadc.vif#branch
+let working_bank = v.xloadc.vbank#branch
 let lowest = (working_lo + working_core - abs(working_lo - working_core)) / 2
-let working_ua = 1e6 * (lowest + working_if - abs(lowest - working_if)) / 2
+let lowest = (lowest + working_if - abs(lowest - working_if)) / 2
+let working_ua = 1e6 * (lowest + working_bank - abs(lowest - working_bank)) / 2
 let lo_ua = 1e6 * working_lo
 let core_ua = 1e6 * working_core
 let if_ua = 1e6 * working_if
-print working_ua lo_ua core_ua if_ua
+let bank_ua = 1e6 * working_bank
+print working_ua lo_ua core_ua if_ua bank_ua
 set work_lo = "$&working_lo"
 set work_core = "$&working_core"
 set work_if = "$&working_if"
+set work_bank = "$&working_bank"
 set work_ua = "$&working_ua"
 
 * starts, 1 ms and 20 us more
 tran 5n 1.02m 0 20n uic
 let run_us = 1e6 * (time[length(time) - 1])
-let late_a = time * ((abs(v.xloada.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloada.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloada.vif#branch - $work_if) gt 0.05 * $work_if) gt 0)
-let late_b = time * ((abs(v.xloadb.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloadb.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloadb.vif#branch - $work_if) gt 0.05 * $work_if) gt 0)
-let late_c = time * ((abs(v.xloadc.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloadc.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloadc.vif#branch - $work_if) gt 0.05 * $work_if) gt 0)
+let late_a = time * ((abs(v.xloada.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloada.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloada.vif#branch - $work_if) gt 0.05 * $work_if) + (abs(v.xloada.vbank#branch - $work_bank) gt 0.05 * $work_bank) gt 0)
+let late_b = time * ((abs(v.xloadb.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloadb.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloadb.vif#branch - $work_if) gt 0.05 * $work_if) + (abs(v.xloadb.vbank#branch - $work_bank) gt 0.05 * $work_bank) gt 0)
+let late_c = time * ((abs(v.xloadc.vlo#branch - $work_lo) gt 0.05 * $work_lo) + (abs(v.xloadc.vcore#branch - $work_core) gt 0.05 * $work_core) + (abs(v.xloadc.vif#branch - $work_if) gt 0.05 * $work_if) + (abs(v.xloadc.vbank#branch - $work_bank) gt 0.05 * $work_bank) gt 0)
 let settle_ramp_us_us = 1e6 * vecmax(late_a) - 1
 let settle_ramp_ms_us = 1e6 * vecmax(late_b) - 1000
 let settle_full_us = 1e6 * vecmax(late_c)

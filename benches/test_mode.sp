@@ -4,6 +4,7 @@
 .param frf1=1.0e9 arf1=0     frf2=1.42e9 arf2=0
 .param flo=0.9e9  alo=0      rfcm=1.10   rfdc=0.04
 .param rsource=20 tflip=1.8e-6
+.param gain_code=0
 .include fixture.spice
 .include ../cells/mixer_top.spice
 
@@ -15,14 +16,18 @@
 Vclk    test_clk 0  pulse(0 {vdd} 0 2n 2n 48n 100n)
 Ven     test_en  0  pwl(0 0 130n 0 132n {vdd})
 
+* GAIN holds gain_code, which the decoder must override with code 0 in test mode.
+Vgain1  gain1   0  {vdd*floor(gain_code/2)}
+Vgain0  gain0   0  {vdd*(gain_code-2*floor(gain_code/2))}
+
 * ------------------------------------------------------------------------------
-* Sequencer RTL in Icarus
+* Logic block RTL in Icarus, sequencer and gain decoder
 * ------------------------------------------------------------------------------
-Abridgein  [test_clk test_en] [clk_d en_d]                    to_logic
-Asequencer [clk_d en_d] [lo_sel_d test_p_d test_n_d]          sequencer
-Abridgeout [lo_sel_d test_p_d test_n_d] [lo_sel test_p test_n] to_analog
+Abridgein  [test_clk test_en gain1 gain0] [clk_d en_d gain1_d gain0_d] to_logic
+Alogic     [clk_d en_d gain1_d gain0_d] [lo_sel_d test_p_d test_n_d leg_c_d leg_b_d leg_a_d] logic
+Abridgeout [lo_sel_d test_p_d test_n_d leg_c_d leg_b_d leg_a_d] [lo_sel test_p test_n leg_on_c leg_on_b leg_on_a] to_analog
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["test_seq.vvp"]
+.model logic     d_cosim simulation="ivlng" sim_args=["mixer_logic.vvp"]
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
 
 * ------------------------------------------------------------------------------
@@ -33,7 +38,7 @@ Abridgeout [lo_sel_d test_p_d test_n_d] [lo_sel test_p test_n] to_analog
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_sel) v(test_p) v(test_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(lo_sel) v(test_p) v(test_n) v(leg_on_a) v(leg_on_b) v(leg_on_c)
 tran 0.5n 2.85u 0 0.5n
 
 * state edges
@@ -73,7 +78,13 @@ let amplitude_plus  = (pos1_if - neg1_if) / 2
 let amplitude_minus = (pos2_if - neg2_if) / 2
 let gain_db = db((2 / pi) * (amplitude_plus - amplitude_minus) / (plus_in - minus_in))
 let input_step_mv = 1000 * (plus_in - minus_in)
+meas tran legs_on_max max v(leg_on_a) from=200n to=2.8u
+meas tran legs_b_max  max v(leg_on_b) from=200n to=2.8u
+meas tran legs_c_max  max v(leg_on_c) from=200n to=2.8u
+let legs_on_v = legs_on_max
+let legs_on_v = (legs_on_v gt legs_b_max) * legs_on_v + (legs_on_v le legs_b_max) * legs_b_max
+let legs_on_v = (legs_on_v gt legs_c_max) * legs_on_v + (legs_on_v le legs_c_max) * legs_c_max
 wrdata test_mode_waves.txt ifd v(lo_sel) v(test_p) v(test_n)
-print state_min_ns state_max_ns state_errors input_step_mv gain_db
+print state_min_ns state_max_ns state_errors input_step_mv legs_on_v gain_db
 .endc
 .end

@@ -2,7 +2,7 @@
 * bias_ref.spice : beta-multiplier current reference with start-up
 * ==============================================================================
 
-.subckt bias_ref VDD VSS IB_LO IB_CORE IB_IF
+.subckt bias_ref VDD VSS IB_LO IB_CORE IB_IF IB_BANK
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -42,6 +42,7 @@ XMVA vmirror vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=
 XMVB vdrive  vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 1:1 into XMV1
 XMV5 IB_CORE vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=86   L=2   nf=8 ad=24.94  as=24.94  pd=176.64 ps=176.64 $ 53.75 uA, 7.5% more core current
 XMV6 IB_IF   vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA
+XMV7 IB_BANK vmirror VDD   VDD sky130_fd_pr__pfet_01v8_lvt W=80   L=2   nf=8 ad=23.2   as=23.2   pd=164.64 ps=164.64 $ 50 uA to bank_bias
 
 * ------------------------------------------------------------------------------
 * Start-up

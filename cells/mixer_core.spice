@@ -2,15 +2,15 @@
 * mixer_core.spice : resistively degenerated Gilbert cell
 * ==============================================================================
 
-.subckt mixer_core VDD VSS RF_P RF_N LOB_P LOB_N IBIAS RFCM OUT_P OUT_N
+.subckt mixer_core VDD VSS RF_P RF_N LOB_P LOB_N IBIAS RFCM OUT_P OUT_N LEG_A LEG_B LEG_C
 
 * ------------------------------------------------------------------------------
 * Gate attenuator
 * ------------------------------------------------------------------------------
-XRG1  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm, two in parallel give Rg = 100 ohm
-XRG2  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
-XRG3  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
-XRG4  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ 200 ohm
+XRG1  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm, two in parallel give Rg = 75 ohm
+XRG2  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
+XRG3  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
+XRG4  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
 XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
 XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
 
@@ -80,5 +80,40 @@ XM10 OUT_N bleed VDD VDD sky130_fd_pr__pfet_01v8     W=562.5 L=0.35 nf=75 ad=163
 XM12 bleed bleed VDD VDD sky130_fd_pr__pfet_01v8     W=22.5  L=0.35 nf=3   ad=6.525   as=6.525   pd=46.74  ps=46.74  $ 50 uA diode
 XM11 bleed IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=33.75 L=0.5  nf=3   ad=9.7875  as=9.7875  pd=69.24  ps=69.24  $ 50 uA, copy of XM8
 XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the bleed gate
+
+* ------------------------------------------------------------------------------
+* Attenuator bank
+* ------------------------------------------------------------------------------
+* Each leg is a MIM on each gate, AC-coupling an NMOS switch whose terminals a
+* 50k hold keeps at VSS. bank_bias drives the switch gates to a level that
+* holds a replica finger at a res_high_po resistance, so a leg's resistance
+* follows Rg over the corners. The MIMs' reactance is 30% of a leg's at
+* 1.4 GHz, and their bottom plates face the switch nodes. The legs are sized
+* against the 1.4 GHz gain, where the gate capacitance already attenuates.
+XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77 $ leg A, 2.5 pF a side in two plates
+XCA2  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
+XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
+XCA4  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
+XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=4.36 L=0.15 nf=2 ad=0.6322 as=1.2644 pd=5.23 ps=10.46 $ leg A, 277 ohm
+XRHA1 sa_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
+XRHA2 sa_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
+
+XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0 $ leg B, 3.4 pF a side in two plates
+XCB2  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
+XCB3  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
+XCB4  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
+XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=5.96 L=0.15 nf=2 ad=0.8642 as=1.7284 pd=6.83 ps=13.66 $ leg B, 202 ohm
+XRHB1 sb_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
+XRHB2 sb_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
+
+XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25 $ leg C, 4.8 pF a side in three plates
+XCC2  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
+XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
+XCC4  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
+XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
+XCC6  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
+XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=8.49 L=0.15 nf=3 ad=1.6414 as=1.6414 pd=11.35 ps=11.35 $ leg C, 142 ohm
+XRHC1 sc_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
+XRHC2 sc_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
 .ends mixer_core

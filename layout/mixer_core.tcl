@@ -47,7 +47,7 @@ set dummy_nf      2
 
 # gate resistors XRG1..4 and shunt halves XRSH1..2
 set rg_w          5.73
-set rg_l          2.24
+set rg_l          1.4
 set rsh_w         1.41
 set rsh_l         2.26
 
@@ -57,6 +57,11 @@ set rs_l          5.76
 set rs_count      8
 set rl_w          5.73
 set rl_l          7.53
+
+# attenuator bank: MIM plate side and count a side, switch W and nf, holds
+set bank_legs     {A 24.77 2 4.36 2 B 29.0 2 5.96 2 C 28.25 3 8.49 3}
+set hold_w        0.35
+set hold_l        50.0
 
 # MIM capacitors
 set cb_w          20.0
@@ -198,8 +203,9 @@ proc tap_ring {kind x0 y0 x1 y1 width} {
 # generator's S/D strips in metal1. The row adds a metal2 band across the
 # diffusion for each S/D net, and gate buses above it.
 
+# The generator spaces 0.15 um gates at 0.48 um for their contacts.
 proc finger_pitch {l} {
-    return [expr {$l + 0.29}]
+    return [expr {max($l + 0.29, 0.48)}]
 }
 
 proc instance_width {l nf} {
@@ -521,8 +527,20 @@ set ibias_x    [expr {-($tail_half + 1.5 + $trunk_w / 2.0)}]
 set bleed_x    [expr {$tail_half + 1.5 + $trunk_w / 2.0}]
 set cap_side   [expr {max([cap_width $cb_w], [cap_width $cp_w] + $trunk_w + 0.6)}]
 
+# bank: switch zone and holds on the axis, then the widest row of plates,
+# then the gate trunk
+set bank_switch_half 2.6
+set bank_hold_pitch  2.0
+set bank_inner [expr {$bank_switch_half + 3 * $bank_hold_pitch + 1.4}]
+set bank_row_w 0.0
+foreach {leg side plates sw_w sw_nf} $bank_legs {
+    set bank_row_w [expr {max($bank_row_w, $plates * ([cap_width $side] + 1.6))}]
+}
+set bank_gate_x [grid [expr {$bank_inner + $bank_row_w + 1.5}]]
+
 set half 0.0
-foreach need [list [expr {$rs_half + 1.0}] \
+foreach need [list [expr {$bank_gate_x + 5.0}] \
+                   [expr {$rs_half + 1.0}] \
                    [expr {$tail_half + 1.5 + $trunk_w + 2.0 + $cap_side + 1.0}] \
                    [expr {$gm_half + 1.0 + $side_res}] \
                    [expr {$quad_half + 2.0 + $rl_w + 3.0}] \
@@ -922,6 +940,145 @@ land $bleed_x $bg
 place_label bleed m3 [expr {$bleed_x - 0.5}] [lindex $bb 0] [expr {$bleed_x + 0.5}] [lindex $bb 1]
 
 set core_top [expr {$well_y1 + 1.0}]
+ladder $core_top
+
+# ==============================================================================
+# Attenuator bank
+# ==============================================================================
+# A row for each leg, C at the bottom. Each row has its switch on the axis,
+# the holds beside it, and the plates outwards, P to the left and N mirrored
+# to the right. A plate's bottom strip faces the axis and its top plate the
+# gate trunk at the outer edge. Under each row runs its switch-node line
+# (metal4), over it its gate line.
+
+# placed hold resistor: metal1 pads widened for via1, pad centres returned
+proc place_hold {name xc y0} {
+    global hold_w hold_l
+    set yc [expr {$y0 + [res_height $hold_l] / 2.0}]
+    set r [place_res $name $hold_w $hold_l $xc $yc]
+    lassign [dict get $r box] x0 b0 x1 b1
+    rect m1 [expr {$xc - 0.3}] [expr {$b1 - 2.1}] [expr {$xc + 0.3}] [expr {$b1 - 0.06}]
+    rect m1 [expr {$xc - 0.3}] [expr {$b0 + 0.06}] [expr {$xc + 0.3}] [expr {$b0 + 2.1}]
+    return [list [expr {$b1 - 1.1}] [expr {$b0 + 1.1}]]
+}
+
+# via stack from metal1 (or metal2 with from 2) up to metal4 at (x, y)
+proc stack_to_m4 {x y {from 1}} {
+    set x [grid $x]
+    set y [grid $y]
+    if {$from == 1} {
+        via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+set bank_y0 [expr {$core_top + $rail + 2.0}]
+tap_strip p [expr {-$bank_inner + 0.2}] $bank_y0 [expr {$bank_inner - 0.2}] [expr {$bank_y0 + $rail}]
+set y [expr {$bank_y0 + $rail + 1.6}]
+
+# holds, one column for each leg, both sides, bottom pads onto the tap strip
+set hold_y0 $y
+set k 0
+foreach {leg side plates sw_w sw_nf} $bank_legs {
+    set hx [expr {$bank_switch_half + 0.8 + $k * $bank_hold_pitch}]
+    foreach {sign half_name} {-1 p 1 n} {
+        set x [grid [expr {$sign * $hx}]]
+        set index [expr {$sign < 0 ? 1 : 2}]
+        lassign [place_hold XRH$leg$index $x $hold_y0] top_pad bottom_pad
+        rect m1 [expr {$x - 0.3}] [expr {$bank_y0 + 0.1}] [expr {$x + 0.3}] $bottom_pad
+        set hold_top($leg,$half_name) [list $x $top_pad]
+    }
+    incr k
+}
+
+set gate_lines {}
+foreach {leg side plates sw_w sw_nf} $bank_legs {
+    # switch on the axis with its tap strip below
+    set sw_fw [grid [expr {$sw_w / $sw_nf}]]
+    tap_strip p [expr {-$bank_switch_half + 0.2}] $y [expr {$bank_switch_half - 0.2}] [expr {$y + $rail}]
+    set sw_yc [expr {$y + $rail + 1.0 + $sw_fw / 2.0 + 0.45}]
+    set inst [list [list XMS$leg sky130_fd_pr__nfet_01v8 $sw_fw 0.15 $sw_nf s${leg}_p s${leg}_n LEG_$leg]]
+    set sw_reach [expr {$bank_switch_half - 0.3}]
+    set row [draw_row sw$leg $sw_yc $inst [list s${leg}_p s${leg}_n] [list LEG_$leg] $inst_gap \
+             [list s${leg}_p [list [expr {-$sw_reach}]] s${leg}_n [list $sw_reach]]]
+    lassign [dict get $row gates LEG_$leg] l0 l1
+    set lx [lindex [dict get $row spans gate:LEG_$leg] 0]
+    place_label LEG_$leg m2 $lx $l0 [expr {$lx + 0.4}] $l1 1
+
+    # switch-node lines at the heights of the switch's two bands
+    foreach {sign half_name} {-1 p 1 n} {
+        lassign [dict get $row bands s${leg}_$half_name] b0 b1
+        set ym [grid [expr {($b0 + $b1) / 2.0}]]
+        set line_y($half_name) [list [expr {$ym - 0.4}] [expr {$ym + 0.4}]]
+        stack_to_m4 [expr {$sign * ($sw_reach - 0.1)}] $ym 2
+    }
+
+    # plates above the switch row
+    set cell_w [cap_width $side]
+    set cell_y0 [expr {[dict get $row top] + 1.0}]
+    set cell_yc [expr {$cell_y0 + ($side + 0.4) / 2.0}]
+    foreach {sign half_name} {-1 p 1 n} {
+        set first [expr {$half_name eq "p" ? 1 : $plates + 1}]
+        set strip_x {}
+        set tab_x {}
+        for {set j 0} {$j < $plates} {incr j} {
+            set xc [expr {$sign * ($bank_inner + 0.8 + $j * ($cell_w + 1.6) + $cell_w / 2.0)}]
+            set name XC$leg[expr {$first + $j}]
+            set cap [place_cap $name $side $side $xc $cell_yc [expr {$sign > 0}]]
+            lassign [dict get $cap box] c0 c1 c2 c3
+            lassign [dict get $cap top] tx ty
+            if {$sign < 0} {
+                set sx0 [expr {$c2 - 0.5}]
+                set sx1 [expr {$c2 - 0.02}]
+            } else {
+                set sx0 [expr {$c0 + 0.02}]
+                set sx1 [expr {$c0 + 0.5}]
+            }
+            lassign $line_y($half_name) s0 s1
+            rect m4 $sx0 $s0 $sx1 [expr {$c1 + 0.5}]
+            lappend strip_x $sx0 $sx1
+            rect m4 [expr {$tx - 0.5}] [expr {$c3 - 1.2}] [expr {$tx + 0.5}] [expr {$c3 + 1.5}]
+            lappend tab_x $tx
+            set cell_top $c3
+        }
+
+        # switch-node line from the outermost strip to the axis, with the
+        # hold's riser
+        lassign $line_y($half_name) s0 s1
+        set reach [expr {$sign * ($sw_reach - 0.1)}]
+        set far [expr {$sign < 0 ? [tcl::mathfunc::min {*}$strip_x] : [tcl::mathfunc::max {*}$strip_x]}]
+        rect m4 [expr {min($far, $reach)}] $s0 [expr {max($far, $reach)}] $s1
+        lassign $hold_top($leg,$half_name) hx hy
+        stack_to_m4 $hx $hy
+        rect m3 [expr {$hx - 0.3}] [expr {min($hy, $s0)}] [expr {$hx + 0.3}] [expr {max($hy, $s1)}]
+        via via3 [expr {$hx - 0.16}] [expr {$s0 + 0.24}] [expr {$hx + 0.16}] [expr {$s1 - 0.24}]
+        place_label s${leg}_$half_name m4 [expr {$far - 0.2}] $s0 [expr {$far + 0.2}] $s1
+
+        # gate line over the row, out to the gate trunk
+        set g0 [expr {$cell_top + 0.7}]
+        set g1 [expr {$cell_top + 1.5}]
+        set near [expr {$sign < 0 ? [tcl::mathfunc::max {*}$tab_x] + 0.5 : [tcl::mathfunc::min {*}$tab_x] - 0.5}]
+        rect m4 [expr {min($near, $sign * $bank_gate_x)}] $g0 [expr {max($near, $sign * $bank_gate_x)}] $g1
+        set gate_top [expr {$g1}]
+    }
+    set y [expr {$gate_top + 1.2}]
+}
+
+# gate trunks down the outer edges to the gate buses of the gm row
+foreach {sign net} {-1 gate_p 1 gate_n} {
+    lassign [dict get $gm gates $net] b0 b1
+    set x [expr {$sign * $bank_gate_x}]
+    rect m2 0.0 $b0 $x $b1
+    set ym [grid [expr {($b0 + $b1) / 2.0}]]
+    stack_to_m4 $x $ym 2
+    rect m4 [expr {$x - 0.75}] $b0 [expr {$x + 0.75}] $gate_top
+}
+
+set core_top [expr {$y + 1.0}]
 ladder $core_top
 
 # ------------------------------------------------------------------------------

@@ -88,7 +88,7 @@ Rrfp    rfcm    rf_p    10
 Rrfn    rfcm    rf_n    10
 Rlop    lo_p    0       50
 Rlon    lo_n    0       50
-Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n 0 0 0  mixer_top
+Xmixer  vdd 0 rf_p rf_n lo_p lo_n if_p if_n 0 0 0 0 0 0  mixer_top
 Rload   if_p    if_n    200
 Cloadp  if_p    0       0.3p
 Cloadn  if_n    0       0.3p

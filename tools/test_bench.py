@@ -13,15 +13,15 @@ from pathlib import Path
 from ngspice_log import BenchError, deck_text, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "test_seq.sv"
+LOGIC = [ROOT / "rtl" / name for name in ("test_seq.sv", "gain_decoder.sv", "mixer_logic.sv")]
 
 
 def delta_db(test_gain_db, conversion_db):
     return test_gain_db - conversion_db
 
 
-def simulate(name, folder, header, netlist, wanted):
-    text = deck_text(name, [f'.include "{header}"', f'.include "{netlist}"'])
+def simulate(name, folder, header, netlist, wanted, tones=None):
+    text = deck_text(name, [f'.include "{header}"', f'.include "{netlist}"'], tones=tones)
     return figures(run_deck(folder, name, text), wanted)
 
 
@@ -31,10 +31,15 @@ def simulate(name, folder, header, netlist, wanted):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "test_seq.vvp"), str(RTL)], check=True)
+    gain_code = int(float(os.environ.get("SIGNOFF_GAIN_CODE", "0")))
+    if gain_code not in range(4):
+        raise BenchError(f"GAIN code {gain_code} is not 0 to 3")
+    subprocess.run(["iverilog", "-g2012", "-s", "mixer_logic", "-o", str(folder / "mixer_logic.vvp")]
+                   + [str(path) for path in LOGIC], check=True)
 
     mode = simulate("test_mode.sp", folder, header, netlist,
-                    ["gain_db", "state_min_ns", "state_max_ns", "state_errors", "input_step_mv"])
+                    ["gain_db", "state_min_ns", "state_max_ns", "state_errors", "input_step_mv", "legs_on_v"],
+                    tones={"gain_code": gain_code})
     if mode["state_errors"] != 0:
         raise BenchError(f"{mode['state_errors']:.0f} test-mode states do not last four TEST_CLK periods "
                          f"({mode['state_min_ns']:.1f} to {mode['state_max_ns']:.1f} ns)")
@@ -44,6 +49,7 @@ def main():
     print(f"state_max_ns = {mode['state_max_ns']:.3f}")
     print(f"state_errors = {mode['state_errors']:.0f}")
     print(f"input_step_mv = {mode['input_step_mv']:.3f}")
+    print(f"legs_on_v = {mode['legs_on_v']:.4f}")
     print(f"gain_db = {mode['gain_db']:.4f}")
     print(f"conv_1g0_db = {conversion['conv_1g0_db']:.4f}")
     print(f"delta_db = {delta_db(mode['gain_db'], conversion['conv_1g0_db']):.4f}")
