@@ -19,6 +19,10 @@ module mixer_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, load, vss);
   parameter real rin      = 1800    from (0:inf);   // RF input, differential
   parameter real rlo      = 100     from (0:inf);   // LO termination, differential
   parameter real att      = 0.89    from (0:1];     // gate attenuator Rsh / (Rg + Rsh)
+  parameter integer code  = 0       from [0:3];     // GAIN code
+  parameter real step1    = 0.708   from (0:1];     // gate voltage in code 1 against code 0
+  parameter real step2    = 0.501   from (0:1];     // gate voltage in code 2 against code 0
+  parameter real step3    = 0.355   from (0:1];     // gate voltage in code 3 against code 0
   parameter real frf      = 5e9     from (0:inf);   // RF pole
   parameter real gm1      = 10e-3   from (0:inf);   // transconductor, linear
   parameter real gm3      = 0       from [0:inf);   // transconductor, cubic
@@ -38,7 +42,7 @@ module mixer_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, load, vss);
   parameter real vcm      = 0.68;                   // IF output common mode
   parameter real gcm      = 0.05    from (0:inf);   // IF output common-mode stiffness
 
-  real rnorm, vg, igm, vlob, sw, iswitch, ratio, iload, vfilt, ufol, vod, idrive, icm;
+  real rnorm, gate_att, vg, igm, vlob, sw, iswitch, ratio, iload, vfilt, ufol, vod, idrive, icm;
 
   analog begin
     rnorm = 1e3;
@@ -47,8 +51,14 @@ module mixer_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, load, vss);
     I(rf_p, rf_n) <+ V(rf_p, rf_n) / rin;
     I(lo_p, lo_n) <+ V(lo_p, lo_n) / rlo;
 
-    // Gate attenuator and RF pole
-    I(gate, vss) <+ (V(gate, vss) - att * V(rf_p, rf_n)) / rnorm
+    // Gate attenuator with the bank's step, and RF pole
+    case (code)
+      1: gate_att = att * step1;
+      2: gate_att = att * step2;
+      3: gate_att = att * step3;
+      default: gate_att = att;
+    endcase
+    I(gate, vss) <+ (V(gate, vss) - gate_att * V(rf_p, rf_n)) / rnorm
                   + ddt(V(gate, vss)) / (`M_TWO_PI * frf * rnorm);
 
     // Transconductor

@@ -19,6 +19,7 @@ from ngspice_log import BenchError                  # noqa: E402
 
 CORNERS = {"tt": 1.80, "ss_cold": 1.71, "ff_hot": 1.89}
 LEVELS_DBM = [-30.0 + step for step in range(26)]
+CODE3_RISE_DB = 9.0
 IF_BAND_HZ = [50e6 + 10e6 * step for step in range(16)]
 RF_BAND_HZ = [1.0e9 + 50e6 * step for step in range(17)]
 IF_LO_HZ = [0.95e9, 1.3e9, 1.6e9]
@@ -44,6 +45,17 @@ class FittedCorner(model_bench.Corner):
                 raise BenchError(f"{path} is missing: run the model bench at {name} first")
 
 
+def with_code(corner, code):
+    """The corner with a copy of its card that sets the GAIN code."""
+    text = corner.card.read_text()
+    if " code=0" not in text:
+        raise BenchError(f"{corner.card} sets no GAIN code 0")
+    card = corner.folder / f"mixer_fit_code{code}.spice"
+    card.write_text(text.replace(" code=0", f" code={code}"))
+    corner.card = card
+    return corner
+
+
 def amplitude(level_dbm):
     """Open-circuit peak differential volts of one tone that gives level_dbm
     into 100 ohm, as the benches count it."""
@@ -62,9 +74,9 @@ def attempt(row, run):
 # ------------------------------------------------------------------------------
 # Sweeps
 # ------------------------------------------------------------------------------
-def iip3_against_level(corner, name):
+def iip3_against_level(corner, name, rise_db=0.0):
     rows = []
-    for level in LEVELS_DBM:
+    for level in [value + rise_db for value in LEVELS_DBM]:
         tones = {"frf1": 1.38e9, "arf1": amplitude(level), "frf2": 1.42e9, "arf2": amplitude(level)}
         wanted = ["pin_dbm", "if_fund_dbm", "if_im3_dbm", "iip3_dbm"]
         rows.append(attempt({"corner": name, "tone_dbm": level},
@@ -115,7 +127,7 @@ def main():
     parser.add_argument("--records", type=Path, default=HERE)
     args = parser.parse_args()
 
-    level_rows, if_rows, rf_rows = [], [], []
+    level_rows, code3_rows, if_rows, rf_rows = [], [], [], []
     for name in CORNERS:
         work = args.work / name
         work.mkdir(parents=True, exist_ok=True)
@@ -124,14 +136,19 @@ def main():
         level_rows += iip3_against_level(corner, name)
         if_rows += if_band(corner, name)
         rf_rows += rf_band(corner, name)
+        code3 = with_code(FittedCorner(args.fits / "spec" / "model" / name, name, work), 3)
+        code3_rows += iip3_against_level(code3, name, CODE3_RISE_DB)
 
     source = f"the model cards in {args.fits}"
     write_record(args.records / "iip3_vs_level.csv", level_rows,
                  ["corner", "tone_dbm", "pin_dbm", "if_fund_dbm", "if_im3_dbm", "iip3_dbm"], source)
+    write_record(args.records / "iip3_vs_level_code3.csv", code3_rows,
+                 ["corner", "tone_dbm", "pin_dbm", "if_fund_dbm", "if_im3_dbm", "iip3_dbm"], source)
     write_record(args.records / "if_band.csv", if_rows, ["corner", "rf_hz", "lo_hz", "if_hz", "gain_db"], source)
     write_record(args.records / "rf_band.csv", rf_rows, ["corner", "rf_hz", "lo_hz", "if_hz", "gain_db"], source)
-    failed = [row for row in level_rows + if_rows + rf_rows if row["status"] != "ok"]
-    print(f"{len(level_rows) + len(if_rows) + len(rf_rows)} points, {len(failed)} failed")
+    rows = level_rows + code3_rows + if_rows + rf_rows
+    failed = [row for row in rows if row["status"] != "ok"]
+    print(f"{len(rows)} points, {len(failed)} failed")
     return 1 if failed else 0
 
 

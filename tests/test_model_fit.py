@@ -136,10 +136,16 @@ def test_garbled_and_empty_records_fail():
 
 
 def test_model_card_holds_every_parameter():
-    parameters = {key: 1.0 for key in ["rin", "att", "frf", "gm1", "gm3", "lo_gain", "lo_amp", "vsw", "ilim",
-                                       "g1", "c1", "r2", "c2", "ck", "a1", "a3", "go", "isink", "vcm"]}
+    parameters = {key: 1.0 for key in ["rin", "att", "step1", "step2", "step3", "frf", "gm1", "gm3", "lo_gain",
+                                       "lo_amp", "vsw", "ilim", "g1", "c1", "r2", "c2", "ck", "a1", "a3", "go",
+                                       "isink", "vcm"]}
     card = model_fit.model_card(parameters)
-    assert card.startswith(".model mixer_fit mixer_model ") and card.count("=") == len(parameters)
+    assert card.startswith(".model mixer_fit mixer_model ") and card.count("=") == len(parameters) + 1
+    assert " code=0" in card
+    assert " code=3" in model_fit.model_card(dict(parameters, code=3))
+    del parameters["step2"]
+    with pytest.raises(KeyError):
+        model_fit.model_card(parameters)
     del parameters["vsw"]
     with pytest.raises(KeyError):
         model_fit.model_card(parameters)

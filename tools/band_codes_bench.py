@@ -9,39 +9,22 @@ import os
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, deck_text, figures, run_deck
+from ngspice_log import BenchError, deck_text, figures, gain_code, logic_include, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-LOGIC_INCLUDE = ROOT / "benches" / "logic_static.spice"
 BAND_ENDS = {"1g0": (1.0e9, 0.9e9), "1g8": (1.8e9, 1.7e9)}
-
-
-def code_from_environment():
-    value = float(os.environ.get("SIGNOFF_CODE", "0"))
-    if value not in (0, 1, 2, 3):
-        raise BenchError(f"GAIN code {value:g} is not 0 to 3")
-    return int(value)
-
-
-def logic_include(folder):
-    """The logic block's include with the project's root written in, which
-    signoff does only for its own decks."""
-    path = Path(folder) / "logic_static.spice"
-    path.write_text(LOGIC_INCLUDE.read_text().replace("$ROOT", str(ROOT)))
-    return path
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    code = code_from_environment()
-    include = logic_include(folder)
+    code = gain_code(os.environ.get("SIGNOFF_CODE", "0"))
+    swaps = logic_include(folder)
 
     gains = {}
     for name, (rf_hz, lo_hz) in BAND_ENDS.items():
         text = deck_text("band_codes.sp", [f'.include "{header}"', f'.include "{netlist}"'],
                          tones={"code": code, "frf1": rf_hz, "flo": lo_hz}, lets={"rf_hz": rf_hz},
-                         swaps={".include logic_static.spice": f'.include "{include}"'})
+                         swaps=swaps)
         gains[name] = figures(run_deck(folder, f"band_{name}.sp", text), ["gain_db"])["gain_db"]
 
     print(f"code = {code}")

@@ -27,8 +27,12 @@ GM3_STEPS   = 12
 ILIM_RANGE  = (0.2e-3, 100e-3)
 ILIM_STEPS  = 12
 
+# codes.sp names the logic block's image from the project's root, which
+# signoff writes in only for its own decks
+COSIM_LINE  = '.model logic     d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mixer_logic.vvp"]'
+
 # Fitted parameters as printed: name, unit suffix, scale from SI
-PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
+PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("step1", "", 1), ("step2", "", 1), ("step3", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
            ("gm3", "_ma_per_v3", 1e3), ("lo_gain", "", 1), ("lo_amp", "_mv", 1e3), ("vsw", "_mv", 1e3),
            ("ilim", "_ma", 1e3), ("g1", "_ms", 1e3), ("c1", "_ff", 1e15), ("c2", "_ff", 1e15),
            ("ck", "_ff", 1e15), ("a1", "", 1), ("a3", "_per_v2", 1), ("go", "_ms", 1e3),
@@ -96,8 +100,21 @@ def fit(corner):
     parameters.update(buffer)
     ladder, ladder_rms = model_fit.fit_ladder(buffer, read("core_ac.txt"), read("core_gm_ac.txt"))
     parameters.update(ladder)
+    parameters.update(fit_steps(corner))
     parameters["ilim"] = ILIM_RANGE[1]
     return parameters, {"buffer_rms_mv": 1e3 * buffer_rms, "ladder_rms_pct": 100 * ladder_rms}
+
+
+def fit_steps(corner):
+    """The bank's steps from the gate attenuation at 1.4 GHz in each code,
+    LO held, with the gate's own load."""
+    gate = {code: corner.transistors(f"fit_att_{code}", "model_att.sp", ["gate_att_db"],
+                                     tones={"code": code})["gate_att_db"] for code in range(4)}
+    steps = {f"step{code}": 10 ** ((gate[code] - gate[0]) / 20) for code in (1, 2, 3)}
+    if not 1 > steps["step1"] > steps["step2"] > steps["step3"] > 0:
+        raise BenchError("the gate attenuation does not fall with the code: "
+                         + ", ".join(f"{value:.3f}" for value in steps.values()))
+    return steps
 
 
 def write_card(corner, parameters):
@@ -166,6 +183,16 @@ def main():
         run = corner.model(f"model_conv_{label}", "model_conv.sp", ["gain_db"], tones=tones,
                            lets=grid_lets(frf, 1.3e9))
         model_gain[label] = run["gain_db"]
+    # code 3, the transistors through the logic block and the model by its card
+    code3 = corner.transistors("ref_code3", "codes.sp", ["gain_from_db", "gain_to_db"],
+                               tones={"code_to": 3},
+                               swaps={COSIM_LINE: COSIM_LINE.replace("$ROOT", str(ROOT))})
+    write_card(corner, dict(parameters, code=3))
+    tones = {"frf1": 1.40e9, "arf1": 0.0803, "frf2": 1.42e9, "arf2": 0}
+    model_code3 = corner.model("model_conv_code3", "model_conv.sp", ["gain_db"], tones=tones,
+                               lets=grid_lets(1.40e9, 1.3e9))["gain_db"]
+    write_card(corner, parameters)
+
     model_m15 = corner.model("model_ip3_m15", "model_ip3.sp", ["iip3_dbm", "iip3_core_dbm"])
     model_m10 = corner.model("model_ip3_m10", "model_ip3.sp", ["iip3_dbm", "iip3_core_dbm"], tones=TONES_M10)
 
@@ -180,6 +207,7 @@ def main():
         out[f"{name}_error_db"] = model_value - transistor_value
 
     beside("gain", model_gain["100m"], main_run["gain_db"], "db")
+    beside("gain_code3", model_code3, code3["gain_to_db"], "db")
     beside("iip3_m15", model_m15["iip3_dbm"], ip3_m15["iip3_dbm"], "dbm")
     beside("iip3_m10", model_m10["iip3_dbm"], ip3_m10["iip3_dbm"], "dbm")
     beside("core_iip3_m15", model_m15["iip3_core_dbm"], ip3_m15["iip3_core_dbm"], "dbm")

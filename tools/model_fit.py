@@ -232,7 +232,8 @@ def fit_ladder(buffer, core_ac, gm_ac, high_hz=400e6, rounds=60):
 # Model card
 # ------------------------------------------------------------------------------
 def model_card(parameters, name="mixer_fit"):
-    order = ["rin", "att", "frf", "gm1", "gm3", "lo_gain", "lo_amp", "vsw", "ilim",
+    order = ["rin", "att", "step1", "step2", "step3", "frf", "gm1", "gm3", "lo_gain", "lo_amp", "vsw", "ilim",
              "g1", "c1", "r2", "c2", "ck", "a1", "a3", "go", "isink", "vcm"]
     fields = " ".join(f"{key}={parameters[key]:.6g}" for key in order)
+    fields += f" code={int(parameters.get('code', 0))}"
     return f".model {name} mixer_model {fields}\n"

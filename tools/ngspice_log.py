@@ -8,7 +8,9 @@ import re
 import subprocess
 from pathlib import Path
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LOGIC_INCLUDE = ".include logic_static.spice"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(?:error\b|fatal\b)|\bfailed!|Transient op|simulation\(s\) aborted|Timestep too small",
@@ -44,6 +46,18 @@ def figures(text, wanted):
 def trouble(text):
     """Lines of an ngspice log that void its results."""
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+
+
+def gain_code(text):
+    """The GAIN code of a bench parameter as signoff passes it ("3" or
+    "3.0"). Anything but a whole number from 0 to 3 fails."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"GAIN code {text!r} is not a number") from None
+    if value not in (0.0, 1.0, 2.0, 3.0):
+        raise BenchError(f"GAIN code {text!r} is not 0, 1, 2 or 3")
+    return int(value)
 
 
 # ------------------------------------------------------------------------------
@@ -83,6 +97,15 @@ def deck_text(name, lines_before, tones=None, lets=None, swaps=None):
     if missing:
         raise BenchError(f"{name} sets no {', '.join(sorted(missing))}")
     return "\n".join(text) + "\n"
+
+
+def logic_include(folder):
+    """A copy of the logic block's include in folder, with the project's root
+    written in, which signoff does only for its own decks. Swap it in for
+    LOGIC_INCLUDE."""
+    path = Path(folder) / "logic_static.spice"
+    path.write_text((BENCHES / "logic_static.spice").read_text().replace("$ROOT", str(ROOT)))
+    return {LOGIC_INCLUDE: f'.include "{path}"'}
 
 
 def run_deck(folder, deck_name, text):

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, deck_text, figures, run_deck
+from ngspice_log import BenchError, deck_text, figures, gain_code, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = [ROOT / "rtl" / name for name in ("test_seq.sv", "gain_decoder.sv", "mixer_logic.sv")]
@@ -31,15 +31,13 @@ def simulate(name, folder, header, netlist, wanted, tones=None):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    gain_code = int(float(os.environ.get("SIGNOFF_GAIN_CODE", "0")))
-    if gain_code not in range(4):
-        raise BenchError(f"GAIN code {gain_code} is not 0 to 3")
+    code = gain_code(os.environ.get("SIGNOFF_GAIN_CODE", "0"))
     subprocess.run(["iverilog", "-g2012", "-s", "mixer_logic", "-o", str(folder / "mixer_logic.vvp")]
                    + [str(path) for path in LOGIC], check=True)
 
     mode = simulate("test_mode.sp", folder, header, netlist,
                     ["gain_db", "state_min_ns", "state_max_ns", "state_errors", "input_step_mv", "legs_on_v"],
-                    tones={"gain_code": gain_code})
+                    tones={"gain_code": code})
     if mode["state_errors"] != 0:
         raise BenchError(f"{mode['state_errors']:.0f} test-mode states do not last four TEST_CLK periods "
                          f"({mode['state_min_ns']:.1f} to {mode['state_max_ns']:.1f} ns)")
