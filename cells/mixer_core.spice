@@ -84,35 +84,38 @@ XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the blee
 * ------------------------------------------------------------------------------
 * Attenuator bank
 * ------------------------------------------------------------------------------
-* Each leg is a MIM on each gate, AC-coupling an NMOS switch whose terminals a
-* 50k hold keeps at VSS. bank_bias drives the switch gates to a level that
+* Each leg is a MIM stack on each gate, AC-coupling an NMOS switch whose
+* terminals a 50k hold keeps at VSS. bank_bias drives the switch gates to a level that
 * holds a replica finger at a res_high_po resistance, so a leg's resistance
 * follows Rg over the corners. The MIMs' reactance is 30% of a leg's at
-* 1.4 GHz, and their bottom plates face the switch nodes. The legs are sized
+* 1.4 GHz. Each stack is a MIM2 on a MIM1 in parallel, so the switch node,
+* which takes the MIM1's bottom plate, carries half the plate area of one MIM. The legs are sized
 * against the 1.4 GHz gain, where the gate capacitance already attenuates.
-XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77 $ leg A, 2.5 pF a side in two plates
-XCA2  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
-XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
-XCA4  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=24.77 l=24.77
-XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=4.36 L=0.15 nf=2 ad=0.6322 as=1.2644 pd=5.23 ps=10.46 $ leg A, 277 ohm
+XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ leg A, 2.5 pF a side in one stack
+XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8 $ MIM2 on XCA1
+XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
+XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8
+XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=4.3  L=0.15 nf=2 ad=0.6235 as=1.247  pd=5.17 ps=10.34 $ leg A, 281 ohm
 XRHA1 sa_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHA2 sa_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0 $ leg B, 3.4 pF a side in two plates
-XCB2  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
-XCB3  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
-XCB4  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.0 l=29.0
-XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=5.96 L=0.15 nf=2 ad=0.8642 as=1.7284 pd=6.83 ps=13.66 $ leg B, 202 ohm
+XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ leg B, 3.4 pF a side in one stack
+XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9 $ MIM2 on XCB1
+XCB3  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+XCB4  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9
+XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=5.87 L=0.15 nf=2 ad=0.8512 as=1.7023 pd=6.74 ps=13.48 $ leg B, 205 ohm
 XRHB1 sb_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHB2 sb_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25 $ leg C, 4.8 pF a side in three plates
-XCC2  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
-XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
-XCC4  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
-XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
-XCC6  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=28.25 l=28.25
-XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=8.49 L=0.15 nf=3 ad=1.6414 as=1.6414 pd=11.35 ps=11.35 $ leg C, 142 ohm
+XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ leg C, 4.8 pF a side in two stacks
+XCC2  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2 $ MIM2 on XCC1
+XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCC4  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
+XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
+XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
+XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
+XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=8.36 L=0.15 nf=3 ad=1.6163 as=1.6163 pd=11.22 ps=11.22 $ leg C, 144 ohm
 XRHC1 sc_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHC2 sc_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 

@@ -1329,14 +1329,16 @@ transistors' at tt.
 7. Attenuator bank
 ==================
 
-The specification's later work replaces the fixed attenuation with a
-switched bank. A bank of three shunt legs between gate_p and gate_n was
-designed, sized and drawn into the core, and then taken out again, because
-its open legs cost code 0 more RF gain than the test-mode margin at the slow
-hot crossing allows. The drawn bank is the commit "Attenuator bank drawn in
-the core" of the project's history, and the commit after it removes it. The
-gain decoder and the quad's dummies, which came with the same work, are
-kept.
+The bank as built has three legs between the gates. Each leg is a MIM on
+each gate that AC-couples an NMOS switch, whose two terminals a 50k hold
+keeps at VSS, and the switch gates swing between VSS and a level VON that
+bank_bias sets. A replica loop in bank_bias holds one switch finger at the
+resistance of a res_high_po copy, so a leg's resistance follows Rg over the
+corners. Rg is 75 ohm. The legs are drawn above the core, with the
+switches and holds on the axis. The entries below come from runs of copies
+of the project under ``signoff sim``, on the schematic core where noted and
+on the extracted core otherwise. An earlier bank of resistor legs was drawn
+and taken out again in the work before; its figures are kept in 7.3.
 
 7.1 Switch
 ----------
@@ -1367,106 +1369,149 @@ on the schematic:
 
 The lvt PMOS moves 1.6 to 1 over the corners and the window. The NMOS at
 VSS moves 1.14 to 1 and is ten times stronger for its width, so the legs
-were AC-coupled: each leg is a res_high_po half on each side, a MIM block
-of 30 by 30 um plates on each side, and an NMOS switch between the two
-switch nodes, which a 100k resistor each holds at VSS.
+are AC-coupled to NMOS switches at VSS.
 
-7.2 Sizing and the open bank
-----------------------------
+7.2 Steps spread by the corners
+-------------------------------
 
-Sized from the DC conductances of the plan, the steps at 1.4 GHz came out
--2.65, -5.42 and -8.28 dB (schematic core, tt). A fit of the gate node as
-1/(1 + Rg (G + jB)) to those three steps gives B = 5.1 mS, the gate's own
-susceptance at 1.4 GHz, and the legs were resized from it to 5.44, 12.86
-and 23.17 mS a side in total. With five, three and two plates a side for
-legs C, B and A this gave -2.99 to -3.03, -5.95 to -5.99 and -8.90 to
--8.95 dB over the three corners and both ends of the RF common-mode window.
-
-The open bank's cost to code 0, from runs of the schematic core with and
-without it at tt, was then worked down as below.
+The first legs of this work were a res_high_po half on each side in series
+with the MIM, the switch taking 40% of a leg's resistance at VDD and the
+MIM 45% of its impedance at 1.4 GHz. Their code 3 step came out -9.50,
+-9.00 and -8.34 dB at ss_cold, tt and ff_hot (schematic core, gate
+attenuation by AC, bench deck att on a copy), against the limit of -9 dB
+within 0.5 dB. The cause is the corners themselves: signoff's ss_cold runs
+with resistors and capacitors high and ff_hot with both low, so Rg moves
+12.5% while a switch's resistance does not follow it and a MIM's reactance
+moves the other way. The attempts that found this:
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - cost at 1.0, 1.4, 1.8 GHz
-   * - 20k holds, switches a tenth of their legs
-     - 0.23, 0.31, 0.41 dB
-   * - 100k holds (three 20k a side had shunted each gate like 6.7k)
-     - 0.13, 0.22, 0.33 dB
-   * - switches a fifth of their legs
-     - 0.08, 0.13, 0.18 dB
-   * - two, one and one plates a side for legs C, B and A, switches about
-       30% of their legs, with 11 fF a plate and 8 fF of wiring added on
-       each switch node
-     - 0.15, 0.26, 0.38 dB
+   * - Legs (schematic core, gm pair in place unless noted)
+     - code 3 step, ss_cold, tt, ff_hot
+   * - resistor halves and switches at VDD
+     - -9.50, -9.00, -8.34 dB
+   * - the switches as fixed resistors
+     - -9.48, -9.07, -8.50 dB
+   * - every resistance a res_high_po, gm pair removed
+     - -9.18, -9.07, -8.88 dB
+   * - no resistor halves, switch gates from an ideal replica loop, replica
+       finger 0.8 um (another model bin)
+     - -9.78, -9.22, -8.63 dB
+   * - as above, replica and switch fingers all in the 2 to 3 um bin
+     - -9.29, -9.00, -8.68 dB
 
-Each plate's bottom plate adds 11 fF to its switch node (Magic extracts
-metal3 at 12.4 aF/um2), and the plates cannot be much fewer. The MIM moves
-11.5% at its corners and res_high_po 14%, in directions that part the
-reactance of a leg from its resistance. With Rg at 75 ohm (section 7.3) the
-code 3 step spread 0.85 dB between ss_cold and ff_hot with one or two
-plates a leg, and 0.49 dB with two or three.
+The kept legs have no resistor halves: a leg is two MIMs and a switch whose
+gate level the replica loop sets, with the MIM's reactance 30% of the leg's
+impedance. The replica finger (2.5 um) and every switch finger (2.18, 2.98
+and 2.83 um) sit in one model bin. On the extracted core the steps are
+within 0.24 dB of -3, -6 and -9 dB at every corner and both ends of the RF
+common-mode window (rows step_code1 to step_code3).
 
-7.3 Test-mode margin
---------------------
+7.3 Open bank and test-mode margin
+----------------------------------
 
-The bank's MIMs pass no DC, and its open capacitance costs gain only at the
-RF, so all of that cost adds to the test-mode difference. At ss, 85 C and
-1.71 V (row test_gain_ss_hot) the difference on the schematic, without a
-bank, is +1.23, +1.10, +1.03 and +0.99 dB for Rg of 100, 75, 60 and 50 ohm;
-the extracted core reads about 0.12 dB higher. Rg was set to 75 ohm and the
-legs resized for it. Drawn and extracted, with two, two and three plates a
-side:
+The bank's MIMs pass no DC, so the loss that its open legs cause at the RF
+adds to the test-mode difference, whose least margin is at ss, 85 C and
+1.71 V (row test_gain_ss_hot). The earlier resistor bank, drawn and
+extracted with Rg 75 ohm, took that row to +1.57 dB and was taken out. The
+attempts of this work, at that crossing:
 
 .. list-table::
    :header-rows: 1
 
-   * - Layout
-     - steps at 1.4 GHz, tt
-     - code 3 at ss_cold and ff_hot
-     - switch nodes to VSS
+   * - Circuit
      - test_gain_ss_hot
-   * - switches on the axis above the core
-     - -2.90, -5.84, -8.81 dB
-     - -8.94, -8.53 dB
-     - 47 to 73 fF
-     - +1.57 dB
-   * - each switch in two halves beside its plates
-     - -2.85, -5.80, -8.77 dB
-     - -8.89, -8.50 dB
-     - 34 to 59 fF
-     - +1.61 dB
+   * - Rg 100 ohm, no bank (schematic core)
+     - +1.23 dB
+   * - Rg 100 ohm, resistor legs, parasitics estimated (schematic core)
+     - +1.34 dB
+   * - Rg 75 ohm, no bank (schematic core)
+     - +1.10 dB
+   * - Rg 75 ohm, resistor legs (schematic core)
+     - +1.19 dB
+   * - Rg 75 ohm, legs as kept (schematic core)
+     - +1.15 dB
+   * - Rg 75 ohm, legs as kept, drawn (extracted core)
+     - +1.43 dB
+   * - the same extraction with the bank's devices removed
+     - +1.24 dB
 
-Both miss the 1.5 dB limit. Splitting the switch removed the long switch
-node wires, but the two halves, each twice as wide, brought back as much
-junction and overlap capacitance. The open bank costs about 0.35 to 0.4 dB
-at 1.0 GHz at the slow hot crossing. A DC-coupled lvt PMOS bank would not
-do better: by hand from the resistances of section 7.1, switches of 100 to
-200 um carry 35 to 80 fF of junction a terminal. A lower Rg does not help
-either, because the legs' conductance, and with it their capacitance, grows
-as Rg falls, so only the gate's own share of the difference falls. An
-estimate from the figures above gives about +1.45 dB with the bank at Rg
-50 ohm, at about 1 dB of IIP3.
+The open bank's cost to code 0, from the band bench on the extracted core
+with the bank and on a copy whose extraction and schematic have the bank's
+devices removed (the gate trunks stay):
 
-The core drawn with the bank measured 327.0 by 143.8 um (47,158 um2 as
-signoff measures it), against 16,420 um2 without it, and was DRC and LVS
-clean. A bank that fits the test-mode margin needs its open capacitance per
-gate about halved for the same conductance, or a test-mode difference that
-does not take the whole RF loss of the gate node. The gain-control items
-stay in signoff/pending with these figures.
+.. list-table::
+   :header-rows: 1
 
-7.4 Layout of the bank
+   * - Corner
+     - 1.0 GHz
+     - 1.4 GHz
+     - 1.8 GHz
+   * - tt
+     - 0.15 dB
+     - 0.26 dB
+     - 0.38 dB
+   * - ss, 85 C, 1.71 V
+     - 0.20 dB
+     - 0.33 dB
+     - 0.48 dB
+
+About two thirds of it is the switch nodes' capacitance to VSS, 30, 34 and
+50 fF a side for legs A, B and C, most of it the MIMs' bottom plates with
+their fringe. A copy with those capacitors removed from the extraction gave
+back 0.10, 0.18 and 0.28 dB at tt. The rest is the gate trunks and lines.
+Row test_gain_ss_hot is met with 0.07 dB to spare, and the project's aim of
+1.2 dB there stays in signoff/pending. A MIM2 stacked on each MIM1, with the
+switch node on the outer plates, would about halve the switch nodes'
+capacitance and the bank's area; it is not drawn.
+
+Rg of 75 ohm costs less IIP3 than section 4.5 expected: the worst corner
+reads +8.58 dBm against +8.64 dBm with Rg 100 ohm and no bank, because the
+open bank takes back most of the gate voltage that the lower Rg gives (the
+gain at 1.4 GHz rose only from +3.76 to +3.88 dB at tt).
+
+7.4 Replica loop probed inside an inner loop
+--------------------------------------------
+
+The first loop bench broke the loop at the gate of the amplifier's
+non-inverting input and read a loop gain of 6 dB with 50 degrees of
+margin. Both inputs follow the replica: rsw directly and rhalf by half
+through the divider, and the divider's path is positive feedback that the
+probe left closed. The probe moved to the replica's gate, which both paths
+share, and reads 42 to 53 dB of loop gain and 80 to 86 degrees of margin
+(row bank_loop_stability).
+
+7.5 Layout of the bank
 ----------------------
 
-Three slips of the drawn bank were caught by its checks and mended there.
-The first switch rows failed Magic's metal1 spacing, because the PDK's
-generator places 0.15 um gates at a 0.48 um pitch for their contacts, where
-layout/mixer_core.tcl assumed L + 0.29 um; the drawn bank took the larger of
-the two. The leg-node vias (via4) sat on the MIM's own top-plate contact,
-which Magic's rules forbid between cells; they moved beside each plate,
-with a metal4 link into its top plate. And Rg was changed to 75 ohm in the
-schematic but not in the layout script, which LVS reported as a length
-mismatch of XRG1 and XRG3. No device of the kept core has a gate this
-short, and Rg is 100 ohm again in both.
+The first drawing was DRC clean but failed LVS with both gates on VDD: the
+gate trunks ran on the core's VDD trunk at the right edge, whose metal3 the
+trunk's via stack touched. The core's half-width now keeps the VDD trunk
+outside the gate trunks. Two via cuts came out 5 nm short of their minimum,
+because the switch-node lines were centred between band edges off the 5 nm
+grid. Magic extracts the metal4 top-plate straps over the metal3 bottom
+plates as capacitors in parallel with each MIM (100 to 200 fF a leg), and
+the switch nodes carry more fringe than the schematic's estimate, so the
+extracted steps came out -2.84, -5.74 and -8.68 dB at tt. The switch widths
+and MIM areas were scaled by 1.05 to 1.07 from a fit of the gate node to
+those steps, which gave -3.01, -5.99 and -9.01 dB.
 
+In the earlier resistor bank three slips were caught by its checks: a
+0.15 um gate pitch that the layout script took as L + 0.29 um where the
+generator uses 0.48 um (the script now takes the larger), leg vias on the
+MIM's top-plate contact, and an Rg changed in the schematic but not in the
+layout.
+
+7.6 Benches of the codes
+------------------------
+
+The decoder runs in d_cosim, which survives only one transient in an ngspice
+run: an operating point or an AC analysis after it finds the Icarus image
+already run. The code benches are therefore one transient each, the band
+bench of the codes runs its two band ends as two decks (band_codes_bench.py),
+and the model's fit of the steps, an AC run, ties the leg enables as the
+decoder sets them. In the code benches, linearize starts a new plot, so
+figures measured before it were not found by the print after it; they are
+printed first. The holds and the replica's divider are res_high_po, because
+res_xhigh_po loses its temperature coefficient in ngspice.

@@ -59,7 +59,8 @@ set rl_w          5.73
 set rl_l          7.53
 
 # attenuator bank: MIM plate side and count a side, switch W and nf, holds
-set bank_legs     {A 24.77 2 4.36 2 B 29.0 2 5.96 2 C 28.25 3 8.49 3}
+set bank_legs     {A 25.2 1 4.3 2 B 29.3 1 5.87 2 C 24.6 2 8.36 3}
+set stack_gap     6.0
 set hold_w        0.35
 set hold_l        50.0
 
@@ -418,6 +419,49 @@ proc cap_width {w} {
     return [expr {$w + 1.86}]
 }
 
+# A MIM2 stacked on a MIM1 of side w, in parallel. The MIM1's bottom plate
+# and the MIM2's top plate (one node) reach the MIM1's bottom strip on the
+# inner side (+1 right, -1 left) through via4 on a widened pad. The middle
+# metal4 plate is the other node, and the MIM2's own contact column faces
+# outwards. The MIM2 is 0.4 um narrower on the inner side, for its spacing
+# to the strip, and the two top contacts cover opposite halves, because they
+# must not cross. Returns the MIM1's box.
+proc place_stack {name1 name2 w xc yc inner} {
+    lassign [place sky130_fd_pr__cap_mim_m3_1 $name1 $xc $yc w $w l $w ccov +45] x0 y0 x1 y1
+    if {$inner < 0} {
+        select cell $name1
+        sideways
+        select clear
+        set cx0 [expr {$x1 - 0.2 - $w}]
+    } else {
+        set cx0 [expr {$x0 + 0.2}]
+    }
+    set cx1 [expr {$cx0 + $w}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set w2 [expr {$w - 0.4}]
+    set wc2 [expr {$w2 + 3.6}]
+    if {$inner > 0} {
+        place sky130_fd_pr__cap_mim_m3_2 $name2 [expr {$cx0 + 0.4 + $w2 - $wc2 / 2.0}] $cy w $w2 l $w2 ccov -45
+        select cell $name2
+        sideways
+        select clear
+    } else {
+        place sky130_fd_pr__cap_mim_m3_2 $name2 [expr {$cx0 + $wc2 / 2.0}] $cy w $w2 l $w2 ccov -45
+    }
+    set p0 [expr {$cy - 1.0}]
+    set p1 [expr {$cy + 1.0}]
+    if {$inner > 0} {
+        rect m4 [expr {$x1 - 0.5}] $p0 [expr {$x1 + 1.3}] $p1
+        rect via4 [expr {$x1 - 0.06}] [expr {$cy - 0.59}] [expr {$x1 + 1.12}] [expr {$cy + 0.59}]
+        rect m5 [expr {$cx0 + 0.2}] $p0 [expr {$x1 + 1.3}] $p1
+    } else {
+        rect m4 [expr {$x0 - 1.3}] $p0 [expr {$x0 + 0.5}] $p1
+        rect via4 [expr {$x0 - 1.12}] [expr {$cy - 0.59}] [expr {$x0 + 0.06}] [expr {$cy + 0.59}]
+        rect m5 [expr {$x0 - 1.3}] $p0 [expr {$cx1 - 0.2}] $p1
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
 # ------------------------------------------------------------------------------
 # Derived sizes
 # ------------------------------------------------------------------------------
@@ -534,7 +578,7 @@ set bank_hold_pitch  2.0
 set bank_inner [expr {$bank_switch_half + 3 * $bank_hold_pitch + 1.4}]
 set bank_row_w 0.0
 foreach {leg side plates sw_w sw_nf} $bank_legs {
-    set bank_row_w [expr {max($bank_row_w, $plates * ([cap_width $side] + 1.6))}]
+    set bank_row_w [expr {max($bank_row_w, $plates * ([cap_width $side] + $stack_gap))}]
 }
 set bank_gate_x [grid [expr {$bank_inner + $bank_row_w + 1.5}]]
 
@@ -946,9 +990,9 @@ ladder $core_top
 # Attenuator bank
 # ==============================================================================
 # A row for each leg, C at the bottom. Each row has its switch on the axis,
-# the holds beside it, and the plates outwards, P to the left and N mirrored
-# to the right. A plate's bottom strip faces the axis and its top plate the
-# gate trunk at the outer edge. Under each row runs its switch-node line
+# the holds beside it, and the stacked plates outwards, P to the left and N
+# mirrored to the right. A stack's switch-node strip faces the axis and its
+# gate node the gate trunk at the outer edge. Under each row runs its switch-node line
 # (metal4), over it its gate line.
 
 # placed hold resistor: metal1 pads widened for via1, pad centres returned
@@ -1022,15 +1066,15 @@ foreach {leg side plates sw_w sw_nf} $bank_legs {
     set cell_y0 [expr {[dict get $row top] + 1.0}]
     set cell_yc [expr {$cell_y0 + ($side + 0.4) / 2.0}]
     foreach {sign half_name} {-1 p 1 n} {
-        set first [expr {$half_name eq "p" ? 1 : $plates + 1}]
+        set first [expr {$half_name eq "p" ? 1 : 2 * $plates + 1}]
         set strip_x {}
         set tab_x {}
         for {set j 0} {$j < $plates} {incr j} {
-            set xc [expr {$sign * ($bank_inner + 0.8 + $j * ($cell_w + 1.6) + $cell_w / 2.0)}]
-            set name XC$leg[expr {$first + $j}]
-            set cap [place_cap $name $side $side $xc $cell_yc [expr {$sign > 0}]]
-            lassign [dict get $cap box] c0 c1 c2 c3
-            lassign [dict get $cap top] tx ty
+            set xc [expr {$sign * ($bank_inner + 0.8 + $j * ($cell_w + $stack_gap) + $cell_w / 2.0)}]
+            set name1 XC$leg[expr {$first + 2 * $j}]
+            set name2 XC$leg[expr {$first + 2 * $j + 1}]
+            lassign [place_stack $name1 $name2 $side $xc $cell_yc [expr {-$sign}]] c0 c1 c2 c3
+            set tx [expr {($c0 + $c2) / 2.0}]
             if {$sign < 0} {
                 set sx0 [expr {$c2 - 0.5}]
                 set sx1 [expr {$c2 - 0.02}]
@@ -1041,7 +1085,7 @@ foreach {leg side plates sw_w sw_nf} $bank_legs {
             lassign $line_y($half_name) s0 s1
             rect m4 $sx0 $s0 $sx1 [expr {$c1 + 0.5}]
             lappend strip_x $sx0 $sx1
-            rect m4 [expr {$tx - 0.5}] [expr {$c3 - 1.2}] [expr {$tx + 0.5}] [expr {$c3 + 1.5}]
+            rect m4 [expr {$tx - 0.5}] [expr {$c3 - 1.2}] [expr {$tx + 0.5}] [expr {$c3 + 2.0}]
             lappend tab_x $tx
             set cell_top $c3
         }
@@ -1059,8 +1103,9 @@ foreach {leg side plates sw_w sw_nf} $bank_legs {
         place_label s${leg}_$half_name m4 [expr {$far - 0.2}] $s0 [expr {$far + 0.2}] $s1
 
         # gate line over the row, out to the gate trunk
-        set g0 [expr {$cell_top + 0.7}]
-        set g1 [expr {$cell_top + 1.5}]
+        # 1.34 um clear of the MIM2 edge, as Magic's rules ask of other metal4
+        set g0 [expr {$cell_top + 1.2}]
+        set g1 [expr {$cell_top + 2.0}]
         set near [expr {$sign < 0 ? [tcl::mathfunc::max {*}$tab_x] + 0.5 : [tcl::mathfunc::min {*}$tab_x] - 0.5}]
         rect m4 [expr {min($near, $sign * $bank_gate_x)}] $g0 [expr {max($near, $sign * $bank_gate_x)}] $g1
         set gate_top [expr {$g1}]

@@ -100,21 +100,26 @@ def fit(corner):
     parameters.update(buffer)
     ladder, ladder_rms = model_fit.fit_ladder(buffer, read("core_ac.txt"), read("core_gm_ac.txt"))
     parameters.update(ladder)
-    parameters.update(fit_steps(corner))
+    steps, impedance = fit_steps(corner)
+    parameters.update(steps)
     parameters["ilim"] = ILIM_RANGE[1]
-    return parameters, {"buffer_rms_mv": 1e3 * buffer_rms, "ladder_rms_pct": 100 * ladder_rms}
+    return parameters, {"buffer_rms_mv": 1e3 * buffer_rms, "ladder_rms_pct": 100 * ladder_rms, **impedance}
 
 
 def fit_steps(corner):
     """The bank's steps from the gate attenuation at 1.4 GHz in each code,
-    LO held, with the gate's own load."""
-    gate = {code: corner.transistors(f"fit_att_{code}", "model_att.sp", ["gate_att_db"],
-                                     tones={"code": code})["gate_att_db"] for code in range(4)}
-    steps = {f"step{code}": 10 ** ((gate[code] - gate[0]) / 20) for code in (1, 2, 3)}
+    LO held, with the gate's own load, and the input impedance of each code."""
+    runs = {code: corner.transistors(f"fit_att_{code}", "model_att.sp", ["gate_att_db", "zin_re_ohm", "zin_im_ohm"],
+                                     tones={"code": code}) for code in range(4)}
+    steps = {f"step{code}": 10 ** ((runs[code]["gate_att_db"] - runs[0]["gate_att_db"]) / 20) for code in (1, 2, 3)}
     if not 1 > steps["step1"] > steps["step2"] > steps["step3"] > 0:
         raise BenchError("the gate attenuation does not fall with the code: "
                          + ", ".join(f"{value:.3f}" for value in steps.values()))
-    return steps
+    impedance = {}
+    for code, run in runs.items():
+        impedance[f"zin_code{code}_re_ohm"] = run["zin_re_ohm"]
+        impedance[f"zin_code{code}_im_ohm"] = run["zin_im_ohm"]
+    return steps, impedance
 
 
 def write_card(corner, parameters):
@@ -218,6 +223,9 @@ def main():
     out["gm3_dc_ma_per_v3"] = 1e3 * gm3_dc
     out["fit_buffer_rms_mv"] = quality["buffer_rms_mv"]
     out["fit_ladder_rms_pct"] = quality["ladder_rms_pct"]
+    for code in range(4):
+        for part in ("re", "im"):
+            out[f"zin_code{code}_{part}_ohm"] = quality[f"zin_code{code}_{part}_ohm"]
     for key, unit, scale in PRINTED:
         out[f"par_{key}{unit}"] = parameters[key] * scale
     for name, value in out.items():
