@@ -21,8 +21,8 @@ XMP4 VON    pdiode VDD    VDD sky130_fd_pr__pfet_01v8     W=20   L=1   nf=2 ad=5
 * switches, which share its finger width and length, follow res_high_po over
 * the corners as Rg does. The replica finger sits in the same model bin (2 to
 * 3 um at L 0.15) as every switch finger in mixer_core.
-XRREF rtop  rsw    VSS        sky130_fd_pr__res_high_po   w=1.41 l=1.05                                              $ about 513 ohm, the on-resistance of one 2.5 um finger
-XMREP rsw   VON    VSS    VSS sky130_fd_pr__nfet_01v8     W=2.5  L=0.15 nf=1 ad=0.725 as=0.725 pd=6.58  ps=6.58  $ replica finger, 51 mV across it
+XRREF rtop  rsw    VSS        sky130_fd_pr__res_high_po   w=1.41 l=1.64                                              $ about 646 ohm, which puts VON near 1.15 V at tt
+XMREP rsw   VON    VSS    VSS sky130_fd_pr__nfet_01v8     W=2.5  L=0.15 nf=1 ad=0.725 as=0.725 pd=6.58  ps=6.58  $ replica finger, 65 mV across it
 XRD1  rtop  rhalf  VSS        sky130_fd_pr__res_high_po   w=0.35 l=50                                                $ about 50 kohm, halves the branch voltage
 XRD2  rhalf VSS    VSS        sky130_fd_pr__res_high_po   w=0.35 l=50                                                $ matches XRD1
 

@@ -11,31 +11,32 @@ It converts RF from 1.0 to 1.8 GHz with an LO from 0.9 to 1.7 GHz to an IF of
 100 MHz (band 50 to 200 MHz). Linearity comes from resistive source
 degeneration and a resistive gate attenuator, so the signal path holds no
 inductor or LC network. The IP runs from 1.71 to 1.89 V at -20 to 85 C and
-takes 42.2 mW at the typical corner.
+takes 42.6 mW at the typical corner. GAIN[1:0] lowers the gain in three
+steps of 3 dB.
 
-The IP holds five blocks: a resistively degenerated Gilbert cell
-(mixer_core, drawn), a limiting LO buffer with an output common-mode loop
-(lo_buffer), a source-follower IF buffer with a Sallen-Key input
-(if_buffer), a self-biased reference (bias_ref) and a logic block
-(mixer_logic, synthesised) that holds the test sequencer and the gain
-decoder. A Verilog-A model of the whole circuit, fitted at each corner,
-carries the long sweeps. The switched attenuator bank that the gain decoder
-is meant to drive is not in this release (section 7).
+The IP holds six blocks: a resistively degenerated Gilbert cell with a
+switched attenuator bank at its gates (mixer_core, drawn), a limiting LO
+buffer with an output common-mode loop (lo_buffer), a source-follower IF
+buffer with a Sallen-Key input (if_buffer), a self-biased reference
+(bias_ref), the bank's replica bias and switch drivers (bank_bias) and a
+logic block (mixer_logic, synthesised) that holds the test sequencer and the
+gain decoder. A Verilog-A model of the whole circuit, fitted at each corner,
+carries the long sweeps.
 
 .. code-block:: text
 
                      +-------------------- mixer_core (drawn) --------------------+
     RF_P/RF_N ------>| Rg, Rsh -> gm pair M1 M2 -> quad M3..M6 -> RL, bleed M9 M10 |--+
-                     |            Rs, tail M7        ^                             |  |
+                     | legs A B C Rs, tail M7        ^                             |  |
                      +-------------------------------|-----------------------------+  |
                           | RFCM                     | LOB_P/N                        v
                           v                          |              if_buffer: Sallen-Key input,
     LO_P/LO_N ------> lo_buffer: 100 ohm, AC coupling, mux, 4 CML stages, CM loop   followers --> IF_P/IF_N
                           ^
     LO_SEL, TEST_P, TEST_N <-- mixer_logic (test_seq) <-- TEST_EN, TEST_CLK
-    LEG_A..LEG_C (not connected) <-- mixer_logic (gain_decoder) <-- GAIN[1:0], TEST_EN
+    legs A B C <-- bank_bias <-- LEG_ON_A..C <-- mixer_logic (gain_decoder) <-- GAIN[1:0], TEST_EN
     bias_ref: beta multiplier --> 50 uA to lo_buffer
-              threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer
+              threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer and bank_bias
 
 Every figure in this datasheet is simulated. Each names its source: the
 extracted layout of the core with the other analog blocks on their
@@ -60,14 +61,15 @@ unless noted.
      - Level, load and requirement on the driving stage
    * - VDD, VSS
      - supply
-     - 1.71 to 1.89 V, 23.4 mA at tt (section 5)
+     - 1.71 to 1.89 V, 23.7 mA at tt (section 5)
    * - RF_P, RF_N
      - input
      - DC-coupled. The driving stage sets the common mode, 1.10 V nominal,
        accepted from 1.05 to 1.15 V, and must hold its differential DC
        offset within 1 mV. Source 20 ohm differential. Input resistance
-       1.8 kohm differential at DC (1.6 kohm at ff_hot, 2.0 kohm at ss_cold,
-       fitted by the model bench)
+       1.75 kohm differential at DC in every code (1.55 kohm at ff_hot,
+       1.94 kohm at ss_cold, fitted by the model bench); at 1.4 GHz see
+       section 7
    * - LO_P, LO_N
      - input
      - 0 dBm from 100 ohm differential into the on-chip 100 ohm termination,
@@ -79,6 +81,9 @@ unless noted.
    * - LO_SEL, TEST_P, TEST_N
      - input
      - CMOS from test_seq. LO_SEL high hands the quad to TEST_P and TEST_N
+   * - LEG_ON_A, LEG_ON_B, LEG_ON_C
+     - input
+     - CMOS from gain_decoder, high closes a leg of the attenuator bank
 
 The logic block mixer_logic (rtl/mixer_logic.sv) is placed beside the
 analog IP. It holds the sequencer test_seq and the gain decoder
@@ -101,10 +106,10 @@ gain_decoder, and has the pins below.
    * - GAIN[1:0]
      - input
      - CMOS, static. Code k asks for a gain 3k dB below code 0 (section 7)
-   * - LEG_A, LEG_B, LEG_C
+   * - LEG_ON_A, LEG_ON_B, LEG_ON_C
      - output
      - thermometer of GAIN for the attenuator legs, all low while TEST_EN
-       is high. Not connected in this release
+       is high
 
 3. Operating conditions
 =======================
@@ -161,50 +166,50 @@ unless noted.
    * - gain
      - conversion gain at 1.4 GHz, IF 100 MHz
      - >= 0 dB
-     - +3.76 dB
-     - +2.97 dB (ff_hot)
+     - +3.95 dB
+     - +3.18 dB (ff_hot)
      - extracted, band
    * - iip3
      - two -15 dBm tones at 1.38 and 1.42 GHz
      - >= +5 dBm
-     - +9.37 dBm
-     - +8.64 dBm (ss_cold)
+     - +9.20 dBm
+     - +8.48 dBm (ss_cold)
      - extracted, ip3
    * - flatness
      - gain at 1.8 GHz minus gain at 1.0 GHz, IF 100 MHz
      - -3 to +3 dB
-     - -1.00 dB
-     - -1.13 dB (ss_cold)
+     - -1.01 dB
+     - -1.16 dB (ss_cold)
      - extracted, band
    * - lo_feedthrough
      - LO at the IF pins against the IF, 60 mismatch samples a corner
      - <= -30 dBc
-     - -42.3 dBc
-     - -38.9 dBc (ff_hot)
+     - -44.9 dBc
+     - -41.3 dBc (ff_hot)
      - extracted, feed
    * - test_gain
      - test-mode gain minus conversion gain at 1.0 GHz, sequencer acting
      - -1.5 to +1.5 dB
-     - +0.86 dB
-     - +1.00 dB (ss_cold)
+     - +0.90 dB
+     - +1.05 dB (ss_cold)
      - extracted, test
    * - power
      - whole IP converting
      - <= 44 mW at tt
-     - 42.2 mW
+     - 42.6 mW
      - tt only
      - extracted, power
    * - main_typical, main_corners
      - whole circuit converting 1.4 GHz to 100 MHz
      - >= 0 dB
-     - +3.76 dB
-     - +2.97 dB (ff_hot)
+     - +3.95 dB
+     - +3.18 dB (ff_hot)
      - extracted, main
    * - startup
      - supply ramp until the reference is within 5% of its final current
      - <= 5 us
-     - 0.43 us
-     - 0.68 us (ss_cold)
+     - 0.41 us
+     - 0.69 us (ss_cold)
      - schematic, startup
    * - lo_cm_stability
      - phase margin of the LO buffer's common-mode loop
@@ -215,27 +220,27 @@ unless noted.
    * - model_gain
      - model gain at 1.4 GHz minus the transistors'
      - -1 to +1 dB
-     - +0.29 dB
-     - +0.34 dB (ss_cold)
+     - +0.33 dB
+     - +0.37 dB (ss_cold)
      - model against extracted, model
    * - core_iip3
      - core alone, IIP3 at its load nodes
      - >= +5 dBm
-     - +10.32 dBm
-     - +9.49 dBm (ff_hot)
+     - +10.17 dBm
+     - +9.34 dBm (ff_hot)
      - extracted, core (mixer_core.toml)
    * - iip3_stretch
      - as iip3, stretch goal
      - >= +10 dBm
-     - +9.37 dBm
-     - +8.64 dBm (ss_cold)
+     - +9.20 dBm
+     - +8.48 dBm (ss_cold)
      - extracted, ip3, missed
    * - nf_ssb
      - SSB noise figure, estimate from .noise with the quad frozen, stretch
        goal
      - <= 20 dB
-     - 15.8 dB
-     - 15.9 dB (ss_cold)
+     - 15.5 dB
+     - 15.6 dB (ss_cold)
      - extracted, noise
 
 The project adds the rows below for the driving stage's window, the
@@ -253,43 +258,43 @@ headroom of the core and the model.
    * - rfcm_window_gain
      - gain at RF common mode 1.05 and 1.15 V
      - >= 0 dB
-     - +3.74 dB
-     - +2.93 dB (ff_hot, 1.05 V), extracted
+     - +3.92 dB
+     - +3.13 dB (ff_hot, 1.05 V), extracted
    * - rfcm_window_iip3
      - IIP3 at RF common mode 1.05 and 1.15 V
      - >= +5 dBm
-     - +9.27 dBm
-     - +8.45 dBm (ss_cold, 1.15 V), extracted
+     - +9.11 dBm
+     - +8.30 dBm (ss_cold, 1.15 V), extracted
    * - headroom_m1, headroom_m2
      - worst Vds - Vdsat of M1, M2 over the LO period, RF CM 1.05 to 1.15 V
      - >= 50 mV
-     - 117 mV
-     - 105 mV (ff_hot, 1.05 V), extracted
+     - 112 mV
+     - 98 mV (ff_hot, 1.05 V), extracted
    * - headroom_m7
      - as above, tail M7
      - >= 50 mV
-     - 108 mV
-     - 92 mV (ss_cold, 1.05 V), extracted
+     - 110 mV
+     - 93 mV (ss_cold, 1.05 V), extracted
    * - lo_feedthrough_offset
      - LO feedthrough with +1 mV and -1 mV of driver offset, 60 samples
      - <= -30 dBc
-     - -39.6 dBc
-     - -36.2 dBc (ff_hot), extracted
+     - -41.4 dBc
+     - -37.9 dBc (ff_hot), extracted
    * - offset_sigma
      - sigma of the input offset that the quad switches, 60 samples
      - <= 1.33 mV
-     - 1.01 mV
-     - 1.02 mV (ss_cold), extracted
+     - 0.89 mV
+     - 0.89 mV (ss_cold), extracted
    * - model_iip3
      - model IIP3, two -15 dBm tones
      - >= +5 dBm
-     - +9.10 dBm
-     - +8.38 dBm (ss_cold), model
+     - +8.91 dBm
+     - +8.21 dBm (ss_cold), model
    * - model_iip3_m15, model_iip3_m10
      - model IIP3 minus the transistors', -15 and -10 dBm tones
      - -1 to +1 dB
-     - -0.27, -0.13 dB
-     - -0.29 dB (ff_hot, -15 dBm), model against extracted
+     - -0.28, -0.13 dB
+     - -0.31 dB (ff_hot, -15 dBm), model against extracted
    * - model_if50, model_if200
      - model gain at IF 50 and 200 MHz against 100 MHz, minus the
        transistors'
@@ -298,9 +303,9 @@ headroom of the core and the model.
      - -0.08 dB (ss_cold, 200 MHz), model against extracted
 
 The gain at IF 50, 100 and 200 MHz with the LO at 1.3 GHz (bench ifband,
-extracted) is +4.01, +3.76 and +2.78 dB at tt, +4.60, +4.31 and +3.09 dB at
-ss_cold, and +3.18, +2.97 and +2.19 dB at ff_hot. The project aims at 1 dB
-or less between 200 and 100 MHz, which is missed by 0.22 dB at ss_cold
+extracted) is +4.20, +3.95 and +2.97 dB at tt, +4.77, +4.48 and +3.25 dB at
+ss_cold, and +3.39, +3.18 and +2.40 dB at ff_hot. The project aims at 1 dB
+or less between 200 and 100 MHz, which is missed by 0.23 dB at ss_cold
 (section 12).
 
 5. Power
@@ -317,14 +322,14 @@ tt only.
      - Supply current
      - Power
    * - tt
-     - 23.4 mA
-     - 42.2 mW
+     - 23.7 mA
+     - 42.6 mW
    * - ss_cold
-     - 19.5 mA
-     - 33.3 mW
+     - 19.7 mA
+     - 33.8 mW
    * - ff_hot
-     - 28.6 mA
-     - 54.0 mW
+     - 28.9 mA
+     - 54.5 mW
 
 The LO buffer's reference current scales with 1/(mu R^2), to about 0.7 of
 its tt value at ss_cold and 1.5 at ff_hot. The core's and the IF buffer's
@@ -340,8 +345,11 @@ at tt are listed below.
      - Current at tt
    * - bias_ref
      - beta multiplier with cascode bias and one output, threshold-referenced
-       loop with two outputs, two start-ups
-     - 0.4 mA
+       loop with three outputs, two start-ups
+     - 0.5 mA
+   * - bank_bias
+     - bias mirrors, replica branch of 100 uA, two-stage amplifier, drivers
+     - 0.27 mA
    * - lo_buffer
      - four CML stages, output stage 8.0 mA, CM loop
      - about 10 mA
@@ -358,9 +366,9 @@ at tt are listed below.
 6.1 Signal path
 ---------------
 
-The RF input is DC-coupled. Two 200 ohm resistors in parallel (Rg, 100 ohm)
+The RF input is DC-coupled. Two 150 ohm resistors in parallel (Rg, 75 ohm)
 feed each gate of the gm pair, and a shunt Rsh of 1.6 kohm between the gates
-forms the attenuator with them. The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
+forms the attenuator with them, to which the bank adds its legs (section 7). The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
 carries 2.15 mA per side through 50 ohm source resistors to a common 4.3 mA
 tail of three devices. The quad M3 to M6 (W 150 L 0.35) switches the pair's
 current between the two 500 ohm loads, and PMOS bleed sources (L 0.35) feed
@@ -395,7 +403,7 @@ branch. A beta multiplier with a res_high_po resistor gives the LO buffer
 50 uA, whose scaling with 1/(mu R) keeps the limiting stages' gains, set by
 gm R, over the corners. A threshold-referenced loop, which puts Vgs of a wide
 nfet_01v8 across a res_high_po resistor, gives the core 53.75 uA and the IF
-buffer 50 uA. Its threshold rises at ss and at cold as the resistor does, so
+buffer and bank_bias 50 uA each. Its threshold rises at ss and at cold as the resistor does, so
 its current stays within 5% of tt at ss_cold and ff_hot, where the beta
 multiplier's moves from 0.7 to 1.5 of it (bench startup, schematic: 51.7,
 53.7 and 55.9 uA into the core, 35.4, 49.8 and 75.2 uA into the LO buffer at
@@ -407,20 +415,23 @@ mirrors its own currents from its input.
 7. Gain control
 ===============
 
-Gain control is the specification's later work. GAIN[1:0] is decoded in the
-logic block into a thermometer of three leg enables, which are meant to
-close three shunt legs between the gates of the gm pair and lower the gain
-by 3 dB a code. The decoder is built and routed, and the bank is not in this
-release, so every code gives the gain of code 0. The decoder's outputs are
-given below.
+GAIN[1:0] lowers the conversion gain by 3 dB for each step of its code. The
+gain decoder in the logic block turns the code into a thermometer of three
+leg enables, and bank_bias drives the switches of three shunt legs between
+the gates of the gm pair. Each leg is a stacked MIM (a MIM2 on a MIM1) on
+each gate that AC-couples an NMOS switch, whose terminals a 50 kohm hold
+keeps at VSS. A closed switch's gate sits at VON, which a replica loop in
+bank_bias sets so that a switch finger of the same width and length has the
+resistance of a res_high_po copy, so the steps follow Rg over the corners.
+Test mode always runs in code 0.
 
 .. list-table::
    :header-rows: 1
 
    * - TEST_EN
      - GAIN[1:0]
-     - LEG_C, LEG_B, LEG_A
-     - Gain asked for
+     - LEG_ON_C, LEG_ON_B, LEG_ON_A
+     - Gain
    * - 0
      - 0
      - 0 0 0
@@ -445,15 +456,73 @@ given below.
 The decoder has no flip-flop, because in normal operation the logic block is
 held in reset and has no clock. Its testbench (tb/gain_decoder_tb.sv) checks
 every code with TEST_EN low and TEST_CLK stopped, and every code on every
-step of a running test sequence (rows decoder_bench and decoder_checks, RTL).
+step of a running test sequence (rows decoder_bench and decoder_checks,
+RTL). A code change takes effect during conversion: the IF is within
+0.01 dB of its final amplitude 100 ns after a change from code 0 to 3 or
+from 3 to 0 (rows settle_0_to_3 and settle_3_to_0, extracted, bench
+settle), and the replica loop has 80.5 degrees of phase margin or more (row
+bank_loop_stability, bench bankloop).
 
-A bank of three AC-coupled legs with NMOS switches at VSS was sized against
-the extracted core's gain at 1.4 GHz and drawn (design notes, section 7).
-It gave steps of -2.90, -5.84 and -8.81 dB at tt (extracted), but its open
-legs cost code 0 about 0.4 dB at 1.0 GHz and nothing at DC, which took the
-test-mode difference at ss, 85 C and 1.71 V to +1.57 dB against the 1.5 dB
-of row test_gain. A bank with about half the open capacitance a gate is
-needed before gain control can be offered.
+A tuner raises its RF level as it lowers the gain, so the figures of code k
+are taken with the tones raised by 3k dB. The table gives them at tt and at
+the worst of ss_cold and ff_hot, with GAIN driven through the logic block's
+RTL in d_cosim (extracted). The gain of codes 1 to 3 is the gain of code 0
+plus the step of rows step_code1 to step_code3 (bench codes, the mean of
+the two ends of the RF common-mode window). The noise figure of code 0 is
+the estimate of row nf_ssb; for codes 1 to 3 it is an upper bound by hand,
+that estimate plus the step, because bench noise reads the gate network at
+the IF, where the AC-coupled legs hardly act. The input impedance is
+differential at 1.4 GHz, from the model bench's fitting runs
+(benches/model_att.sp, extracted, LO held); at DC it is 1.75 kohm in every
+code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 19 19 21 17 18
+
+   * - Code
+     - Step at 1.4 GHz, tt (range)
+     - Gain at 1.4 GHz, tt (worst)
+     - IIP3, tones at -15 + 3k dBm, tt (worst); limit
+     - NF estimate, tt (worst)
+     - Input impedance at 1.4 GHz, tt
+   * - 0
+     - 0 dB
+     - +3.95 dB (+3.18 dB, ff_hot)
+     - +9.20 dBm (+8.48 dBm, ss_cold); +5 dBm
+     - 15.5 dB (15.6 dB, ss_cold)
+     - 246 - j351 ohm
+   * - 1
+     - -3.02 dB (-3.10 to -2.92 dB)
+     - +0.93 dB (+0.25 dB, ff_hot)
+     - +16.86 dBm (+15.27 dBm, ss_cold); +8 dBm
+     - at most 18.5 dB (18.7 dB, ss_cold)
+     - 290 - j131 ohm
+   * - 2
+     - -6.01 dB (-6.16 to -5.82 dB)
+     - -2.05 dB (-2.64 dB, ff_hot)
+     - +19.77 dBm (+17.88 dBm, ss_cold); +11 dBm
+     - at most 21.5 dB (21.8 dB, ss_cold)
+     - 241 - j55 ohm
+   * - 3
+     - -9.02 dB (-9.24 to -8.77 dB)
+     - -5.07 dB (-5.59 dB, ff_hot)
+     - +19.18 dBm (+18.18 dBm, ss_cold); +14 dBm
+     - at most 24.5 dB (24.9 dB, ss_cold)
+     - 209 - j28 ohm
+
+The gain at 1.8 GHz against 1.0 GHz is -0.96, -0.94 and -0.93 dB in codes 1
+to 3 at tt and -1.07 dB at worst (ff_hot, code 3; row flatness_codes, bench
+bandcodes), and the LO feedthrough in code 3 with the RF at -6 dBm is
+-44.1 dBc at worst over 60 mismatch samples a corner (row
+lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
++0.90 dB at tt and +1.05 dB at ss_cold against the conversion gain of code 0
+(row test_gain_gain3).
+
+The open bank costs code 0 0.11, 0.18 and 0.27 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and 0.14, 0.23 and 0.34 dB at ss, 85 C and 1.71 V, from band runs with
+and without the bank's devices (design notes, section 7.3). The curves of
+gain and IIP3 against the code are in section 10.
 
 8. Test mode
 ============
@@ -496,8 +565,9 @@ the difference of the two amplitudes over 80 mV, where each amplitude is half
 of POS minus NEG read over the last half of each plateau. The difference
 cancels the input offset. Every state lasts 400 ns at every corner.
 
-The expected figures, from bench test (extracted, sequencer in co-simulation),
-are listed below. A part whose test-mode gain lies more than 1.5 dB from its
+The expected figures, from bench test (extracted, the logic block in
+co-simulation), are listed below. They are the same with GAIN held at 3
+(row test_gain_gain3). A part whose test-mode gain lies more than 1.5 dB from its
 conversion gain at 1.0 GHz fails the specification's row test_gain.
 
 .. list-table::
@@ -508,17 +578,17 @@ conversion gain at 1.0 GHz fails the specification's row test_gain.
      - Conversion gain at 1.0 GHz
      - Difference
    * - tt
-     - +5.08 dB
-     - +4.21 dB
-     - +0.86 dB
+     - +5.31 dB
+     - +4.41 dB
+     - +0.90 dB
    * - ss_cold
-     - +5.82 dB
-     - +4.82 dB
-     - +1.00 dB
+     - +6.05 dB
+     - +5.00 dB
+     - +1.05 dB
    * - ff_hot
-     - +4.14 dB
-     - +3.38 dB
-     - +0.76 dB
+     - +4.37 dB
+     - +3.58 dB
+     - +0.78 dB
 
 .. figure:: img/test_mode_tt.png
 
@@ -555,25 +625,29 @@ mixer_fit.spice. The fitted parameters are listed below.
      - ss_cold
      - ff_hot
    * - rin (ohm)
-     - 1796
-     - 1993
-     - 1591
+     - 1749
+     - 1940
+     - 1549
    * - att
-     - 0.889
-     - 0.888
-     - 0.889
+     - 0.913
+     - 0.913
+     - 0.914
+   * - step1, step2, step3 (code k against code 0)
+     - 0.704, 0.498, 0.352
+     - 0.697, 0.489, 0.343
+     - 0.712, 0.510, 0.363
    * - frf (GHz)
-     - 3.53
-     - 3.43
-     - 3.66
+     - 3.50
+     - 3.34
+     - 3.69
    * - gm1 (mS)
      - 4.62
      - 4.48
      - 4.76
    * - gm3 (mA/V3)
-     - 3.71
-     - 3.93
-     - 4.00
+     - 3.63
+     - 3.87
+     - 3.92
    * - lo_gain
      - 3.36
      - 2.19
@@ -581,14 +655,14 @@ mixer_fit.spice. The fitted parameters are listed below.
    * - lo_amp (mV)
      - 696
      - 556
-     - 841
+     - 840
    * - vsw (mV)
      - 195
      - 170
      - 225
    * - ilim (mA)
      - 2.11
-     - 2.13
+     - 2.14
      - 1.93
    * - g1 (mS)
      - 1.15
@@ -607,7 +681,7 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 151
      - 120
    * - ck (fF)
-     - 569
+     - 570
      - 657
      - 485
    * - a1
@@ -632,8 +706,11 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 822
 
 The model against the transistors, from the same bench, is given below. The
-transistor figures come from the project's decks main, ip3 and ifband, rerun
-by the bench at the corner.
+transistor figures come from the project's decks main, codes (code 3, GAIN
+through the logic block in d_cosim), ip3 and ifband, rerun by the bench at
+the corner. The model takes the GAIN code as the parameter code of its card,
+and its steps step1 to step3 are fitted from the gate's attenuation at
+1.4 GHz in each code, LO held (benches/model_att.sp).
 
 .. list-table::
    :header-rows: 1
@@ -643,20 +720,24 @@ by the bench at the corner.
      - ss_cold model / transistors
      - ff_hot model / transistors
    * - gain at 1.4 GHz
-     - +4.06 / +3.76 dB
-     - +4.65 / +4.31 dB
-     - +3.20 / +2.97 dB
+     - +4.28 / +3.95 dB
+     - +4.85 / +4.48 dB
+     - +3.45 / +3.18 dB
+   * - gain at 1.4 GHz in code 3
+     - -4.75 / -5.05 dB
+     - -4.41 / -4.75 dB
+     - -5.33 / -5.58 dB
    * - IIP3, -15 dBm tones
-     - +9.10 / +9.37 dBm
-     - +8.38 / +8.64 dBm
-     - +9.01 / +9.31 dBm
+     - +8.91 / +9.20 dBm
+     - +8.21 / +8.48 dBm
+     - +8.80 / +9.11 dBm
    * - IIP3, -10 dBm tones
-     - +8.49 / +8.62 dBm
-     - +7.99 / +8.03 dBm
-     - +8.13 / +8.18 dBm
+     - +8.28 / +8.41 dBm
+     - +7.81 / +7.86 dBm
+     - +7.89 / +7.94 dBm
    * - gain at IF 50 MHz against 100 MHz
      - +0.25 / +0.25 dB
-     - +0.29 / +0.29 dB
+     - +0.30 / +0.29 dB
      - +0.21 / +0.21 dB
    * - gain at IF 200 MHz against 100 MHz
      - -1.03 / -0.99 dB
@@ -664,8 +745,9 @@ by the bench at the corner.
      - -0.80 / -0.78 dB
 
 The sweeps of ``make sweeps`` (model/sweep.py) run the fitted model at each
-corner and are recorded in model/iip3_vs_level.csv, model/if_band.csv and
-model/rf_band.csv, with any point that failed (none in this release).
+corner and are recorded in model/iip3_vs_level.csv,
+model/iip3_vs_level_code3.csv (code 3, tones 9 dB higher), model/if_band.csv
+and model/rf_band.csv, with any point that failed (none in this release).
 Section 9 draws them. The model's IIP3 keeps the 3:1 slope of its third-order
 products up to about -20 dBm and falls by 1.6 dB at tt from there to -5 dBm.
 Across RF the model's gain falls by 0.7 dB from 1.0 to 1.8 GHz at tt where
@@ -707,16 +789,26 @@ caption of each names its source.
    Conversion of 1.4 GHz at -15 dBm with the LO at 1.3 GHz at tt (bench
    main, extracted).
 
+.. figure:: img/gain_iip3_vs_code.png
+
+   Conversion gain at 1.4 GHz and IIP3 against the GAIN code at the three
+   corners, with the IIP3 limit of +5 + 3k dBm (rows gain, step_code1 to
+   step_code3, iip3 and iip3_codes, extracted, GAIN through the logic block
+   in d_cosim).
+
 11. Layout
 ==========
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
-generators and measures 140.7 um by 116.3 um (16,420 um2). The gm pair and
-the quad each have a dummy at both ends of their rows. Its DRC is clean
+generators and measures 164.0 um by 234.9 um (38,618 um2). The gm pair and
+the quad each have a dummy at both ends of their rows. The attenuator bank
+sits above the core's rows: a row for each leg with its switch and holds on
+the axis and its stacked MIMs outwards, the P half mirrored into the N
+half. Its DRC is clean
 with the KLayout deck and Magic's full rules, and its LVS against
 cells/mixer_core.spice matches (signoff/mixer_core.toml). Magic extracts
-1,977 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
-buffer and the reference are not drawn. The logic block is placed and routed
+2,966 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
+buffer, the reference and bank_bias are not drawn. The logic block is placed and routed
 by the stock OpenROAD flow on a 60 um by 60 um die with no route violation
 and positive slack at the slow and fast Liberty corners with a 5% derate
 (README, section 2).
@@ -728,14 +820,16 @@ and positive slack at the slow and fast Liberty corners with a 5% derate
 12. Limitations
 ===============
 
-Gain control is not available in this release: GAIN[1:0] is decoded, but
-the attenuator bank is not in the core (section 7). The noise figure is an
+The noise figure of codes 1 to 3 is given only as an upper bound by hand
+(section 7). The noise figure is an
 estimate from .noise with the quad frozen in the POS state through the test
 pins, plus 3.92 dB for the folding of white noise by a square-wave LO,
 because ngspice has no periodic noise analysis. The IIP3 stretch goal of
-+10 dBm is missed at every corner (+8.64 dBm at ss_cold). The gain at IF
-200 MHz is 1.22 dB below the gain at 100 MHz at ss_cold, against the
-project's aim of 1 dB. The extraction of the core holds capacitance only,
++10 dBm is missed at every corner (+8.48 dBm at ss_cold). The gain at IF
+200 MHz is 1.23 dB below the gain at 100 MHz at ss_cold, against the
+project's aim of 1 dB. The open attenuator bank costs code 0 0.11 to 0.27 dB
+over the RF band at tt and takes the test-mode difference at ss, 85 C and
+1.71 V to +1.38 dB, within the 1.5 dB limit. The extraction of the core holds capacitance only,
 so the drop along the tail strap is not simulated. The behavioural model
 follows the transistors at the figures of section 9 only, and holds no
 offset, feedthrough or noise.

@@ -1329,8 +1329,8 @@ transistors' at tt.
 7. Attenuator bank
 ==================
 
-The bank as built has three legs between the gates. Each leg is a MIM on
-each gate that AC-couples an NMOS switch, whose two terminals a 50k hold
+The bank as built has three legs between the gates. Each leg is a stacked
+MIM (a MIM2 on a MIM1) on each gate that AC-couples an NMOS switch, whose two terminals a 50k hold
 keeps at VSS, and the switch gates swing between VSS and a level VON that
 bank_bias sets. A replica loop in bank_bias holds one switch finger at the
 resistance of a res_high_po copy, so a leg's resistance follows Rg over the
@@ -1432,10 +1432,12 @@ attempts of this work, at that crossing:
      - +1.19 dB
    * - Rg 75 ohm, legs as kept (schematic core)
      - +1.15 dB
-   * - Rg 75 ohm, legs as kept, drawn (extracted core)
+   * - Rg 75 ohm, legs drawn with single MIMs (extracted core)
      - +1.43 dB
    * - the same extraction with the bank's devices removed
      - +1.24 dB
+   * - Rg 75 ohm, legs drawn with stacked MIMs, as kept (extracted core)
+     - +1.38 dB
 
 The open bank's cost to code 0, from the band bench on the extracted core
 with the bank and on a copy whose extraction and schematic have the bank's
@@ -1444,32 +1446,43 @@ devices removed (the gate trunks stay):
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Layout and corner
      - 1.0 GHz
      - 1.4 GHz
      - 1.8 GHz
-   * - tt
+   * - single MIMs, tt
      - 0.15 dB
      - 0.26 dB
      - 0.38 dB
-   * - ss, 85 C, 1.71 V
+   * - single MIMs, ss, 85 C, 1.71 V
      - 0.20 dB
      - 0.33 dB
      - 0.48 dB
+   * - stacked MIMs, tt
+     - 0.11 dB
+     - 0.18 dB
+     - 0.27 dB
+   * - stacked MIMs, ss, 85 C, 1.71 V
+     - 0.14 dB
+     - 0.23 dB
+     - 0.34 dB
 
-About two thirds of it is the switch nodes' capacitance to VSS, 30, 34 and
-50 fF a side for legs A, B and C, most of it the MIMs' bottom plates with
-their fringe. A copy with those capacitors removed from the extraction gave
-back 0.10, 0.18 and 0.28 dB at tt. The rest is the gate trunks and lines.
-Row test_gain_ss_hot is met with 0.07 dB to spare, and the project's aim of
-1.2 dB there stays in signoff/pending. A MIM2 stacked on each MIM1, with the
-switch node on the outer plates, would about halve the switch nodes'
-capacitance and the bank's area; it is not drawn.
+With single MIMs, about two thirds of the cost was the switch nodes'
+capacitance to VSS, 30, 34 and 50 fF a side for legs A, B and C, most of it
+the MIMs' bottom plates with their fringe. A copy with those capacitors
+removed from the extraction gave back 0.10, 0.18 and 0.28 dB at tt. Each
+leg's MIM was then drawn as a MIM2 stacked on a MIM1 in parallel, with the
+switch node on the outer plates (the MIM1's metal3 and the MIM2's metal5)
+and the gate on the shielded metal4 between them, which takes the switch
+nodes to 20, 21 and 33 fF and the drawn core from 224 by 236 um to 164 by
+235 um. Those capacitors now give back 0.06, 0.11 and 0.17 dB at tt, and the
+rest is the gate trunks and lines. Row test_gain_ss_hot is met with 0.12 dB
+to spare, and the project's aim of 1.2 dB there stays in signoff/pending.
 
 Rg of 75 ohm costs less IIP3 than section 4.5 expected: the worst corner
-reads +8.58 dBm against +8.64 dBm with Rg 100 ohm and no bank, because the
+reads +8.48 dBm against +8.64 dBm with Rg 100 ohm and no bank, because the
 open bank takes back most of the gate voltage that the lower Rg gives (the
-gain at 1.4 GHz rose only from +3.76 to +3.88 dB at tt).
+gain at 1.4 GHz rose only from +3.76 to +3.95 dB at tt).
 
 7.4 Replica loop probed inside an inner loop
 --------------------------------------------
@@ -1482,7 +1495,20 @@ probe left closed. The probe moved to the replica's gate, which both paths
 share, and reads 42 to 53 dB of loop gain and 80 to 86 degrees of margin
 (row bank_loop_stability).
 
-7.5 Layout of the bank
+7.5 Replica level at the slow hot crossing
+------------------------------------------
+
+Run at the crossings of ``make crossings``, the replica loop put VON at
+1.61 V with a 1.71 V supply at ss, 85 C with the passives low, where its
+output stage left saturation and the replica sat 2.6% off its reference
+(1.65 V and 0.85% at 1.89 V). The steps still held there (code 3 -8.63 dB),
+but the loop bench refused the operating point. The reference resistor was
+raised from 513 to 646 ohm and every switch widened by the same ratio, less
+3.5% to re-centre the steps, which takes VON to 1.16 V at tt and 1.41 V at
+that crossing. The bench now asks VON to stay 0.15 V below VDD. The wider
+switches added 0.01 dB to row test_gain_ss_hot.
+
+7.6 Layout of the bank
 ----------------------
 
 The first drawing was DRC clean but failed LVS with both gates on VDD: the
@@ -1495,7 +1521,14 @@ plates as capacitors in parallel with each MIM (100 to 200 fF a leg), and
 the switch nodes carry more fringe than the schematic's estimate, so the
 extracted steps came out -2.84, -5.74 and -8.68 dB at tt. The switch widths
 and MIM areas were scaled by 1.05 to 1.07 from a fit of the gate node to
-those steps, which gave -3.01, -5.99 and -9.01 dB.
+those steps, which gave -3.01, -5.99 and -9.01 dB. With the stacked MIMs
+the steps came out 0.05 to 0.09 dB larger, and the switch widths were
+scaled by 0.985 to centre code 3 between ss_cold (-9.24 dB) and ff_hot
+(-8.77 dB). The stacked MIM2 is 0.4 um narrower than its MIM1 and its metal4
+contact column faces outwards, because Magic's rules keep a MIM2 1.34 um
+from other metal4 such as the MIM1's bottom-plate strip; for the same rule
+the gate lines run 1.2 um above the plates, and the two top-plate contacts
+cover opposite halves of the stack, because they must not cross.
 
 In the earlier resistor bank three slips were caught by its checks: a
 0.15 um gate pitch that the layout script took as L + 0.29 um where the
@@ -1503,7 +1536,7 @@ generator uses 0.48 um (the script now takes the larger), leg vias on the
 MIM's top-plate contact, and an Rg changed in the schematic but not in the
 layout.
 
-7.6 Benches of the codes
+7.7 Benches of the codes
 ------------------------
 
 The decoder runs in d_cosim, which survives only one transient in an ngspice

@@ -334,19 +334,22 @@ where a case names a run.
        quad current beside the load nodes and the pins, and the split and
        three attempts are in the design notes, section 4.6.
      - signoff/pending, printed by every run; row iip3_stretch (worst
-       +8.64 dBm at ss_cold)
+       +8.48 dBm at ss_cold with the attenuator bank)
    * - 23
      - A bank switch at the RF common mode sized to 3% of its leg leaves
        about 1 pF on each gate node, which costs code 0 2.4 to 4.6 dB over
        the RF band, and its resistance moves about 2 to 1 over the corners.
      - serious
-     - The bank was built with AC-coupled NMOS switches at VSS (1.14 to 1
-       over the corners, measured), sized against the extracted core's
-       1.4 GHz gain. Its open legs still leave 0.1 to 0.2 pF a gate, which
-       took test_gain_ss_hot to +1.57 dB, so the bank is not in this
-       release (design notes, section 7).
-     - not yet; the bank's figures are from runs of copies of the project,
-       and the item stands in signoff/pending
+     - The legs are AC-coupled to NMOS switches at VSS, whose gate level a
+       replica loop in bank_bias sets so that a switch finger holds the
+       resistance of a res_high_po copy, and each leg's MIM is a stacked
+       MIM1 and MIM2 with the switch node on the outer plates. The open bank
+       costs code 0 0.11, 0.18 and 0.27 dB at 1.0, 1.4 and 1.8 GHz at tt
+       (design notes, section 7.3), and the loop has its own stability row.
+     - rows test_gain_ss_hot (+1.38 dB against 1.5 dB), step_code1 to
+       step_code3 at both ends of the RF common-mode window, and
+       bank_loop_stability; the open bank's cost from band runs with and
+       without the bank's devices (design notes, section 7.3)
    * - 24
      - A decoder placed in the sequencer's block is held in reset by
        TEST_EN and has no clock in normal operation, so a registered decoder
@@ -359,20 +362,25 @@ where a case names a run.
        Its testbench checks every code with TEST_EN low and TEST_CLK
        stopped, and every code on every step of a running test sequence. A
        copy registered on TEST_CLK and reset by TEST_EN fails it in 51 of
-       67 checks, and is kept as the planted fault decoder_registered.
+       67 checks, and is kept as the planted fault decoder_registered. The
+       whole-circuit benches of codes 1 to 3 drive GAIN through the logic
+       block's RTL in d_cosim.
      - rows decoder_bench and decoder_checks (0 failures in 67 checks),
-       logic_reset over the decoder's outputs, and the flow rows of the
-       logic block; the code benches in d_cosim and the test-mode run with
-       GAIN at 3 wait for the bank
+       logic_reset over the decoder's outputs, the flow rows of the logic
+       block, test_gain_gain3 (the test-mode run with GAIN held at 3), and
+       the code rows of benches codes, settle, ip3codes, bandcodes and
+       feedcodes
    * - 25
      - The bank's conductances are DC values, but the step is measured at
        1.4 GHz, where the gate capacitance loads code 0 more than code 3, so
        the steps come out about -2.9, -5.8 and -8.8 dB.
      - serious
-     - The legs were sized from a fit of the gate node to the 1.4 GHz steps
-       (B = 5.1 mS), which brought the schematic steps within 0.1 dB of
-       -3, -6 and -9 dB at every corner (design notes, section 7.2).
-     - not yet (the bank is not in this release)
+     - The legs were sized from a fit of the gate node to the steps at
+       1.4 GHz, first on the schematic and then on the extracted core,
+       whose parasitics moved the steps by up to 0.3 dB (design notes,
+       sections 7.2 and 7.5).
+     - rows step_code1 to step_code3, extracted core, at every corner and
+       both ends of the RF common-mode window
    * - 26
      - The IIP3 plan's levers spend headroom that ff_hot lacks: more Rs
        takes half of M7's 56 mV, and 20% more tail leaves M7 near 10 mV at
@@ -383,7 +391,7 @@ where a case names a run.
        raised M7's worst headroom from 56 to 139 mV at ff_hot. Only then was
        more core current spent, 7.5% (15% left M7 47.8 mV at the crossing
        of ss, -20 C and low passives), and the Rs lever was not used.
-     - rows headroom_m7 (worst 92 mV at ss_cold, 1.05 V),
+     - rows headroom_m7 (worst 93 mV at ss_cold, 1.05 V),
        headroom_m1_ff_low_supply and headroom_m2_ff_low_supply (worst
-       75 mV), and power (42.2 mW at tt); make crossings (M7 57.3 mV at
-       its worst crossing)
+       71 mV), and power (42.6 mW at tt, with the bank); make crossings
+       (design notes, section 5)

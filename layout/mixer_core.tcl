@@ -59,7 +59,7 @@ set rl_w          5.73
 set rl_l          7.53
 
 # attenuator bank: MIM plate side and count a side, switch W and nf, holds
-set bank_legs     {A 25.2 1 4.3 2 B 29.3 1 5.87 2 C 24.6 2 8.36 3}
+set bank_legs     {A 25.2 1 5.23 2 B 29.3 1 7.14 3 C 24.6 2 10.15 4}
 set stack_gap     6.0
 set hold_w        0.35
 set hold_l        50.0

@@ -20,10 +20,12 @@ SENSE_DEVICE = "XMREP"
 PROBE_NODE = "bank_probe"
 PROBE_PATH = "xmixer.xbank"
 
-# VON must lie where the second stage and the drivers work, and the replica
-# must sit at the resistance of XRREF, or the small-signal figures belong to
-# another operating point.
-VON_WINDOW_V = (0.9, 1.6)
+# VON must lie where the second stage and the drivers work, at least 0.9 V
+# and 0.15 V below VDD for the output stage's load, and the replica must sit
+# at the resistance of XRREF, or the small-signal figures belong to another
+# operating point.
+VON_LOWEST_V = 0.9
+VON_HEADROOM_V = 0.15
 ERROR_WINDOW_PCT = (-2.0, 2.0)
 
 
@@ -80,7 +82,8 @@ def main():
     log = run_deck(folder, "bankloop.sp", deck_text(header, probed, corner))
 
     state = figures(log, ["von_v", "replica_error_pct"])
-    for name, (low, high) in (("von_v", VON_WINDOW_V), ("replica_error_pct", ERROR_WINDOW_PCT)):
+    von_window = (VON_LOWEST_V, float(os.environ["SIGNOFF_VDD"]) - VON_HEADROOM_V)
+    for name, (low, high) in (("von_v", von_window), ("replica_error_pct", ERROR_WINDOW_PCT)):
         if not low <= state[name] <= high:
             raise BenchError(f"{name} is {state[name]:.3f}, outside {low} to {high}")
     result = measure(folder)

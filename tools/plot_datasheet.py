@@ -200,9 +200,62 @@ def conversion():
     finish(figure, "main_tt.png", f"bench main at tt, 1.4 GHz at -15 dBm, LO 1.3 GHz, {RUN_NAME}, extracted core")
 
 
+# ------------------------------------------------------------------------------
+# Gain and IIP3 in each GAIN code
+# ------------------------------------------------------------------------------
+def codes_values(row, codes_row, key):
+    """Code 0 from row and codes 1 to 3 from codes_row, by corner, each the
+    mean of the values at that corner and code."""
+    base = row_values(row)
+    path = RUN / "values.csv"
+    coded = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] in codes_row:
+                fields = dict(item.split("=") for item in entry["where"].split()[1:])
+                corner = entry["where"].split()[0]
+                coded.setdefault((corner, int(float(fields[key]))), []).append(float(entry["value"]))
+    result = {}
+    for corner in CORNERS:
+        values = [float(np.mean(base[corner]))]
+        for code in (1, 2, 3):
+            if (corner, code) not in coded:
+                raise BenchError(f"values.csv holds no {codes_row} at {corner} in code {code}")
+            values.append(float(np.mean(coded[(corner, code)])))
+        result[corner] = values
+    return result
+
+
+def gain_and_iip3_against_code():
+    gain0 = row_values("gain")
+    steps = codes_values("gain", ("step_code1", "step_code2", "step_code3"), "code_to")
+    iip3 = codes_values("iip3", ("iip3_codes",), "code")
+    codes = np.arange(4)
+    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for corner in CORNERS:
+        base = float(np.mean(gain0[corner]))
+        gains = [base] + [base + step for step in steps[corner][1:]]
+        gain_axes.plot(codes, gains, "o-", color=COLOURS[corner], label=corner)
+        intercepts = [iip3[corner][0]] + [value + 3 * code for code, value in zip((1, 2, 3), iip3[corner][1:])]
+        iip3_axes.plot(codes, intercepts, "o-", color=COLOURS[corner], label=corner)
+    iip3_axes.plot(codes, 5 + 3 * codes, color="black", linewidth=0.8, label="limit, +5 + 3k dBm")
+    gain_axes.set_xlabel("GAIN code k")
+    gain_axes.set_ylabel("conversion gain at 1.4 GHz (dB)")
+    iip3_axes.set_xlabel("GAIN code k, tones at -15 + 3k dBm")
+    iip3_axes.set_ylabel("input IP3 (dBm)")
+    for axes in (gain_axes, iip3_axes):
+        axes.set_xticks(codes)
+        axes.legend(fontsize=6.5)
+        axes.grid(alpha=0.3)
+    finish(figure, "gain_iip3_vs_code.png",
+           f"rows gain, step_code1 to 3 (mean of RF CM 1.05 and 1.15 V), iip3 and iip3_codes, {RUN_NAME}, "
+           "extracted core, GAIN through the logic block in d_cosim")
+
+
 def main():
     IMAGES.mkdir(parents=True, exist_ok=True)
-    for plot in (gain_against_rf, if_band, iip3_against_level, lo_feedthrough, test_mode, conversion):
+    for plot in (gain_against_rf, if_band, iip3_against_level, lo_feedthrough, test_mode, conversion,
+                 gain_and_iip3_against_code):
         plot()
 
 

@@ -14,27 +14,27 @@ Magic and passes DRC and LVS, and every whole-circuit row simulates the
 core's extracted layout with the other blocks on their schematics. The
 logic block is placed and routed by the stock OpenROAD flow for sky130hd. A
 Verilog-A model of the whole circuit, fitted at each corner from block runs,
-carries the IP3-against-level and IF-band sweeps. Both sign-off
-configurations end SIGNOFF PASS. The switched attenuator bank for gain
-control, the specification's later work, is not yet in the core, and the
-stretch row of +10 dBm IIP3 is missed (section 4). The datasheet is
-doc/datasheet.rst.
+carries the IP3-against-level and IF-band sweeps. A switched attenuator
+bank in the core, the specification's later work, lowers the gain in steps
+of 3 dB under GAIN[1:0] (section 3). Both sign-off configurations end
+SIGNOFF PASS. The stretch row of +10 dBm IIP3 is missed (section 5). The
+datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
                  +---------------------- mixer_core (drawn) ----------------------+
 RF_P/RF_N ------>| Rg, Rsh -> gm pair M1 M2 -> quad M3..M6 -> RL, bleed M9 M10     |--> OUT_P/N
-                 |            Rs, tail M7        ^                                 |      |
-                 +-------------------------------|---------------------------------+      v
+                 |  bank legs A B C  Rs, tail M7 ^                                 |      |
+                 +----^--------------------------|---------------------------------+      v
                       | RFCM (RF common mode)    | LOB_P/N             if_buffer: Sallen-Key input (R, CK),
                       v                          |                     followers in isolated p-wells
 LO_P/LO_N ------> lo_buffer: 100 ohm, AC coupling, mux, 4 CML stages, CM loop          +--> IF_P/IF_N
                       ^                                                                     200 ohm
 LO_SEL, TEST_P, TEST_N (from test_seq in mixer_logic, driven by TEST_EN and TEST_CLK)
-GAIN[1:0] --> gain_decoder in mixer_logic --> LEG_A..LEG_C (not connected in this release)
+GAIN[1:0] --> gain_decoder in mixer_logic --> LEG_ON_A..C --> bank_bias: replica loop, drivers --> legs
 bias_ref: beta multiplier --> 50 uA to lo_buffer
-          threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer
+          threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer and to bank_bias
 ```
 
 The LO buffer's output common-mode loop holds the quad gates at the RF common
@@ -44,8 +44,12 @@ capacitor CK from each follower output back to its load node loads that node
 lightly at the IF and fully at the LO, which gives the LO feedthrough its
 margin. The core and the IF buffer take their bias from a
 threshold-referenced loop, whose current holds within 5% of tt at ss_cold
-and ff_hot (bench startup, schematic), so the core's linearity no longer falls with the beta multiplier's
-current at the slow cold corner.
+and ff_hot (bench startup, schematic), so the core's linearity no longer
+falls with the beta multiplier's current at the slow cold corner. Each leg
+of the attenuator bank is a stacked MIM on each gate that AC-couples an NMOS
+switch at VSS, and bank_bias drives the switch gates to a level at which a
+replica switch finger has the resistance of a res_high_po copy, so the
+steps follow Rg over the corners.
 
 ## 2. Results
 
@@ -53,36 +57,36 @@ Every figure below comes from one run of `signoff run signoff/mixer.toml` on
 this release (ngspice 45 with the kit's models), made by `make test`, which
 ends SIGNOFF PASS. mixer_core is simulated
 from its extracted layout (Magic, capacitance only, fingers joined by
-tools/merge_fingers.py), and bias_ref, lo_buffer and if_buffer from their
-schematics. The tt column is the typical corner (1.80 V, 27 C). The worst
+tools/merge_fingers.py), and bias_ref, lo_buffer, if_buffer and bank_bias
+from their schematics. Every row of the specification is measured in code 0. The tt column is the typical corner (1.80 V, 27 C). The worst
 column is the worst of tt, ss_cold (ss, 1.71 V, -20 C, high R and C) and
 ff_hot (ff, 1.89 V, 85 C, low R and C). signoff labels these rows "met on
-the schematic" because three of the four blocks are not drawn.
+the schematic" because four of the five blocks are not drawn.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.37 dBm | +8.64 dBm (ss_cold) | extracted core | met |
-| gain | band.gain_1g4_db | >= 0 dB | +3.76 dB | +2.97 dB (ff_hot) | extracted core | met |
-| flatness | band.droop_db | -3 to +3 dB | -1.00 dB | -1.13 dB (ss_cold) | extracted core | met |
-| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -42.3 dBc | -38.9 dBc (ff_hot, sample 60) | extracted core, mismatch | met |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.86 dB | +1.00 dB (ss_cold) | extracted core | met |
-| power | power.power_mw | <= 44 mW | 42.2 mW | tt only | extracted core | met |
-| main_typical | main.gain_db | >= 0 dB | +3.76 dB | tt only | extracted core | met |
-| main_corners | main.gain_db | >= 0 dB | +3.76 dB | +2.97 dB (ff_hot) | extracted core | met |
-| startup | startup.settle_us | <= 5 us | 0.43 us | 0.68 us (ss_cold) | schematic (bias_ref alone) | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.20 dBm | +8.48 dBm (ss_cold) | extracted core | met |
+| gain | band.gain_1g4_db | >= 0 dB | +3.95 dB | +3.18 dB (ff_hot) | extracted core | met |
+| flatness | band.droop_db | -3 to +3 dB | -1.01 dB | -1.16 dB (ss_cold) | extracted core | met |
+| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -44.9 dBc | -41.3 dBc (ff_hot, sample 3) | extracted core, mismatch | met |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | extracted core | met |
+| power | power.power_mw | <= 44 mW | 42.6 mW | tt only | extracted core | met |
+| main_typical | main.gain_db | >= 0 dB | +3.95 dB | tt only | extracted core | met |
+| main_corners | main.gain_db | >= 0 dB | +3.95 dB | +3.18 dB (ff_hot) | extracted core | met |
+| startup | startup.settle_us | <= 5 us | 0.41 us | 0.69 us (ss_cold) | schematic (bias_ref alone) | met |
 | lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
-| model_gain | model.gain_error_db | -1 to +1 dB | +0.29 dB | +0.34 dB (ss_cold) | model against extracted core | met |
+| model_gain | model.gain_error_db | -1 to +1 dB | +0.33 dB | +0.37 dB (ss_cold) | model against extracted core | met |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
-| route_violations | flow.route_violations | 0 | 0 | no corners | routed sequencer, OpenROAD | met |
-| derate | flow.derate_pct | >= 5 % | 5.0 % | no corners | routed sequencer, OpenROAD | met |
-| setup_slow | flow.setup_slack_slow_ns | >= 0 ns | +78.13 ns | no corners | routed sequencer, OpenROAD | met |
-| hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed sequencer, OpenROAD | met |
-| setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed sequencer, OpenROAD | met |
-| hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed sequencer, OpenROAD | met |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.37 dBm | +8.64 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
-| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.8 dB (estimate) | 15.9 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
+| route_violations | flow.route_violations | 0 | 0 | no corners | routed logic block, OpenROAD | met |
+| derate | flow.derate_pct | >= 5 % | 5.0 % | no corners | routed logic block, OpenROAD | met |
+| setup_slow | flow.setup_slack_slow_ns | >= 0 ns | +78.13 ns | no corners | routed logic block, OpenROAD | met |
+| hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed logic block, OpenROAD | met |
+| setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed logic block, OpenROAD | met |
+| hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed logic block, OpenROAD | met |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.20 dBm | +8.48 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
 
 The drawn core has a configuration of its own, `signoff run
 signoff/mixer_core.toml`, of kind analog, which ends SIGNOFF PASS. Its row
@@ -91,7 +95,7 @@ the reference and loaded by the IF buffer.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.32 dBm | +9.95 dBm | +9.49 dBm | met |
+| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.17 dBm | +9.83 dBm | +9.34 dBm | met |
 | drc | KLayout deck and Magic's full rules | 0 errors | 0 | | | met |
 | lvs | netgen against cells/mixer_core.spice | match | match | | | met |
 
@@ -103,16 +107,16 @@ section 5). They come from the same run, on the extracted core.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.74 dB | +2.93 dB (ff_hot, 1.05 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.27 dBm | +8.45 dBm (ss_cold, 1.15 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 117 mV | 105 mV (ff_hot, 1.05 V) | met |
-| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 108 mV (1.05 V) | 92 mV (ss_cold, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -39.6 dBc (+1 mV, sample 60) | -36.2 dBc (ff_hot, +1 mV, sample 60) | met |
-| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 1.01 mV | 1.02 mV (ss_cold) | met |
-| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 75 mV (RF CM 1.15 V) | met |
-| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.34 dB | met |
-| decoder_bench | seq.decoder_failures | 0 | 0 | no corners | RTL, Icarus | met |
-| decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | RTL, Icarus | met |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.92 dB | +3.13 dB (ff_hot, 1.05 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.11 dBm | +8.30 dBm (ss_cold, 1.15 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 112 mV | 98 mV (ff_hot, 1.05 V) | met |
+| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 110 mV (1.05 V) | 93 mV (ss_cold, 1.05 V) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -41.4 dBc | -37.9 dBc (ff_hot, +1 mV, sample 3) | met |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.89 mV | 0.89 mV (ss_cold) | met |
+| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 71 mV (RF CM 1.15 V) | met |
+| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.38 dB | met |
+| decoder_bench | seq.decoder_failures | 0 | 0 | no corners | met |
+| decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | met |
 
 The model bench (`tools/model_bench.py`) fits the model at each corner and
 compares it with the transistors, whose figures it takes from the project's
@@ -121,33 +125,35 @@ Its project rows are below, from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +9.10 dBm | +8.38 dBm (ss_cold) | met |
-| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.27 dB | -0.29 dB (ff_hot) | met |
+| model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.30 dB | +0.34 dB (ss_cold) | met |
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.91 dBm | +8.21 dBm (ss_cold) | met |
+| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.28 dB | -0.31 dB (ff_hot) | met |
 | model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.13 dB | -0.13 dB (tt) | met |
 | model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.00 dB (ff_hot) | met |
 | model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold) | met |
 
-The five planted faults are caught in the same run: a drain of the
+The six planted faults are caught in the same run: a drain of the
 reference's start-up device left open (row startup), the sequencer's NEG
 steps driving the POS levels (row logic_bench), the IF buffer's sinks typed
 at a tenth of their width, which the model's fit reads (row model_iip3), the
 gain decoder registered on TEST_CLK like the sequencer (row decoder_bench),
-and, in signoff/mixer_core.toml, the quad device XM3 drawn with its gate on
-LOB_N (LVS).
+the bank's replica reference resistor typed at twice its length (row
+step_code3), and, in signoff/mixer_core.toml, the quad device XM3 drawn with
+its gate on LOB_N (LVS).
 
 Other figures printed by the same run, on the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 at the core load nodes (ip3 bench) | +10.29 dBm | +9.75 dBm | +9.96 dBm |
-| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.71, +11.79 dBm | +11.13, +11.07 dBm | +12.30, +12.47 dBm |
-| minimum current of a quad pair in the two-tone run | 0.14 mA | 0.22 mA | 0.09 mA |
-| worst Vds - Vdsat of the bleed sources M9 M10, RF CM window | 140 mV | 194 mV | 80 mV |
-| test-mode gain, conversion gain at 1.0 GHz | +5.08, +4.21 dB | +5.82, +4.82 dB | +4.14, +3.38 dB |
-| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.01, +3.76, +2.78 dB | +4.60, +4.31, +3.09 dB | +3.18, +2.97, +2.19 dB |
+| IIP3 at the core load nodes (ip3 bench) | +10.12 dBm | +9.61 dBm | +9.76 dBm |
+| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.57, +11.63 dBm | +11.03, +10.93 dBm | +12.15, +12.31 dBm |
+| minimum current of a quad pair in the two-tone run | 0.13 mA | 0.22 mA | 0.09 mA |
+| worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 162 mV | 221 mV | 97 mV |
+| test-mode gain, conversion gain at 1.0 GHz | +5.31, +4.41 dB | +6.05, +5.00 dB | +4.37, +3.58 dB |
+| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.20, +3.95, +2.97 dB | +4.77, +4.48, +3.25 dB | +3.39, +3.18, +2.40 dB |
 
 The gain at IF 200 MHz stays within the project's aim of 1 dB of the 100 MHz
-gain at tt (-0.99 dB) and ff_hot (-0.78 dB) but not at ss_cold (-1.22 dB),
+gain at tt (-0.99 dB) and ff_hot (-0.78 dB) but not at ss_cold (-1.23 dB),
 which is listed in signoff/pending with its attempts. Every test-mode state
 lasts 400.0 ns at every corner.
 
@@ -158,12 +164,13 @@ C`, extracted core), are given below. The limit of
 
 | Corner | Current | Power | IF_P DC level |
 |---|---|---|---|
-| tt | 23.4 mA | 42.2 mW | 0.66 V |
-| ss_cold | 19.5 mA | 33.3 mW | 0.50 V |
-| ff_hot | 28.6 mA | 54.0 mW | 0.82 V |
+| tt | 23.7 mA | 42.6 mW | 0.66 V |
+| ss_cold | 19.7 mA | 33.8 mW | 0.50 V |
+| ff_hot | 28.9 mA | 54.5 mW | 0.82 V |
 
 The datasheet's curves (gain against RF frequency, the IF band, IIP3
-against tone level, LO feedthrough over the samples, test mode, layout) are
+against tone level, LO feedthrough over the samples, test mode, gain and
+IIP3 against the GAIN code, layout) are
 in doc/img/. `make plots` (tools/plot_datasheet.py) draws them from the run
 of `make test` and the model's sweep records.
 
@@ -190,14 +197,60 @@ and takes the pins below.
 | TEST_EN | input | CMOS. Low holds the sequencer in reset and selects the LO pins. High forces the gain decoder to code 0 |
 | TEST_CLK | input | CMOS, 10 MHz tester clock, used only in test mode |
 | GAIN[1:0] | input | CMOS, static. Code k asks for a gain 3k dB below code 0 |
-| LEG_A, LEG_B, LEG_C | output | thermometer of GAIN for the attenuator legs: code 1 raises LEG_A, code 2 LEG_A and LEG_B, code 3 all three; all low while TEST_EN is high. Not connected in this release |
+| LEG_ON_A, LEG_ON_B, LEG_ON_C | output, to mixer_top | thermometer of GAIN for the attenuator legs: code 1 raises LEG_ON_A, code 2 LEG_ON_A and LEG_ON_B, code 3 all three; all low while TEST_EN is high |
 
-The decoder is combinational, because in normal operation the logic block is
-held in reset and has no clock. The attenuator bank that the leg lines are
-meant to switch is not in this release (section 4), so GAIN has no effect on
-the analog IP yet.
+mixer_top takes LEG_ON_A, LEG_ON_B and LEG_ON_C as CMOS inputs at VDD
+levels. The decoder is combinational, because in normal operation the logic
+block is held in reset and has no clock.
 
-## 4. Open items
+## 4. Gain control
+
+GAIN[1:0] lowers the conversion gain by 3 dB for each step of the code. The
+gain decoder closes three shunt legs between the gm pair's gates as a
+thermometer, and test mode always runs in code 0, whatever GAIN holds. A
+code change takes effect during conversion without a step at the IF: the
+IF settles within 0.01 dB of its final amplitude 100 ns after a change from
+code 0 to 3 or from 3 to 0. A tuner raises its RF level as it lowers the
+gain, so the figures of code k are taken with the tones raised by 3k dB.
+
+The table gives the figures of each code at tt and at the worst of ss_cold
+and ff_hot, from the same run on the extracted core, with GAIN driven through
+the logic block's RTL in d_cosim (rows step_code1 to step_code3, iip3_codes,
+flatness_codes, from benches codes, ip3codes and bandcodes). The gain of
+codes 1 to 3 is the gain of code 0 plus the step, the mean of the two ends of
+the RF common-mode window. The noise figure of code 0 is the estimate of row
+nf_ssb; for codes 1 to 3 it is an upper bound by hand, that estimate plus the
+step, because the bench reads the gate network at the IF, where the
+AC-coupled legs hardly act (signoff/pending, gain_bank_noise). The input
+impedance is differential at 1.4 GHz, from the model bench's fitting runs
+(benches/model_att.sp); at DC it is 1.75 kohm in every code.
+
+| Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
+|---|---|---|---|---|---|---|
+| 0 | 0 dB | +3.95 dB (+3.18 dB, ff_hot) | +9.20 dBm (+8.48 dBm, ss_cold) | +5 dBm | 15.5 dB (15.6 dB, ss_cold) | 246 - j351 ohm |
+| 1 | -3.02 dB (-3.10 to -2.92 dB) | +0.93 dB (+0.25 dB, ff_hot) | +16.86 dBm (+15.27 dBm, ss_cold) | +8 dBm | at most 18.5 dB (18.7 dB, ss_cold) | 290 - j131 ohm |
+| 2 | -6.01 dB (-6.16 to -5.82 dB) | -2.05 dB (-2.64 dB, ff_hot) | +19.77 dBm (+17.88 dBm, ss_cold) | +11 dBm | at most 21.5 dB (21.8 dB, ss_cold) | 241 - j55 ohm |
+| 3 | -9.02 dB (-9.24 to -8.77 dB) | -5.07 dB (-5.59 dB, ff_hot) | +19.18 dBm (+18.18 dBm, ss_cold) | +14 dBm | at most 24.5 dB (24.9 dB, ss_cold) | 209 - j28 ohm |
+
+The other gain-control rows of the same run are below.
+
+| Row | Figure | Limit | tt | Worst (corner) | Status |
+|---|---|---|---|---|---|
+| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -3.02, -6.01, -9.02 dB | -9.24 dB (ss_cold, code 3, 1.15 V) | met |
+| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +10.18 dBm (code 3) | +9.18 dBm (ss_cold, code 3) | met |
+| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.96 dB (code 1) | -1.07 dB (ff_hot, code 3) | met |
+| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples a corner | <= -30 dBc | -44.1 dBc (sample 3) | -44.1 dBc (tt, sample 3) | met |
+| settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.002, -0.000 dB | -0.006 dB (ss_cold, 0 to 3) | met |
+| bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 83.0 deg | 80.5 deg (ss_cold) | met |
+| test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | met |
+
+![Gain and IIP3 against the GAIN code](doc/img/gain_iip3_vs_code.png)
+
+The open bank costs code 0 0.11, 0.18 and 0.27 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and the test-mode difference at ss, 85 C and 1.71 V reads +1.38 dB with
+it against +1.24 dB without it (design notes, section 7.3).
+
+## 5. Open items
 
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it.
@@ -205,28 +258,25 @@ Every binding row of the specification is met at all three corners with the
 core extracted, and at every crossing of its ranges (design notes,
 section 5).
 
-The specification's later work, a switched attenuator bank for gain
-control, is not built. A bank of three AC-coupled shunt legs was sized and
-drawn into the core, DRC and LVS clean, with steps of -2.90, -5.84 and
--8.81 dB at 1.4 GHz at tt on the extracted core. Its open legs load each
-gate with 0.1 to 0.2 pF, which costs code 0 about 0.4 dB at 1.0 GHz but
-nothing at DC, so the test-mode difference at the slow hot crossing rose to
-+1.57 dB against the 1.5 dB limit, and the bank was taken out (design
-notes, section 7). The gain decoder, its testbench and its place in the
-routed logic block are built. The bank, its rows, its planted fault and the
-model's code parameter stay listed in signoff/pending.
+The attenuator bank of the specification's later work is built, and every
+gain-control row is met. Its noise figure estimate of each code is not
+built: the project's noise bench reads the gate network at the IF, where the
+AC-coupled legs hardly act, and the co-simulated decoder runs only in
+transient analyses, so the datasheet gives an upper bound for codes 1 to 3
+and the item stays in signoff/pending.
 
 The stretch row iip3_stretch (+10 dBm) is missed at every corner and gates
 nothing. The core and the IF buffer are now biased from a
 threshold-referenced loop whose current holds within 5% of tt over the
-corners, which raised the worst IIP3 from +6.98 to +8.64 dBm, and the
+corners, which raised the worst IIP3 from +6.98 to +8.64 dBm (+8.48 dBm
+with the bank and Rg of 75 ohm), and the
 analysis and three attempts (design notes, section 4.6) show that the rest
 lies past the power limit at tt. Two aims of the project, which are not
 limits of the specification, are missed and stay listed with three recorded
 attempts each (design notes, sections 4.4 and 4.5): the gain at IF 200 MHz
-at ss_cold (1.22 dB below 100 MHz against an aim of 1 dB) and the test-mode
-difference at the slow hot crossing (+1.34 dB against an aim of 1.2 dB,
-within the 1.5 dB limit).
+at ss_cold (1.23 dB below 100 MHz against an aim of 1 dB) and the test-mode
+difference at the slow hot crossing (+1.38 dB against an aim of 1.2 dB,
+within the 1.5 dB limit, of which the open bank takes 0.14 dB).
 
 The behavioural model follows the transistors within the rows of section 2
 at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
@@ -239,10 +289,13 @@ generators, with every device of the cell: the gm pair common-centroid with a
 dummy at each end, the quad as two cross-coupled pairs with a dummy at each
 end, the sixteen Rs segments interleaved with a dummy at each end, the tail
 in three rows with a wide strap, the bleed sources interleaved in one
-n-well, and substrate taps between the rows. The P and N nets are mirrored
-in their vertical trunks but not in the order of the metal2 bands within
-each row. The drawn core is 140.7 um by 116.3 um (16,420 um2 as signoff
-measures it), and Magic extracts 1,977 fF of wiring capacitance. The extraction holds no wire
+n-well, substrate taps between the rows, and above them the attenuator
+bank: a row for each leg with its switch and holds on the axis and its
+stacked MIMs outwards, the P half mirrored into the N half. The P and N nets
+are mirrored in their vertical trunks but not in the order of the metal2
+bands within each row. The drawn core is 164.0 um by 234.9 um (38,618 um2 as
+signoff measures it), and Magic extracts 2,966 fF of wiring capacitance,
+which includes the metal4 straps over the MIMs' bottom plates. The extraction holds no wire
 resistance, so the drop along the tail strap is not simulated. The picture
 below was drawn by `make layout` (tools/plot_layout.py) from the GDS that
 layout/mixer_core.tcl writes.
@@ -286,7 +339,7 @@ The times were measured with /usr/bin/time -v around `python3
 flow/run_flow.py build/flow`. The flow's DRC and LVS are not run on the
 logic block.
 
-## 5. Use
+## 6. Use
 
 The commands below drive the project.
 
@@ -298,7 +351,7 @@ The commands below drive the project.
 | `make crossings` | runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, and prints the table of design notes section 5 |
 | `make plots` | redraws the datasheet's curves in doc/img/ from the run of `make test` and the sweep records in model/ |
 | `make model` | fits the model at the three corners and compares it with the transistors (bench model), in build/model |
-| `make sweeps` | after `make model`, sweeps the fitted model (IIP3 against tone level from -30 to -5 dBm, the IF band at three LO frequencies, RF from 1.0 to 1.8 GHz) and writes model/*.csv |
+| `make sweeps` | after `make model`, sweeps the fitted model (IIP3 against tone level from -30 to -5 dBm, and in code 3 from -21 to +4 dBm, the IF band at three LO frequencies, RF from 1.0 to 1.8 GHz) and writes model/*.csv |
 | `make flow` | places and routes the logic block with the stock OpenROAD flow in build/flow and prints its six figures |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
@@ -311,7 +364,7 @@ $FLOW_HOME, and OpenVAF for the model. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. In this release both
 signoff/mixer_core.toml and signoff/mixer.toml end SIGNOFF PASS.
 
-## 6. CPU time
+## 7. CPU time
 
 The table gives the CPU time (user and system) of
 `signoff sim signoff/mixer.toml BENCH --corner tt` (bench core: of
@@ -325,19 +378,25 @@ at tt, and the command's own work around ngspice.
 | band | three tran of 30 ns | 1 | 12.9 s |
 | ip3 | tran 70 ns, reltol 1e-4 | 3 (RF CM default, 1.05, 1.15 V) | 36.6 s |
 | feed | tran 20 ns, mismatch | 180 (60 plain, 60 at each driver offset) | 430 s |
-| test | tran 2.85 us with the sequencer in d_cosim, then tran 30 ns | 2 (tt, and tt at 85 C for the crossing row) | 16.9 s |
+| test | tran 2.85 us with the logic block in d_cosim, then tran 30 ns | 2 (GAIN at 0 and at 3) | 37.3 s |
 | power | tran 15 ns | 1 | 5.8 s |
 | startup | op, tran 1.02 ms of three starts of both references | 1 | 17.5 s |
 | noise | op, .noise at 100 MHz | 1 | 5.0 s |
 | offset | six op, mismatch | 60 | 36.4 s |
 | cmloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 6.0 s |
+| bankloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 8.0 s |
+| codes | tran 70 ns, GAIN changed at 20 ns through the logic block in d_cosim | 6 (codes 1 to 3, RF CM 1.05 and 1.15 V) | 78.3 s |
+| settle | tran 180 ns, GAIN changed at 20 ns | 2 (0 to 3 and 3 to 0) | 64.3 s |
+| ip3codes | tran 70 ns, reltol 1e-4, GAIN held | 3 (codes 1 to 3) | 39.0 s |
+| bandcodes | two tran of 30 ns, GAIN held | 3 (codes 1 to 3) | 36.7 s |
+| feedcodes | tran 20 ns, mismatch, code 3 | 60 | 249 s |
 | ifband | three tran of 40 ns | 1 | 15.8 s |
 | lodrive (no row) | tran 30 ns, AC at 10 MHz | 1 | 7.8 s |
 | iffilter (no row) | op, AC sweep of 1 MHz to 3 GHz | 1 | 5.7 s |
 | core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
 | seq | three Icarus testbenches (sequencer, gain decoder, reset of the logic block) | 1 | 1.8 s |
 | flow | stock OpenROAD flow of the logic block, NUM_CORES = 2 | 1 | 86.8 s |
-| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO), the decks main, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 63.2 s |
+| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 89.6 s |
 
 `make sweeps` runs 273 points of the fitted model over the three corners
 (python3 model/sweep.py build/model): 202 s of wall time and 202 s of CPU
