@@ -167,25 +167,25 @@ unless noted.
      - conversion gain at 1.4 GHz, IF 100 MHz
      - >= 0 dB
      - +3.95 dB
-     - +3.18 dB (ff_hot)
+     - +3.17 dB (ff_hot)
      - extracted, band
    * - iip3
      - two -15 dBm tones at 1.38 and 1.42 GHz
      - >= +5 dBm
      - +9.20 dBm
-     - +8.48 dBm (ss_cold)
+     - +8.50 dBm (ss_cold)
      - extracted, ip3
    * - flatness
      - gain at 1.8 GHz minus gain at 1.0 GHz, IF 100 MHz
      - -3 to +3 dB
-     - -1.01 dB
-     - -1.16 dB (ss_cold)
+     - -1.02 dB
+     - -1.17 dB (ss_cold)
      - extracted, band
    * - lo_feedthrough
      - LO at the IF pins against the IF, 60 mismatch samples a corner
      - <= -30 dBc
-     - -44.9 dBc
-     - -41.3 dBc (ff_hot)
+     - -44.6 dBc
+     - -41.0 dBc (ff_hot)
      - extracted, feed
    * - test_gain
      - test-mode gain minus conversion gain at 1.0 GHz, sequencer acting
@@ -203,7 +203,7 @@ unless noted.
      - whole circuit converting 1.4 GHz to 100 MHz
      - >= 0 dB
      - +3.95 dB
-     - +3.18 dB (ff_hot)
+     - +3.17 dB (ff_hot)
      - extracted, main
    * - startup
      - supply ramp until the reference is within 5% of its final current
@@ -226,14 +226,14 @@ unless noted.
    * - core_iip3
      - core alone, IIP3 at its load nodes
      - >= +5 dBm
-     - +10.17 dBm
+     - +10.18 dBm
      - +9.34 dBm (ff_hot)
      - extracted, core (mixer_core.toml)
    * - iip3_stretch
      - as iip3, stretch goal
      - >= +10 dBm
      - +9.20 dBm
-     - +8.48 dBm (ss_cold)
+     - +8.50 dBm (ss_cold)
      - extracted, ip3, missed
    * - nf_ssb
      - SSB noise figure, estimate from .noise with the quad frozen, stretch
@@ -264,7 +264,7 @@ headroom of the core and the model.
      - IIP3 at RF common mode 1.05 and 1.15 V
      - >= +5 dBm
      - +9.11 dBm
-     - +8.30 dBm (ss_cold, 1.15 V), extracted
+     - +8.31 dBm (ss_cold, 1.15 V), extracted
    * - headroom_m1, headroom_m2
      - worst Vds - Vdsat of M1, M2 over the LO period, RF CM 1.05 to 1.15 V
      - >= 50 mV
@@ -278,22 +278,22 @@ headroom of the core and the model.
    * - lo_feedthrough_offset
      - LO feedthrough with +1 mV and -1 mV of driver offset, 60 samples
      - <= -30 dBc
-     - -41.4 dBc
-     - -37.9 dBc (ff_hot), extracted
+     - -41.2 dBc
+     - -37.7 dBc (ff_hot), extracted
    * - offset_sigma
      - sigma of the input offset that the quad switches, 60 samples
      - <= 1.33 mV
-     - 0.89 mV
-     - 0.89 mV (ss_cold), extracted
+     - 0.84 mV
+     - 0.84 mV (ss_cold), extracted
    * - model_iip3
      - model IIP3, two -15 dBm tones
      - >= +5 dBm
-     - +8.91 dBm
-     - +8.21 dBm (ss_cold), model
+     - +8.92 dBm
+     - +8.22 dBm (ss_cold), model
    * - model_iip3_m15, model_iip3_m10
      - model IIP3 minus the transistors', -15 and -10 dBm tones
      - -1 to +1 dB
-     - -0.28, -0.13 dB
+     - -0.28, -0.14 dB
      - -0.31 dB (ff_hot, -15 dBm), model against extracted
    * - model_if50, model_if200
      - model gain at IF 50 and 200 MHz against 100 MHz, minus the
@@ -303,8 +303,8 @@ headroom of the core and the model.
      - -0.08 dB (ss_cold, 200 MHz), model against extracted
 
 The gain at IF 50, 100 and 200 MHz with the LO at 1.3 GHz (bench ifband,
-extracted) is +4.20, +3.95 and +2.97 dB at tt, +4.77, +4.48 and +3.25 dB at
-ss_cold, and +3.39, +3.18 and +2.40 dB at ff_hot. The project aims at 1 dB
+extracted) is +4.20, +3.95 and +2.96 dB at tt, +4.76, +4.47 and +3.24 dB at
+ss_cold, and +3.38, +3.17 and +2.39 dB at ff_hot. The project aims at 1 dB
 or less between 200 and 100 MHz, which is missed by 0.23 dB at ss_cold
 (section 12).
 
@@ -381,7 +381,8 @@ capacitor CK feeds the follower output back to the load node. At the IF the
 gate follows and CK loads the node by only a fifth of its value, while at the
 LO and the sum products it loads the node fully. The response from the load
 nodes to the IF pins loses 0.28 dB at 100 MHz and rejects the LO at 0.9 GHz
-by 20.0 dB against 100 MHz at tt (15.1 dB at ff_hot, bench iffilter). The
+by 20.0 dB against 100 MHz at tt (16.4 dB at ff_hot; ``signoff sim
+signoff/mixer.toml iffilter``, extracted). The
 NMOS source followers of 4.5 mA sit in isolated p-wells with their bodies on
 their sources, which gives them a gain of 0.79 into the 200 ohm load.
 
@@ -458,9 +459,9 @@ held in reset and has no clock. Its testbench (tb/gain_decoder_tb.sv) checks
 every code with TEST_EN low and TEST_CLK stopped, and every code on every
 step of a running test sequence (rows decoder_bench and decoder_checks,
 RTL). A code change takes effect during conversion: the IF is within
-0.01 dB of its final amplitude 100 ns after a change from code 0 to 3 or
+0.02 dB of its final amplitude 100 ns after a change from code 0 to 3 or
 from 3 to 0 (rows settle_0_to_3 and settle_3_to_0, extracted, bench
-settle), and the replica loop has 80.5 degrees of phase margin or more (row
+settle), and the replica loop has 73.3 degrees of phase margin or more (row
 bank_loop_stability, bench bankloop).
 
 A tuner raises its RF level as it lowers the gain, so the figures of code k
@@ -488,39 +489,39 @@ code.
      - Input impedance at 1.4 GHz, tt
    * - 0
      - 0 dB
-     - +3.95 dB (+3.18 dB, ff_hot)
-     - +9.20 dBm (+8.48 dBm, ss_cold); +5 dBm
+     - +3.95 dB (+3.17 dB, ff_hot)
+     - +9.20 dBm (+8.50 dBm, ss_cold); +5 dBm
      - 15.5 dB (15.6 dB, ss_cold)
-     - 246 - j351 ohm
+     - 245 - j349 ohm
    * - 1
-     - -3.02 dB (-3.10 to -2.92 dB)
-     - +0.93 dB (+0.25 dB, ff_hot)
-     - +16.86 dBm (+15.27 dBm, ss_cold); +8 dBm
-     - at most 18.5 dB (18.7 dB, ss_cold)
-     - 290 - j131 ohm
+     - -3.05 dB (-3.17 to -2.92 dB)
+     - +0.89 dB (+0.25 dB, ff_hot)
+     - +16.76 dBm (+15.17 dBm, ff_hot); +8 dBm
+     - at most 18.5 dB (18.8 dB, ss_cold)
+     - 288 - j129 ohm
    * - 2
-     - -6.01 dB (-6.16 to -5.82 dB)
-     - -2.05 dB (-2.64 dB, ff_hot)
-     - +19.77 dBm (+17.88 dBm, ss_cold); +11 dBm
+     - -6.01 dB (-6.22 to -5.78 dB)
+     - -2.06 dB (-2.61 dB, ff_hot)
+     - +20.51 dBm (+18.21 dBm, ss_cold); +11 dBm
      - at most 21.5 dB (21.8 dB, ss_cold)
      - 241 - j55 ohm
    * - 3
-     - -9.02 dB (-9.24 to -8.77 dB)
-     - -5.07 dB (-5.59 dB, ff_hot)
-     - +19.18 dBm (+18.18 dBm, ss_cold); +14 dBm
+     - -9.01 dB (-9.31 to -8.71 dB)
+     - -5.07 dB (-5.53 dB, ff_hot)
+     - +19.48 dBm (+18.36 dBm, ss_cold); +14 dBm
      - at most 24.5 dB (24.9 dB, ss_cold)
      - 209 - j28 ohm
 
-The gain at 1.8 GHz against 1.0 GHz is -0.96, -0.94 and -0.93 dB in codes 1
-to 3 at tt and -1.07 dB at worst (ff_hot, code 3; row flatness_codes, bench
+The gain at 1.8 GHz against 1.0 GHz is -0.97, -0.94 and -0.93 dB in codes 1
+to 3 at tt and -1.06 dB at worst (ff_hot, code 3; row flatness_codes, bench
 bandcodes), and the LO feedthrough in code 3 with the RF at -6 dBm is
--44.1 dBc at worst over 60 mismatch samples a corner (row
+-44.2 dBc at worst over 60 mismatch samples a corner (row
 lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
 +0.90 dB at tt and +1.05 dB at ss_cold against the conversion gain of code 0
 (row test_gain_gain3).
 
-The open bank costs code 0 0.11, 0.18 and 0.27 dB at 1.0, 1.4 and 1.8 GHz at
-tt, and 0.14, 0.23 and 0.34 dB at ss, 85 C and 1.71 V, from band runs with
+The open bank costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and 0.15, 0.24 and 0.35 dB at ss, 85 C and 1.71 V, from band runs with
 and without the bank's devices (design notes, section 7.3). The curves of
 gain and IIP3 against the code are in section 10.
 
@@ -588,7 +589,7 @@ conversion gain at 1.0 GHz fails the specification's row test_gain.
    * - ff_hot
      - +4.37 dB
      - +3.58 dB
-     - +0.78 dB
+     - +0.79 dB
 
 .. figure:: img/test_mode_tt.png
 
@@ -633,20 +634,20 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 0.913
      - 0.914
    * - step1, step2, step3 (code k against code 0)
-     - 0.704, 0.498, 0.352
-     - 0.697, 0.489, 0.343
-     - 0.712, 0.510, 0.363
+     - 0.701, 0.499, 0.353
+     - 0.691, 0.486, 0.341
+     - 0.713, 0.512, 0.366
    * - frf (GHz)
-     - 3.50
-     - 3.34
-     - 3.69
+     - 3.48
+     - 3.32
+     - 3.67
    * - gm1 (mS)
      - 4.62
      - 4.48
      - 4.76
    * - gm3 (mA/V3)
      - 3.63
-     - 3.87
+     - 3.86
      - 3.92
    * - lo_gain
      - 3.36
@@ -662,7 +663,7 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 225
    * - ilim (mA)
      - 2.11
-     - 2.14
+     - 2.13
      - 1.93
    * - g1 (mS)
      - 1.15
@@ -720,20 +721,20 @@ and its steps step1 to step3 are fitted from the gate's attenuation at
      - ss_cold model / transistors
      - ff_hot model / transistors
    * - gain at 1.4 GHz
-     - +4.28 / +3.95 dB
-     - +4.85 / +4.48 dB
-     - +3.45 / +3.18 dB
+     - +4.27 / +3.95 dB
+     - +4.84 / +4.47 dB
+     - +3.44 / +3.17 dB
    * - gain at 1.4 GHz in code 3
-     - -4.75 / -5.05 dB
-     - -4.41 / -4.75 dB
-     - -5.33 / -5.58 dB
+     - -4.74 / -5.05 dB
+     - -4.47 / -4.82 dB
+     - -5.26 / -5.52 dB
    * - IIP3, -15 dBm tones
-     - +8.91 / +9.20 dBm
-     - +8.21 / +8.48 dBm
-     - +8.80 / +9.11 dBm
+     - +8.92 / +9.20 dBm
+     - +8.22 / +8.50 dBm
+     - +8.81 / +9.12 dBm
    * - IIP3, -10 dBm tones
-     - +8.28 / +8.41 dBm
-     - +7.81 / +7.86 dBm
+     - +8.29 / +8.42 dBm
+     - +7.82 / +7.88 dBm
      - +7.89 / +7.94 dBm
    * - gain at IF 50 MHz against 100 MHz
      - +0.25 / +0.25 dB
@@ -748,7 +749,12 @@ The sweeps of ``make sweeps`` (model/sweep.py) run the fitted model at each
 corner and are recorded in model/iip3_vs_level.csv,
 model/iip3_vs_level_code3.csv (code 3, tones 9 dB higher), model/if_band.csv
 and model/rf_band.csv, with any point that failed (none in this release).
-Section 9 draws them. The model's IIP3 keeps the 3:1 slope of its third-order
+Section 10 draws the first three. In code 3 the model's IIP3 with tones at
+-6 dBm is +17.96 dBm at tt against the transistors' +19.48 dBm (bench
+ip3codes), so the code-3 record lies about 1.5 dB below the transistors;
+the model is compared with them in code 3 only on its gain (row
+model_gain_code3), and the cause of the difference was not analysed. The
+model's IIP3 keeps the 3:1 slope of its third-order
 products up to about -20 dBm and falls by 1.6 dB at tt from there to -5 dBm.
 Across RF the model's gain falls by 0.7 dB from 1.0 to 1.8 GHz at tt where
 the transistors' falls by 1.0 dB (bench band), because its RF pole is fitted
@@ -800,7 +806,7 @@ caption of each names its source.
 ==========
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
-generators and measures 164.0 um by 234.9 um (38,618 um2). The gm pair and
+generators and measures 164.0 um by 234.5 um (38,563 um2). The gm pair and
 the quad each have a dummy at both ends of their rows. The attenuator bank
 sits above the core's rows: a row for each leg with its switch and holds on
 the axis and its stacked MIMs outwards, the P half mirrored into the N
@@ -825,11 +831,11 @@ The noise figure of codes 1 to 3 is given only as an upper bound by hand
 estimate from .noise with the quad frozen in the POS state through the test
 pins, plus 3.92 dB for the folding of white noise by a square-wave LO,
 because ngspice has no periodic noise analysis. The IIP3 stretch goal of
-+10 dBm is missed at every corner (+8.48 dBm at ss_cold). The gain at IF
++10 dBm is missed at every corner (+8.50 dBm at ss_cold). The gain at IF
 200 MHz is 1.23 dB below the gain at 100 MHz at ss_cold, against the
-project's aim of 1 dB. The open attenuator bank costs code 0 0.11 to 0.27 dB
+project's aim of 1 dB. The open attenuator bank costs code 0 0.12 to 0.28 dB
 over the RF band at tt and takes the test-mode difference at ss, 85 C and
-1.71 V to +1.38 dB, within the 1.5 dB limit. The extraction of the core holds capacitance only,
+1.71 V to +1.39 dB, within the 1.5 dB limit. The extraction of the core holds capacitance only,
 so the drop along the tail strap is not simulated. The behavioural model
 follows the transistors at the figures of section 9 only, and holds no
 offset, feedthrough or noise.

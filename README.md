@@ -65,14 +65,14 @@ the schematic" because four of the five blocks are not drawn.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.20 dBm | +8.48 dBm (ss_cold) | extracted core | met |
-| gain | band.gain_1g4_db | >= 0 dB | +3.95 dB | +3.18 dB (ff_hot) | extracted core | met |
-| flatness | band.droop_db | -3 to +3 dB | -1.01 dB | -1.16 dB (ss_cold) | extracted core | met |
-| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -44.9 dBc | -41.3 dBc (ff_hot, sample 3) | extracted core, mismatch | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.20 dBm | +8.50 dBm (ss_cold) | extracted core | met |
+| gain | band.gain_1g4_db | >= 0 dB | +3.95 dB | +3.17 dB (ff_hot) | extracted core | met |
+| flatness | band.droop_db | -3 to +3 dB | -1.02 dB | -1.17 dB (ss_cold) | extracted core | met |
+| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -44.6 dBc | -41.0 dBc (ff_hot, sample 3) | extracted core, mismatch | met |
 | test_gain | test.delta_db | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | extracted core | met |
 | power | power.power_mw | <= 44 mW | 42.6 mW | tt only | extracted core | met |
 | main_typical | main.gain_db | >= 0 dB | +3.95 dB | tt only | extracted core | met |
-| main_corners | main.gain_db | >= 0 dB | +3.95 dB | +3.18 dB (ff_hot) | extracted core | met |
+| main_corners | main.gain_db | >= 0 dB | +3.95 dB | +3.17 dB (ff_hot) | extracted core | met |
 | startup | startup.settle_us | <= 5 us | 0.41 us | 0.69 us (ss_cold) | schematic (bias_ref alone) | met |
 | lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
 | model_gain | model.gain_error_db | -1 to +1 dB | +0.33 dB | +0.37 dB (ss_cold) | model against extracted core | met |
@@ -85,7 +85,7 @@ the schematic" because four of the five blocks are not drawn.
 | hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed logic block, OpenROAD | met |
 | setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed logic block, OpenROAD | met |
 | hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed logic block, OpenROAD | met |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.20 dBm | +8.48 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.20 dBm | +8.50 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
 | nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
 
 The drawn core has a configuration of its own, `signoff run
@@ -95,7 +95,7 @@ the reference and loaded by the IF buffer.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.17 dBm | +9.83 dBm | +9.34 dBm | met |
+| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.18 dBm | +9.84 dBm | +9.34 dBm | met |
 | drc | KLayout deck and Magic's full rules | 0 errors | 0 | | | met |
 | lvs | netgen against cells/mixer_core.spice | match | match | | | met |
 
@@ -108,13 +108,13 @@ section 5). They come from the same run, on the extracted core.
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
 | rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.92 dB | +3.13 dB (ff_hot, 1.05 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.11 dBm | +8.30 dBm (ss_cold, 1.15 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.11 dBm | +8.31 dBm (ss_cold, 1.15 V) | met |
 | headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 112 mV | 98 mV (ff_hot, 1.05 V) | met |
 | headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 110 mV (1.05 V) | 93 mV (ss_cold, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -41.4 dBc | -37.9 dBc (ff_hot, +1 mV, sample 3) | met |
-| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.89 mV | 0.89 mV (ss_cold) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -41.2 dBc | -37.7 dBc (ff_hot, +1 mV, sample 3) | met |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.84 mV | 0.84 mV (ss_cold) | met |
 | headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 71 mV (RF CM 1.15 V) | met |
-| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.38 dB | met |
+| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.39 dB | met |
 | decoder_bench | seq.decoder_failures | 0 | 0 | no corners | met |
 | decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | met |
 
@@ -125,10 +125,10 @@ Its project rows are below, from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.30 dB | +0.34 dB (ss_cold) | met |
-| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.91 dBm | +8.21 dBm (ss_cold) | met |
+| model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.31 dB | +0.36 dB (ss_cold) | met |
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.92 dBm | +8.22 dBm (ss_cold) | met |
 | model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.28 dB | -0.31 dB (ff_hot) | met |
-| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.13 dB | -0.13 dB (tt) | met |
+| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.14 dB | -0.14 dB (tt) | met |
 | model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.00 dB (ff_hot) | met |
 | model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold) | met |
 
@@ -145,12 +145,12 @@ Other figures printed by the same run, on the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 at the core load nodes (ip3 bench) | +10.12 dBm | +9.61 dBm | +9.76 dBm |
-| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.57, +11.63 dBm | +11.03, +10.93 dBm | +12.15, +12.31 dBm |
+| IIP3 at the core load nodes (ip3 bench) | +10.13 dBm | +9.62 dBm | +9.77 dBm |
+| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.58, +11.64 dBm | +11.04, +10.94 dBm | +12.17, +12.33 dBm |
 | minimum current of a quad pair in the two-tone run | 0.13 mA | 0.22 mA | 0.09 mA |
 | worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 162 mV | 221 mV | 97 mV |
 | test-mode gain, conversion gain at 1.0 GHz | +5.31, +4.41 dB | +6.05, +5.00 dB | +4.37, +3.58 dB |
-| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.20, +3.95, +2.97 dB | +4.77, +4.48, +3.25 dB | +3.39, +3.18, +2.40 dB |
+| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.20, +3.95, +2.96 dB | +4.76, +4.47, +3.24 dB | +3.38, +3.17, +2.39 dB |
 
 The gain at IF 200 MHz stays within the project's aim of 1 dB of the 100 MHz
 gain at tt (-0.99 dB) and ff_hot (-0.78 dB) but not at ss_cold (-1.23 dB),
@@ -209,7 +209,7 @@ GAIN[1:0] lowers the conversion gain by 3 dB for each step of the code. The
 gain decoder closes three shunt legs between the gm pair's gates as a
 thermometer, and test mode always runs in code 0, whatever GAIN holds. A
 code change takes effect during conversion without a step at the IF: the
-IF settles within 0.01 dB of its final amplitude 100 ns after a change from
+IF settles within 0.02 dB of its final amplitude 100 ns after a change from
 code 0 to 3 or from 3 to 0. A tuner raises its RF level as it lowers the
 gain, so the figures of code k are taken with the tones raised by 3k dB.
 
@@ -227,27 +227,27 @@ impedance is differential at 1.4 GHz, from the model bench's fitting runs
 
 | Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
 |---|---|---|---|---|---|---|
-| 0 | 0 dB | +3.95 dB (+3.18 dB, ff_hot) | +9.20 dBm (+8.48 dBm, ss_cold) | +5 dBm | 15.5 dB (15.6 dB, ss_cold) | 246 - j351 ohm |
-| 1 | -3.02 dB (-3.10 to -2.92 dB) | +0.93 dB (+0.25 dB, ff_hot) | +16.86 dBm (+15.27 dBm, ss_cold) | +8 dBm | at most 18.5 dB (18.7 dB, ss_cold) | 290 - j131 ohm |
-| 2 | -6.01 dB (-6.16 to -5.82 dB) | -2.05 dB (-2.64 dB, ff_hot) | +19.77 dBm (+17.88 dBm, ss_cold) | +11 dBm | at most 21.5 dB (21.8 dB, ss_cold) | 241 - j55 ohm |
-| 3 | -9.02 dB (-9.24 to -8.77 dB) | -5.07 dB (-5.59 dB, ff_hot) | +19.18 dBm (+18.18 dBm, ss_cold) | +14 dBm | at most 24.5 dB (24.9 dB, ss_cold) | 209 - j28 ohm |
+| 0 | 0 dB | +3.95 dB (+3.17 dB, ff_hot) | +9.20 dBm (+8.50 dBm, ss_cold) | +5 dBm | 15.5 dB (15.6 dB, ss_cold) | 245 - j349 ohm |
+| 1 | -3.05 dB (-3.17 to -2.92 dB) | +0.89 dB (+0.25 dB, ff_hot) | +16.76 dBm (+15.17 dBm, ff_hot) | +8 dBm | at most 18.5 dB (18.8 dB, ss_cold) | 288 - j129 ohm |
+| 2 | -6.01 dB (-6.22 to -5.78 dB) | -2.06 dB (-2.61 dB, ff_hot) | +20.51 dBm (+18.21 dBm, ss_cold) | +11 dBm | at most 21.5 dB (21.8 dB, ss_cold) | 241 - j55 ohm |
+| 3 | -9.01 dB (-9.31 to -8.71 dB) | -5.07 dB (-5.53 dB, ff_hot) | +19.48 dBm (+18.36 dBm, ss_cold) | +14 dBm | at most 24.5 dB (24.9 dB, ss_cold) | 209 - j28 ohm |
 
 The other gain-control rows of the same run are below.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -3.02, -6.01, -9.02 dB | -9.24 dB (ss_cold, code 3, 1.15 V) | met |
-| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +10.18 dBm (code 3) | +9.18 dBm (ss_cold, code 3) | met |
-| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.96 dB (code 1) | -1.07 dB (ff_hot, code 3) | met |
-| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples a corner | <= -30 dBc | -44.1 dBc (sample 3) | -44.1 dBc (tt, sample 3) | met |
-| settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.002, -0.000 dB | -0.006 dB (ss_cold, 0 to 3) | met |
-| bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 83.0 deg | 80.5 deg (ss_cold) | met |
+| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -3.05, -6.01, -9.01 dB | -9.31 dB (ss_cold, code 3, 1.15 V) | met |
+| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +10.48 dBm (code 3) | +9.36 dBm (ss_cold, code 3) | met |
+| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.97 dB (code 1) | -1.06 dB (ff_hot, code 3) | met |
+| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples a corner | <= -30 dBc | -44.2 dBc (sample 3) | -44.2 dBc (tt, sample 3) | met |
+| settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.010, -0.000 dB | -0.015 dB (ss_cold, 0 to 3) | met |
+| bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 77.1 deg | 73.3 deg (ss_cold) | met |
 | test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | met |
 
 ![Gain and IIP3 against the GAIN code](doc/img/gain_iip3_vs_code.png)
 
-The open bank costs code 0 0.11, 0.18 and 0.27 dB at 1.0, 1.4 and 1.8 GHz at
-tt, and the test-mode difference at ss, 85 C and 1.71 V reads +1.38 dB with
+The open bank costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and the test-mode difference at ss, 85 C and 1.71 V reads +1.39 dB with
 it against +1.24 dB without it (design notes, section 7.3).
 
 ## 5. Open items
@@ -268,15 +268,15 @@ and the item stays in signoff/pending.
 The stretch row iip3_stretch (+10 dBm) is missed at every corner and gates
 nothing. The core and the IF buffer are now biased from a
 threshold-referenced loop whose current holds within 5% of tt over the
-corners, which raised the worst IIP3 from +6.98 to +8.64 dBm (+8.48 dBm
+corners, which raised the worst IIP3 from +6.98 to +8.64 dBm (+8.50 dBm
 with the bank and Rg of 75 ohm), and the
 analysis and three attempts (design notes, section 4.6) show that the rest
 lies past the power limit at tt. Two aims of the project, which are not
 limits of the specification, are missed and stay listed with three recorded
 attempts each (design notes, sections 4.4 and 4.5): the gain at IF 200 MHz
 at ss_cold (1.23 dB below 100 MHz against an aim of 1 dB) and the test-mode
-difference at the slow hot crossing (+1.38 dB against an aim of 1.2 dB,
-within the 1.5 dB limit, of which the open bank takes 0.14 dB).
+difference at the slow hot crossing (+1.39 dB against an aim of 1.2 dB,
+within the 1.5 dB limit, of which the open bank takes 0.15 dB).
 
 The behavioural model follows the transistors within the rows of section 2
 at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
@@ -293,7 +293,7 @@ n-well, substrate taps between the rows, and above them the attenuator
 bank: a row for each leg with its switch and holds on the axis and its
 stacked MIMs outwards, the P half mirrored into the N half. The P and N nets
 are mirrored in their vertical trunks but not in the order of the metal2
-bands within each row. The drawn core is 164.0 um by 234.9 um (38,618 um2 as
+bands within each row. The drawn core is 164.0 um by 234.5 um (38,563 um2 as
 signoff measures it), and Magic extracts 2,966 fF of wiring capacitance,
 which includes the metal4 straps over the MIMs' bottom plates. The extraction holds no wire
 resistance, so the drop along the tail strap is not simulated. The picture
