@@ -398,9 +398,10 @@ at tt, and the command's own work around ngspice.
 | flow | stock OpenROAD flow of the logic block, NUM_CORES = 2 | 1 | 86.8 s |
 | model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 89.6 s |
 
-`make sweeps` runs 273 points of the fitted model over the three corners
-(python3 model/sweep.py build/model): 202 s of wall time and 202 s of CPU
-(169 s user, 34 s system), after `make model`.
+`make sweeps` runs 351 points of the fitted model over the three corners
+(python3 model/sweep.py build/model), after `make model`. Its time was
+measured before the 78 points of the code-3 record were added: 202 s of wall
+time and 202 s of CPU (169 s user, 34 s system) for 273 points.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. In the last clean-clone run of `.ci/run`, `signoff run
