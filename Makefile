@@ -26,12 +26,9 @@ main: rtl
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# The co-simulated logic of the whole-circuit benches runs from these images.
-rtl: $(BUILD)/rtl/test_seq.vvp $(BUILD)/rtl/mixer_logic.vvp
-
-$(BUILD)/rtl/test_seq.vvp: $(RTL)
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $(RTL)
+# The co-simulated logic block of the whole-circuit benches runs from this
+# image.
+rtl: $(BUILD)/rtl/mixer_logic.vvp
 
 $(BUILD)/rtl/mixer_logic.vvp: $(LOGIC)
 	mkdir -p $(dir $@)

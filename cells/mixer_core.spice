@@ -95,7 +95,7 @@ XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ leg A, 2.5 pF a s
 XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8 $ MIM2 on XCA1
 XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
 XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8
-XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=5.23 L=0.15 nf=2 ad=0.7584 as=1.5167 pd=6.1  ps=12.2  $ leg A, 281 ohm
+XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=5.23 L=0.15 nf=2 ad=0.7584 as=1.5167 pd=6.1  ps=12.2  $ leg A, about 310 ohm at VON
 XRHA1 sa_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHA2 sa_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
@@ -103,7 +103,7 @@ XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ leg B, 3.4 pF a s
 XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9 $ MIM2 on XCB1
 XCB3  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 XCB4  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9
-XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=7.14 L=0.15 nf=3 ad=1.3804 as=1.0353 pd=9.72 ps=7.29 $ leg B, 205 ohm
+XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=7.14 L=0.15 nf=3 ad=1.3804 as=1.0353 pd=9.72 ps=7.29 $ leg B, about 226 ohm
 XRHB1 sb_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHB2 sb_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
@@ -115,7 +115,7 @@ XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
 XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
 XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
-XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=10.15 L=0.15 nf=4 ad=1.4718 as=2.2077 pd=11.25 ps=16.28 $ leg C, 144 ohm
+XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=10.15 L=0.15 nf=4 ad=1.4718 as=2.2077 pd=11.25 ps=16.28 $ leg C, about 159 ohm
 XRHC1 sc_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHC2 sc_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 

@@ -25,10 +25,23 @@ def test_other_codes_fail(text):
 
 def test_logic_include_names_the_project_root(tmp_path):
     swaps = ngspice_log.logic_include(tmp_path)
-    assert swaps == {ngspice_log.LOGIC_INCLUDE: f'.include "{tmp_path / "logic_static.spice"}"'}
-    text = (tmp_path / "logic_static.spice").read_text()
+    assert swaps == {".include logic_block.spice": f'.include "{tmp_path / "logic_block.spice"}"'}
+    text = (tmp_path / "logic_block.spice").read_text()
     assert "$ROOT" not in text
     assert f'"{ngspice_log.ROOT}/build/rtl/mixer_logic.vvp"' in text
+
+
+def test_static_include_points_at_the_block_copy(tmp_path):
+    swaps = ngspice_log.logic_include(tmp_path, "logic_static.spice")
+    assert swaps == {".include logic_static.spice": f'.include "{tmp_path / "logic_static.spice"}"'}
+    text = (tmp_path / "logic_static.spice").read_text()
+    assert f'.include "{tmp_path / "logic_block.spice"}"' in text
+    assert ".include logic_block.spice" not in text
+
+
+def test_unknown_include_fails(tmp_path):
+    with pytest.raises(ngspice_log.BenchError, match="not an include"):
+        ngspice_log.logic_include(tmp_path, "fixture.spice")
 
 
 def test_band_deck_takes_code_and_band_end():

@@ -18,7 +18,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     code = gain_code(os.environ.get("SIGNOFF_CODE", "0"))
-    swaps = logic_include(folder)
+    swaps = logic_include(folder, "logic_static.spice")
 
     gains = {}
     for name, (rf_hz, lo_hz) in BAND_ENDS.items():

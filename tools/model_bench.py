@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import model_fit
-from ngspice_log import BenchError, deck_text, figures, run_deck
+from ngspice_log import BenchError, deck_text, figures, logic_include, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -26,10 +26,6 @@ GM3_RANGE   = (1e-5, 1.0)
 GM3_STEPS   = 12
 ILIM_RANGE  = (0.2e-3, 100e-3)
 ILIM_STEPS  = 12
-
-# codes.sp names the logic block's image from the project's root, which
-# signoff writes in only for its own decks
-COSIM_LINE  = '.model logic     d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mixer_logic.vvp"]'
 
 # Fitted parameters as printed: name, unit suffix, scale from SI
 PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("step1", "", 1), ("step2", "", 1), ("step3", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
@@ -191,7 +187,7 @@ def main():
     # code 3, the transistors through the logic block and the model by its card
     code3 = corner.transistors("ref_code3", "codes.sp", ["gain_from_db", "gain_to_db"],
                                tones={"code_to": 3},
-                               swaps={COSIM_LINE: COSIM_LINE.replace("$ROOT", str(ROOT))})
+                               swaps=logic_include(corner.folder))
     write_card(corner, dict(parameters, code=3))
     tones = {"frf1": 1.40e9, "arf1": 0.0803, "frf2": 1.42e9, "arf2": 0}
     model_code3 = corner.model("model_conv_code3", "model_conv.sp", ["gain_db"], tones=tones,

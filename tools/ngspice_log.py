@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LOGIC_INCLUDE = ".include logic_static.spice"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"^\s*(?:error\b|fatal\b)|\bfailed!|Transient op|simulation\(s\) aborted|Timestep too small",
@@ -99,13 +98,20 @@ def deck_text(name, lines_before, tones=None, lets=None, swaps=None):
     return "\n".join(text) + "\n"
 
 
-def logic_include(folder):
-    """A copy of the logic block's include in folder, with the project's root
-    written in, which signoff does only for its own decks. Swap it in for
-    LOGIC_INCLUDE."""
-    path = Path(folder) / "logic_static.spice"
-    path.write_text((BENCHES / "logic_static.spice").read_text().replace("$ROOT", str(ROOT)))
-    return {LOGIC_INCLUDE: f'.include "{path}"'}
+def logic_include(folder, include="logic_block.spice"):
+    """The swap that points a deck's include of the logic block (or of
+    logic_static.spice, which includes it) at a copy in folder, with the
+    project's root written in, which signoff does only for its own decks."""
+    block = Path(folder) / "logic_block.spice"
+    block.write_text((BENCHES / "logic_block.spice").read_text().replace("$ROOT", str(ROOT)))
+    if include == "logic_block.spice":
+        return {".include logic_block.spice": f'.include "{block}"'}
+    if include != "logic_static.spice":
+        raise BenchError(f"{include} is not an include of the logic block")
+    static = Path(folder) / "logic_static.spice"
+    static.write_text((BENCHES / "logic_static.spice").read_text()
+                      .replace(".include logic_block.spice", f'.include "{block}"'))
+    return {".include logic_static.spice": f'.include "{static}"'}
 
 
 def run_deck(folder, deck_name, text):

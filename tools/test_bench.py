@@ -2,26 +2,22 @@
 # ==============================================================================
 # test_bench.py : test-mode gain against conversion gain at 1.0 GHz
 # ==============================================================================
-# The sequencer's co-simulation does not survive a second transient in one
+# The logic block's co-simulation does not survive a second transient in one
 # ngspice run, so the test-mode transient (0.5 ns steps) and the RF transient
 # (5 ps steps) are two runs, and this script joins their figures.
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, deck_text, figures, gain_code, run_deck
-
-ROOT = Path(__file__).resolve().parent.parent
-LOGIC = [ROOT / "rtl" / name for name in ("test_seq.sv", "gain_decoder.sv", "mixer_logic.sv")]
+from ngspice_log import BenchError, deck_text, figures, gain_code, logic_include, run_deck
 
 
 def delta_db(test_gain_db, conversion_db):
     return test_gain_db - conversion_db
 
 
-def simulate(name, folder, header, netlist, wanted, tones=None):
-    text = deck_text(name, [f'.include "{header}"', f'.include "{netlist}"'], tones=tones)
+def simulate(name, folder, header, netlist, wanted, tones=None, swaps=None):
+    text = deck_text(name, [f'.include "{header}"', f'.include "{netlist}"'], tones=tones, swaps=swaps)
     return figures(run_deck(folder, name, text), wanted)
 
 
@@ -32,12 +28,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     code = gain_code(os.environ.get("SIGNOFF_GAIN_CODE", "0"))
-    subprocess.run(["iverilog", "-g2012", "-s", "mixer_logic", "-o", str(folder / "mixer_logic.vvp")]
-                   + [str(path) for path in LOGIC], check=True)
 
     mode = simulate("test_mode.sp", folder, header, netlist,
                     ["gain_db", "state_min_ns", "state_max_ns", "state_errors", "input_step_mv", "legs_on_v"],
-                    tones={"gain_code": code})
+                    tones={"gain_code": code}, swaps=logic_include(folder))
     if mode["state_errors"] != 0:
         raise BenchError(f"{mode['state_errors']:.0f} test-mode states do not last four TEST_CLK periods "
                          f"({mode['state_min_ns']:.1f} to {mode['state_max_ns']:.1f} ns)")
@@ -56,6 +50,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.CalledProcessError) as error:
+    except (BenchError, OSError, KeyError) as error:
         print(f"test bench failed: {error}", file=sys.stderr)
         sys.exit(1)
