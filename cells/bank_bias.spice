@@ -29,7 +29,7 @@ XRD2  rhalf VSS    VSS        sky130_fd_pr__res_high_po   w=0.35 l=50           
 * ------------------------------------------------------------------------------
 * Amplifier, two stages
 * ------------------------------------------------------------------------------
-* The inputs sit near 50 mV, so the pair is PMOS. A rise at rsw (too much
+* The inputs sit near 65 mV, so the pair is PMOS. A rise at rsw (too much
 * on-resistance) raises VON.
 XMA1 adiode rhalf  tail   VDD sky130_fd_pr__pfet_01v8     W=10   L=1   nf=2 ad=2.9   as=2.9   pd=21.16 ps=21.16 $ inverting input
 XMA2 aout   rsw    tail   VDD sky130_fd_pr__pfet_01v8     W=10   L=1   nf=2 ad=2.9   as=2.9   pd=21.16 ps=21.16 $ non-inverting input
@@ -42,7 +42,7 @@ XCC  VON    comp               sky130_fd_pr__cap_mim_m3_1  w=16   l=16          
 XRC  comp   aout   VSS        sky130_fd_pr__res_high_po   w=0.69 l=4                                                 $ about 3 kohm, zero near 1/gm of XMA5
 
 * VON supplies the drivers, and its charge covers their switching
-XCON VON    VSS                sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                                $ 4 pF, 10 mV step when leg C closes
+XCON VON    VSS                sky130_fd_pr__cap_mim_m3_1  w=45   l=45                                                $ 4 pF against the charge that the switch gates draw
 
 * ------------------------------------------------------------------------------
 * Switch drivers
