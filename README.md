@@ -405,9 +405,9 @@ time and 202 s of CPU (169 s user, 34 s system) for 273 points.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
 the core extracted. In the last clean-clone run of `.ci/run`, `signoff run
-signoff/mixer.toml` spent 522 s on its rows and 297 s on its five faults,
-and `signoff run signoff/mixer_core.toml` about 45 s. The whole of `.ci/run`
-on a clean clone with an empty HOME took 857 s of wall time and 75.1 CPU
-minutes (72.8 user, 2.3 system, /usr/bin/time) on this 8-core machine,
+signoff/mixer.toml` spent 518 s on its rows and 281 s on its five faults,
+and `signoff run signoff/mixer_core.toml` about 47 s. The whole of `.ci/run`
+on a clean clone with an empty HOME took 840 s of wall time and 74.8 CPU
+minutes (72.6 user, 2.3 system, /usr/bin/time) on this 8-core machine,
 within the project's limit of 20 minutes on 8 cores and the specification's
 aim of 30 minutes; on 2 cores the same work would come to about 38 minutes.
