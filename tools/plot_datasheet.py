@@ -226,30 +226,53 @@ def codes_values(row, codes_row, key):
     return result
 
 
+def noise_by_code():
+    """Row nf_codes by corner, in codes 0 to 3."""
+    path = RUN / "values.csv"
+    coded = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] == "nf_codes":
+                fields = dict(item.split("=") for item in entry["where"].split()[1:])
+                coded[(entry["where"].split()[0], int(float(fields["code"])))] = float(entry["value"])
+    result = {}
+    for corner in CORNERS:
+        missing = [code for code in range(4) if (corner, code) not in coded]
+        if missing:
+            raise BenchError(f"values.csv holds no nf_codes at {corner} in code {missing[0]}")
+        result[corner] = [coded[(corner, code)] for code in range(4)]
+    return result
+
+
 def gain_and_iip3_against_code():
     gain0 = row_values("gain")
     steps = codes_values("gain", ("step_code1", "step_code2", "step_code3"), "code_to")
     iip3 = codes_values("iip3", ("iip3_codes",), "code")
+    noise = noise_by_code()
     codes = np.arange(4)
-    figure, (gain_axes, iip3_axes) = plt.subplots(1, 2, figsize=(8, 3.6))
+    figure, (gain_axes, iip3_axes, noise_axes) = plt.subplots(1, 3, figsize=(11, 3.6))
     for corner in CORNERS:
         base = float(np.mean(gain0[corner]))
         gains = [base] + [base + step for step in steps[corner][1:]]
         gain_axes.plot(codes, gains, "o-", color=COLOURS[corner], label=corner)
         intercepts = [iip3[corner][0]] + [value + 3 * code for code, value in zip((1, 2, 3), iip3[corner][1:])]
         iip3_axes.plot(codes, intercepts, "o-", color=COLOURS[corner], label=corner)
+        noise_axes.plot(codes, noise[corner], "o-", color=COLOURS[corner], label=corner)
     iip3_axes.plot(codes, 5 + 3 * codes, color="black", linewidth=0.8, label="limit, +5 + 3k dBm")
     gain_axes.set_xlabel("GAIN code k")
     gain_axes.set_ylabel("conversion gain at 1.4 GHz (dB)")
     iip3_axes.set_xlabel("GAIN code k, tones at -15 + 3k dBm")
     iip3_axes.set_ylabel("input IP3 (dBm)")
-    for axes in (gain_axes, iip3_axes):
+    noise_axes.set_xlabel("GAIN code k")
+    noise_axes.set_ylabel("SSB noise figure, estimate (dB)")
+    for axes in (gain_axes, iip3_axes, noise_axes):
         axes.set_xticks(codes)
         axes.legend(fontsize=6.5)
         axes.grid(alpha=0.3)
     finish(figure, "gain_iip3_vs_code.png",
-           f"rows gain, step_code1 to 3 (mean of RF CM 1.05 and 1.15 V), iip3 and iip3_codes, {RUN_NAME}, "
-           "extracted core, GAIN through the logic block in d_cosim")
+           f"rows gain, step_code1 to 3 (mean of RF CM 1.05 and 1.15 V), iip3, iip3_codes and nf_codes, "
+           f"{RUN_NAME}, extracted core, GAIN through the logic block in d_cosim (noise: leg enables tied, "
+           ".noise with the quad frozen)")
 
 
 def main():
