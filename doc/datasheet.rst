@@ -469,10 +469,15 @@ are taken with the tones raised by 3k dB. The table gives them at tt and at
 the worst of ss_cold and ff_hot, with GAIN driven through the logic block's
 RTL in d_cosim (extracted). The gain of codes 1 to 3 is the gain of code 0
 plus the step of rows step_code1 to step_code3 (bench codes, the mean of
-the two ends of the RF common-mode window). The noise figure of code 0 is
-the estimate of row nf_ssb; for codes 1 to 3 it is an upper bound by hand,
-that estimate plus the step, because bench noise reads the gate network at
-the IF, where the AC-coupled legs hardly act. The input impedance is
+the two ends of the RF common-mode window). The noise figure is the
+estimate of row nf_codes in the clean-clone run of ``.ci/run`` that added it
+(bench noise, extracted core, quad frozen, leg enables tied as the decoder
+sets them), which reads the gate network at
+1.4 GHz and the rest of the chain at the IF; row nf_ssb reads code 0 wholly
+at 100 MHz and gives 1.1 dB less (section 12). The noise figure is referred
+to a 100 ohm source, whose divider with the falling input impedance takes
+2.1 dB more in code 3 than in code 0 (by hand, from the input impedances
+in the table), so it rises by more than the step. The input impedance is
 differential at 1.4 GHz, from the model bench's fitting runs
 (benches/model_att.sp, extracted, LO held); at DC it is 1.75 kohm in every
 code.
@@ -491,25 +496,25 @@ code.
      - 0 dB
      - +3.95 dB (+3.17 dB, ff_hot)
      - +9.20 dBm (+8.50 dBm, ss_cold); +5 dBm
-     - 15.5 dB (15.6 dB, ss_cold)
+     - 16.6 dB (16.8 dB, ss_cold)
      - 245 - j349 ohm
    * - 1
      - -3.05 dB (-3.17 to -2.92 dB)
      - +0.89 dB (+0.25 dB, ff_hot)
      - +16.76 dBm (+15.17 dBm, ff_hot); +8 dBm
-     - at most 18.5 dB (18.8 dB, ss_cold)
+     - 20.4 dB (20.6 dB, ss_cold)
      - 288 - j129 ohm
    * - 2
      - -6.01 dB (-6.22 to -5.78 dB)
      - -2.06 dB (-2.61 dB, ff_hot)
      - +20.51 dBm (+18.21 dBm, ss_cold); +11 dBm
-     - at most 21.5 dB (21.8 dB, ss_cold)
+     - 23.9 dB (24.1 dB, ss_cold)
      - 241 - j55 ohm
    * - 3
      - -9.01 dB (-9.31 to -8.71 dB)
      - -5.07 dB (-5.53 dB, ff_hot)
      - +19.48 dBm (+18.36 dBm, ss_cold); +14 dBm
-     - at most 24.5 dB (24.9 dB, ss_cold)
+     - 27.2 dB (27.5 dB, ss_cold)
      - 209 - j28 ohm
 
 The gain at 1.8 GHz against 1.0 GHz is -0.97, -0.94 and -0.93 dB in codes 1
@@ -797,10 +802,11 @@ caption of each names its source.
 
 .. figure:: img/gain_iip3_vs_code.png
 
-   Conversion gain at 1.4 GHz and IIP3 against the GAIN code at the three
-   corners, with the IIP3 limit of +5 + 3k dBm (rows gain, step_code1 to
-   step_code3, iip3 and iip3_codes, extracted, GAIN through the logic block
-   in d_cosim).
+   Conversion gain at 1.4 GHz, IIP3 and the SSB noise figure estimate
+   against the GAIN code at the three corners, with the IIP3 limit of
+   +5 + 3k dBm (rows gain, step_code1 to step_code3, iip3 and iip3_codes,
+   extracted, GAIN through the logic block in d_cosim; row nf_codes,
+   extracted, .noise with the quad frozen and the leg enables tied).
 
 11. Layout
 ==========
@@ -826,11 +832,12 @@ and positive slack at the slow and fast Liberty corners with a 5% derate
 12. Limitations
 ===============
 
-The noise figure of codes 1 to 3 is given only as an upper bound by hand
-(section 7). The noise figure is an
-estimate from .noise with the quad frozen in the POS state through the test
-pins, plus 3.92 dB for the folding of white noise by a square-wave LO,
-because ngspice has no periodic noise analysis. The IIP3 stretch goal of
+The noise figure is an estimate from .noise with the quad frozen in the POS
+state through the test pins, plus 3.92 dB for the folding of white noise by
+a square-wave LO, because ngspice has no periodic noise analysis. The
+estimate of each code (row nf_codes) reads the gate network at 1.4 GHz and
+takes the rest of the chain as one noise voltage at the gates, read at
+100 MHz (design notes, section 7.8). The IIP3 stretch goal of
 +10 dBm is missed at every corner (+8.50 dBm at ss_cold). The gain at IF
 200 MHz is 1.23 dB below the gain at 100 MHz at ss_cold, against the
 project's aim of 1 dB. The open attenuator bank costs code 0 0.12 to 0.28 dB

@@ -1649,3 +1649,76 @@ decoder sets them. In the code benches, linearize starts a new plot, so
 figures measured before it were not found by the print after it; they are
 printed first. The holds and the replica's divider are res_high_po, because
 res_xhigh_po loses its temperature coefficient in ngspice.
+
+7.8 Noise estimate of the codes
+-------------------------------
+
+Bench noise read the chain with the quad frozen at 100 MHz, where the legs'
+MIMs (2.5 to 4.8 pF a side) are 330 to 640 ohm, against 24 to 45 ohm at
+1.4 GHz. Read there, code 3 came out at 17.9 dB, only 2.4 dB above code 0,
+though its gain is 9 dB lower. The datasheet gave codes 1 to 3 an upper
+bound by hand instead, code 0's estimate plus the step (18.5, 21.5 and
+24.5 dB at tt).
+
+The bench now reads the gate network at the RF. Two more .noise runs take
+the differential gate node as their output, at 100 MHz and at 1.4 GHz, and
+give the gate network's own noise factor and the source's noise at the
+gates. The rest of the chain, from the gm pair to the IF pins, is held as
+one noise voltage at the gates, found where the runs overlap: the chain's
+noise factor at the IF less the gate network's, times the source's noise at
+the gates at 100 MHz. At 1.4 GHz the estimate is the gate network's factor
+plus that voltage over the source's noise at the gates, and the 3.92 dB of
+folding is added as before (row nf_codes, figure noise.nf_ssb_rf_db). The
+voltage came out at 3.73 nV/rtHz in all four codes, as it must when the
+legs reach only the gates. The method takes the gm stage's transfer from
+the gates as equal at 100 MHz and 1.4 GHz; the quad's source pole, near
+10 GHz in the gain budget, would part them by under 0.1 dB. The gm pair's
+noise that reaches the gates through its gate capacitance is counted in
+both parts. tests/test_noise_bench.py runs the bench's own analysis on a
+network with a closed form (tests/cases/noise_toy.sp), whose leg acts at
+1.4 GHz and not at 100 MHz, and matches it within 0.01 dB.
+
+The figures at tt, from ``signoff sim signoff/mixer.toml noise --corner tt
+--at code=0,1,2,3`` on the extracted core, are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Chain read at 100 MHz
+     - Gate network at 1.4 GHz
+     - Estimate, gates read at 1.4 GHz
+     - Estimate less 3k dB
+   * - 0
+     - 15.48 dB
+     - 4.97 dB
+     - 16.56 dB
+     - 16.56 dB
+   * - 1
+     - 15.89 dB
+     - 6.87 dB
+     - 20.40 dB
+     - 17.40 dB
+   * - 2
+     - 16.65 dB
+     - 8.59 dB
+     - 23.86 dB
+     - 17.86 dB
+   * - 3
+     - 17.91 dB
+     - 10.24 dB
+     - 27.21 dB
+     - 18.21 dB
+
+The clean-clone run of ``.ci/run`` that added the row gives 16.76, 20.61,
+24.10 and 27.47 dB at ss_cold, the worst corner in every code, and 16.42 to
+27.06 dB at ff_hot.
+
+The bound by hand was no bound: the measured estimates lie 1.9 to 2.7 dB
+above it. The step is referred to the pin voltage, but the noise figure to a
+100 ohm source, and the input impedance at 1.4 GHz falls from 426 ohm in
+code 0 to 211 ohm in code 3, so the source's divider loses 2.1 dB more in
+code 3. Code 0's own estimate read at the IF also leaves out the 1.1 dB that
+the gate's capacitance costs at 1.4 GHz. The bound was withdrawn and the
+datasheet now gives the estimate of each code. Row nf_ssb keeps its figure
+read at 100 MHz, on which the stretch row has been judged from the start.

@@ -218,19 +218,25 @@ and ff_hot, from the same run on the extracted core, with GAIN driven through
 the logic block's RTL in d_cosim (rows step_code1 to step_code3, iip3_codes,
 flatness_codes, from benches codes, ip3codes and bandcodes). The gain of
 codes 1 to 3 is the gain of code 0 plus the step, the mean of the two ends of
-the RF common-mode window. The noise figure of code 0 is the estimate of row
-nf_ssb; for codes 1 to 3 it is an upper bound by hand, that estimate plus the
-step, because the bench reads the gate network at the IF, where the
-AC-coupled legs hardly act (signoff/pending, gain_bank_noise). The input
+the RF common-mode window. The noise figure is the estimate of row nf_codes
+in the clean-clone run of `.ci/run` that added it (bench noise, extracted
+core, quad frozen), which reads the gate network at
+1.4 GHz and the rest of the chain at the IF (design notes, section 7.8). Its
+leg enables are tied as the decoder sets them, because .noise has no
+co-simulation. Row nf_ssb reads code 0 wholly at 100 MHz and gives 1.1 dB
+less. The noise figure rises faster than the gain falls, because the noise
+figure is referred to a 100 ohm source whose divider with the falling input
+impedance takes 2.1 dB more in code 3 (by hand, from the impedances in the
+table). The input
 impedance is differential at 1.4 GHz, from the model bench's fitting runs
 (benches/model_att.sp); at DC it is 1.75 kohm in every code.
 
 | Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
 |---|---|---|---|---|---|---|
-| 0 | 0 dB | +3.95 dB (+3.17 dB, ff_hot) | +9.20 dBm (+8.50 dBm, ss_cold) | +5 dBm | 15.5 dB (15.6 dB, ss_cold) | 245 - j349 ohm |
-| 1 | -3.05 dB (-3.17 to -2.92 dB) | +0.89 dB (+0.25 dB, ff_hot) | +16.76 dBm (+15.17 dBm, ff_hot) | +8 dBm | at most 18.5 dB (18.8 dB, ss_cold) | 288 - j129 ohm |
-| 2 | -6.01 dB (-6.22 to -5.78 dB) | -2.06 dB (-2.61 dB, ff_hot) | +20.51 dBm (+18.21 dBm, ss_cold) | +11 dBm | at most 21.5 dB (21.8 dB, ss_cold) | 241 - j55 ohm |
-| 3 | -9.01 dB (-9.31 to -8.71 dB) | -5.07 dB (-5.53 dB, ff_hot) | +19.48 dBm (+18.36 dBm, ss_cold) | +14 dBm | at most 24.5 dB (24.9 dB, ss_cold) | 209 - j28 ohm |
+| 0 | 0 dB | +3.95 dB (+3.17 dB, ff_hot) | +9.20 dBm (+8.50 dBm, ss_cold) | +5 dBm | 16.6 dB (16.8 dB, ss_cold) | 245 - j349 ohm |
+| 1 | -3.05 dB (-3.17 to -2.92 dB) | +0.89 dB (+0.25 dB, ff_hot) | +16.76 dBm (+15.17 dBm, ff_hot) | +8 dBm | 20.4 dB (20.6 dB, ss_cold) | 288 - j129 ohm |
+| 2 | -6.01 dB (-6.22 to -5.78 dB) | -2.06 dB (-2.61 dB, ff_hot) | +20.51 dBm (+18.21 dBm, ss_cold) | +11 dBm | 23.9 dB (24.1 dB, ss_cold) | 241 - j55 ohm |
+| 3 | -9.01 dB (-9.31 to -8.71 dB) | -5.07 dB (-5.53 dB, ff_hot) | +19.48 dBm (+18.36 dBm, ss_cold) | +14 dBm | 27.2 dB (27.5 dB, ss_cold) | 209 - j28 ohm |
 
 The other gain-control rows of the same run are below.
 
@@ -243,8 +249,9 @@ The other gain-control rows of the same run are below.
 | settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.010, -0.000 dB | -0.015 dB (ss_cold, 0 to 3) | met |
 | bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 77.1 deg | 73.3 deg (ss_cold) | met |
 | test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | met |
+| nf_codes (stretch) | noise.nf_ssb_rf_db, estimate in codes 0 to 3 | printed, no limit | 16.6 to 27.2 dB | 27.5 dB (ss_cold, code 3) | printed, gates nothing |
 
-![Gain and IIP3 against the GAIN code](doc/img/gain_iip3_vs_code.png)
+![Gain, IIP3 and noise figure estimate against the GAIN code](doc/img/gain_iip3_vs_code.png)
 
 The open bank costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at
 tt, and the test-mode difference at ss, 85 C and 1.71 V reads +1.39 dB with
@@ -258,12 +265,14 @@ Every binding row of the specification is met at all three corners with the
 core extracted, and at every crossing of its ranges (design notes,
 section 5).
 
-The attenuator bank of the specification's later work is built, and every
-gain-control row is met. Its noise figure estimate of each code is not
-built: the project's noise bench reads the gate network at the IF, where the
-AC-coupled legs hardly act, and the co-simulated decoder runs only in
-transient analyses, so the datasheet gives an upper bound for codes 1 to 3
-and the item stays in signoff/pending.
+The attenuator bank of the specification's later work is built, every
+gain-control row is met, and the noise figure estimate of each code is
+printed (row nf_codes).
+
+The IP is used as layout, but only mixer_core is drawn. lo_buffer,
+if_buffer, bias_ref, bank_bias and mixer_top are simulated as schematics
+with estimated wire loads, and each stays in signoff/pending until it is
+drawn.
 
 The stretch row iip3_stretch (+10 dBm) is missed at every corner and gates
 nothing. The core and the IF buffer are now biased from a
@@ -381,7 +390,7 @@ at tt, and the command's own work around ngspice.
 | test | tran 2.85 us with the logic block in d_cosim, then tran 30 ns | 2 (GAIN at 0 and at 3) | 37.3 s |
 | power | tran 15 ns | 1 | 5.8 s |
 | startup | op, tran 1.02 ms of three starts of both references | 1 | 17.5 s |
-| noise | op, .noise at 100 MHz | 1 | 5.0 s |
+| noise | op, .noise of the IF pins at 100 MHz and of the gates at 100 MHz and 1.4 GHz | 5 (row nf_ssb, codes 0 to 3) | 12.7 s |
 | offset | six op, mismatch | 60 | 36.4 s |
 | cmloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 6.0 s |
 | bankloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 8.0 s |
@@ -404,10 +413,14 @@ measured before the 78 points of the code-3 record were added: 202 s of wall
 time and 202 s of CPU (169 s user, 34 s system) for 273 points.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
-the core extracted. In the last clean-clone run of `.ci/run`, `signoff run
-signoff/mixer.toml` spent 518 s on its rows and 281 s on its five faults,
-and `signoff run signoff/mixer_core.toml` about 47 s. The whole of `.ci/run`
-on a clean clone with an empty HOME took 840 s of wall time and 74.8 CPU
-minutes (72.6 user, 2.3 system, /usr/bin/time) on this 8-core machine,
-within the project's limit of 20 minutes on 8 cores and the specification's
-aim of 30 minutes; on 2 cores the same work would come to about 38 minutes.
+the core extracted. In the last clean-clone run of `.ci/run`, with the
+noise estimate of each code, `signoff run signoff/mixer.toml` spent 501 s
+on its rows and 269 s on its five faults, and `signoff run
+signoff/mixer_core.toml` about 48 s. The whole of `.ci/run` on a clean clone
+with an empty HOME took 810 s of wall time on this 8-core machine (the
+script's own count), within the project's limit of 20 minutes on 8 cores
+and the specification's aim of 30 minutes. Its CPU time was not measured in
+that run. The run before it, without the noise runs of codes 0 to 3, took
+840 s and 74.8 CPU minutes (72.6 user, 2.3 system, /usr/bin/time), and the
+four runs add about 8 s of CPU a corner, so on 2 cores the same work would
+still come to about 38 minutes.
