@@ -20,7 +20,7 @@ CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
 # ------------------------------------------------------------------------------
 all: main
 
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/mixer.toml main --corner tt
 
 # ------------------------------------------------------------------------------

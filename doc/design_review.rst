@@ -395,3 +395,29 @@ where a case names a run.
        headroom_m1_ff_low_supply and headroom_m2_ff_low_supply (worst
        71 mV), and power (42.6 mW at tt, with the bank); make crossings
        (design notes, section 5)
+
+6. Review of the gain-control release
+=====================================
+
+The release with the attenuator bank was read as at a design review and run
+on a clean clone. The case below is fixed; the other cases of that review
+belong to the IIP3 trade and to the drawing of the buffers, and are entered
+here with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - ``make``, the README's command that runs the whole circuit, fails on
+       a fresh clone: bench main simulates the drawn core's extraction,
+       which only ``make layout`` wrote, and CI ran only ``make test``.
+     - serious (first use)
+     - Target main depends on the layout and the logic image, and
+       ``.ci/run`` runs ``make`` before ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME

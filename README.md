@@ -364,7 +364,8 @@ The commands below drive the project.
 | `make flow` | places and routes the logic block with the stock OpenROAD flow in build/flow and prints its six figures |
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
-calls `make test`.
+calls `make`, then `make test`, so both commands run on a fresh clone. `make`
+builds the logic image and the core's extraction that bench main needs.
 
 The project needs the sign-off command `signoff`, installed on the machine
 with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 kit
