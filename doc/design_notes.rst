@@ -14,7 +14,7 @@ under ``signoff sim``, on copies of the project that held each change. Where
 the core was drawn by then, they say whether its extraction or its schematic
 was simulated; the other blocks are always schematic. Section 3.12 comes from
 runs of the sequencer's OpenROAD flow, and section 6 from the model bench at
-the three corners, with the core extracted. Sections 2.19, 3.13, 3.14, 4.6
+the three corners, with the core extracted. Sections 2.19, 3.13 to 3.15, 4.6
 and 7 come from the work on the IIP3 stretch row and on gain control, on the
 extracted core unless noted.
 
@@ -336,6 +336,19 @@ The first decoder was a case statement on GAIN with a default branch. With
 GAIN unknown, Icarus took the default branch and drove all three legs
 closed, so the reset test could not see an undriven pin. The thermometer is
 now written as logic equations, which carry the unknown to the legs.
+
+3.15 Second noise run read from the wrong plot
+----------------------------------------------
+
+The first per-code noise bench read the gates with one .noise run at two
+frequencies (100 MHz and 1.4 GHz). With more than one point ngspice also
+writes an integrated-noise plot and makes it the current one, so the
+spectrum vectors of that run were not found and every figure after it was
+void. The gates are now read by two single-frequency runs, each of which
+writes only its spectrum, as the run at the IF pins does. A run of the deck
+by hand outside signoff also read code 3 0.9 dB low, because it lacked the
+.spiceinit that sets ngbehavior=hsa; only runs under ``signoff sim`` are
+quoted.
 
 4. Rows and aims, and their attempts
 ====================================
@@ -1655,7 +1668,7 @@ res_xhigh_po loses its temperature coefficient in ngspice.
 
 Bench noise read the chain with the quad frozen at 100 MHz, where the legs'
 MIMs (2.5 to 4.8 pF a side) are 330 to 640 ohm, against 24 to 45 ohm at
-1.4 GHz. Read there, code 3 came out at 17.9 dB, only 2.4 dB above code 0,
+1.4 GHz (by hand from the drawn sizes). Read there, code 3 came out at 17.9 dB, only 2.4 dB above code 0,
 though its gain is 9 dB lower. The datasheet gave codes 1 to 3 an upper
 bound by hand instead, code 0's estimate plus the step (18.5, 21.5 and
 24.5 dB at tt).
@@ -1671,10 +1684,12 @@ plus that voltage over the source's noise at the gates, and the 3.92 dB of
 folding is added as before (row nf_codes, figure noise.nf_ssb_rf_db). The
 voltage came out at 3.73 nV/rtHz in all four codes, as it must when the
 legs reach only the gates. The method takes the gm stage's transfer from
-the gates as equal at 100 MHz and 1.4 GHz; the quad's source pole, near
-10 GHz in the gain budget, would part them by under 0.1 dB. The gm pair's
-noise that reaches the gates through its gate capacitance is counted in
-both parts. tests/test_noise_bench.py runs the bench's own analysis on a
+the gates as equal at 100 MHz and 1.4 GHz. The quad's source pole, which
+the gain budget puts near 10 GHz, would part them by under 0.1 dB (by hand,
+not simulated). The gm pair's own noise that reaches the gates through its
+gate capacitance is read in the gate runs too and is taken there as gate
+noise. A hand estimate puts it well under 1% of the gate network's noise at
+1.4 GHz, and it was not simulated apart. tests/test_noise_bench.py runs the bench's own analysis on a
 network with a closed form (tests/cases/noise_toy.sp), whose leg acts at
 1.4 GHz and not at 100 MHz, and matches it within 0.01 dB.
 
@@ -1717,8 +1732,9 @@ The clean-clone run of ``.ci/run`` that added the row gives 16.76, 20.61,
 The bound by hand was no bound: the measured estimates lie 1.9 to 2.7 dB
 above it. The step is referred to the pin voltage, but the noise figure to a
 100 ohm source, and the input impedance at 1.4 GHz falls from 426 ohm in
-code 0 to 211 ohm in code 3, so the source's divider loses 2.1 dB more in
-code 3. Code 0's own estimate read at the IF also leaves out the 1.1 dB that
+code 0 to 211 ohm in code 3 (magnitudes of the model bench's fitting runs
+on the extracted core, as in the datasheet), so the source's divider loses
+2.1 dB more in code 3 (by hand). Code 0's own estimate read at the IF also leaves out the 1.1 dB that
 the gate's capacitance costs at 1.4 GHz. The bound was withdrawn and the
 datasheet now gives the estimate of each code. Row nf_ssb keeps its figure
 read at 100 MHz, on which the stretch row has been judged from the start.

@@ -203,52 +203,46 @@ def conversion():
 # ------------------------------------------------------------------------------
 # Gain and IIP3 in each GAIN code
 # ------------------------------------------------------------------------------
+def coded_values(rows, key):
+    """Values of rows in the sign-off run's values.csv, by corner and by the
+    GAIN code that the parameter key of their place holds."""
+    path = RUN / "values.csv"
+    if not path.exists():
+        raise BenchError(f"{path} is missing: run make test first")
+    coded = {}
+    with open(path, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if entry["row"] in rows:
+                corner, *at = entry["where"].split()
+                fields = dict(item.split("=") for item in at)
+                coded.setdefault((corner, int(float(fields[key]))), []).append(float(entry["value"]))
+    return coded
+
+
+def by_code(coded, name, codes):
+    """The mean at each corner in each of codes, which must all be there."""
+    result = {}
+    for corner in CORNERS:
+        for code in codes:
+            if (corner, code) not in coded:
+                raise BenchError(f"values.csv holds no {name} at {corner} in code {code}")
+        result[corner] = [float(np.mean(coded[(corner, code)])) for code in codes]
+    return result
+
+
 def codes_values(row, codes_row, key):
     """Code 0 from row and codes 1 to 3 from codes_row, by corner, each the
     mean of the values at that corner and code."""
     base = row_values(row)
-    path = RUN / "values.csv"
-    coded = {}
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] in codes_row:
-                fields = dict(item.split("=") for item in entry["where"].split()[1:])
-                corner = entry["where"].split()[0]
-                coded.setdefault((corner, int(float(fields[key]))), []).append(float(entry["value"]))
-    result = {}
-    for corner in CORNERS:
-        values = [float(np.mean(base[corner]))]
-        for code in (1, 2, 3):
-            if (corner, code) not in coded:
-                raise BenchError(f"values.csv holds no {codes_row} at {corner} in code {code}")
-            values.append(float(np.mean(coded[(corner, code)])))
-        result[corner] = values
-    return result
-
-
-def noise_by_code():
-    """Row nf_codes by corner, in codes 0 to 3."""
-    path = RUN / "values.csv"
-    coded = {}
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == "nf_codes":
-                fields = dict(item.split("=") for item in entry["where"].split()[1:])
-                coded[(entry["where"].split()[0], int(float(fields["code"])))] = float(entry["value"])
-    result = {}
-    for corner in CORNERS:
-        missing = [code for code in range(4) if (corner, code) not in coded]
-        if missing:
-            raise BenchError(f"values.csv holds no nf_codes at {corner} in code {missing[0]}")
-        result[corner] = [coded[(corner, code)] for code in range(4)]
-    return result
+    coded = by_code(coded_values(codes_row, key), codes_row, (1, 2, 3))
+    return {corner: [float(np.mean(base[corner]))] + coded[corner] for corner in CORNERS}
 
 
 def gain_and_iip3_against_code():
     gain0 = row_values("gain")
     steps = codes_values("gain", ("step_code1", "step_code2", "step_code3"), "code_to")
     iip3 = codes_values("iip3", ("iip3_codes",), "code")
-    noise = noise_by_code()
+    noise = by_code(coded_values(("nf_codes",), "code"), "nf_codes", range(4))
     codes = np.arange(4)
     figure, (gain_axes, iip3_axes, noise_axes) = plt.subplots(1, 3, figsize=(11, 3.6))
     for corner in CORNERS:
