@@ -414,14 +414,11 @@ measured before the 78 points of the code-3 record were added: 202 s of wall
 time and 202 s of CPU (169 s user, 34 s system) for 273 points.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
-the core extracted. In the last clean-clone run of `.ci/run`, with the
-noise estimate of each code, `signoff run signoff/mixer.toml` spent 501 s
-on its rows and 269 s on its five faults, and `signoff run
+the core extracted. In the last clean-clone run of `.ci/run`, which runs
+`make` and then `make test`, `signoff run signoff/mixer.toml` spent 568 s
+on its rows and 301 s on its five faults, and `signoff run
 signoff/mixer_core.toml` about 48 s. The whole of `.ci/run` on a clean clone
-with an empty HOME took 810 s of wall time on this 8-core machine (the
-script's own count), within the project's limit of 20 minutes on 8 cores
-and the specification's aim of 30 minutes. Its CPU time was not measured in
-that run. The run before it, without the noise runs of codes 0 to 3, took
-840 s and 74.8 CPU minutes (72.6 user, 2.3 system, /usr/bin/time), and the
-four runs add about 8 s of CPU a corner, so on 2 cores the same work would
-still come to about 38 minutes.
+with an empty HOME took 918 s of wall time and 82.3 CPU minutes (79.8 user,
+2.5 system, /usr/bin/time) on this 8-core machine, within the project's
+limit of 20 minutes on 8 cores and the specification's aim of 30 minutes; on
+2 cores the same work would come to about 42 minutes.
