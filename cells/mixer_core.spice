@@ -7,12 +7,14 @@
 * ------------------------------------------------------------------------------
 * Gate attenuator
 * ------------------------------------------------------------------------------
+* Rsh/(Rg + Rsh) is 0.73 per side: the attenuation buys input IP3 dB for dB
+* from the gain margin, which the worst crossing's gain floor sets.
 XRG1  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm, two in parallel give Rg = 75 ohm
 XRG2  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
 XRG3  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
 XRG4  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
-XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
-XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half of Rsh
+XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, half of Rsh; as wide as Rg so both track
+XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, half of Rsh; as wide as Rg so both track
 
 * ------------------------------------------------------------------------------
 * Transconductor
@@ -20,23 +22,24 @@ XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=1.41 l=2.26 $ 800 ohm, half 
 XM1 gm_p gate_p src_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ W L of 100 um2 for offset, 2 mA at Vdsat near 0.17 V
 XM2 gm_n gate_n src_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM1
 
-* degeneration, Rs = 8 x 400 ohm per side
-XRS1  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76 $ eight wide segments hold Rs mismatch near 0.2 mV
-XRS2  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS3  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS4  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS5  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS6  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS7  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS8  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS9  src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS10 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS11 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS12 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS13 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS14 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS15 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
-XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.76
+* degeneration, Rs = 8 x 408 ohm per side, 51 ohm: M7 keeps 50 mV at its
+* least-headroom crossing
+XRS1  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91 $ eight wide segments hold Rs mismatch near 0.2 mV
+XRS2  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS3  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS4  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS5  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS6  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS7  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS8  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS9  src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS10 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS11 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS12 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS13 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS14 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS15 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
 
 * ------------------------------------------------------------------------------
 * Tail and bias
@@ -91,31 +94,35 @@ XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the blee
 * 1.4 GHz. Each stack is a MIM2 on a MIM1 in parallel, so the switch node,
 * which takes the MIM1's bottom plate, carries half the plate area of one MIM. The legs are sized
 * against the 1.4 GHz gain, where the gate capacitance already attenuates.
-XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ leg A, 2.5 pF a side in one stack
-XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8 $ MIM2 on XCA1
-XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2
-XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.8 l=24.8
-XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=5.23 L=0.15 nf=2 ad=0.7584 as=1.5167 pd=6.1  ps=12.2  $ leg A, about 310 ohm at VON
+XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=27.78 l=27.78 $ leg A, 3.1 pF a side in one stack
+XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=27.38 l=27.38 $ MIM2 on XCA1
+XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=27.78 l=27.78
+XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=27.38 l=27.38
+XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=6.36 L=0.15 nf=3 ad=1.2296 as=1.2296 pd=9.64 ps=9.64 $ leg A, about 255 ohm at VON
 XRHA1 sa_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHA2 sa_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ leg B, 3.4 pF a side in one stack
-XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9 $ MIM2 on XCB1
-XCB3  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
-XCB4  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=28.9 l=28.9
-XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=7.14 L=0.15 nf=3 ad=1.3804 as=1.0353 pd=9.72 ps=7.29 $ leg B, about 226 ohm
+XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10 $ leg B, 4.2 pF a side in two stacks
+XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70 $ MIM2 on XCB1
+XCB3  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
+XCB4  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
+XCB5  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
+XCB6  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
+XCB7  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
+XCB8  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
+XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=8.92 L=0.15 nf=4 ad=1.2934 as=1.9401 pd=10.08 ps=15.12 $ leg B, about 180 ohm
 XRHB1 sb_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHB2 sb_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ leg C, 4.8 pF a side in two stacks
-XCC2  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2 $ MIM2 on XCC1
-XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-XCC4  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
-XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
-XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6
-XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=24.2 l=24.2
-XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=10.15 L=0.15 nf=4 ad=1.4718 as=2.2077 pd=11.25 ps=16.28 $ leg C, about 159 ohm
+XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ leg C, 5.9 pF a side in two stacks
+XCC2  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84 $ MIM2 on XCC1
+XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCC4  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
+XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
+XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
+XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=12.45 L=0.15 nf=5 ad=2.1663 as=2.1663 pd=16.68 ps=16.68 $ leg C, about 130 ohm
 XRHC1 sc_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHC2 sc_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
