@@ -786,6 +786,116 @@ the load current no longer rises there. Reaching +10 dBm at ss_cold would
 need the gm pair near +12.5 dBm and the load and IF buffer near +17 dBm
 each, which the current lever does not reach within the power limit at tt,
 so iip3_stretch stays in signoff/pending with +8.64 dBm.
+The current lever was then closed, and section 4.7 spends the gain margin
+instead.
+
+4.7 Input IP3 from the gain margin
+----------------------------------
+
+With the bias lever spent, the release before this one read +9.11, +8.31
+and +8.71 dBm at tt, ss_cold and ff_hot (worst over the RF common-mode
+window), while its gain at 1.4 GHz stood +3.17 dB above the limit at
+ff_hot and +2.41 dB at its worst crossing (ss, 1.71 V, 85 C, passives
+high). A lower Rsh attenuates the gate and raises every stage's IIP3 by the
+attenuation, at the cost of the same gain and a little noise, because its
+own noise enters at the gate. More Rs raises the gm pair's IIP3 faster than
+it lowers the gain, but takes M7's headroom, whose least figure is 58.5 mV
+at ss, 1.89 V, -20 C with the passives low and RF CM 1.05 V, where each ohm
+of Rs costs about 2.4 mV.
+
+The trade was bounded by floors, each held at the worst corner and at the
+crossings: gain at 1.4 GHz of at least +1.0 dB at every corner and +0.5 dB
+at every crossing, over the RF common-mode window; the NF estimate of row
+nf_ssb at most 18.5 dB; LO feedthrough at most -35 dBc over 60 samples,
+with and without the 1 mV offset; the test-mode difference no worse than
+before; the power at tt no more than 42.6 mW; and the headroom, IF band and
+model rows met.
+
+Each attempt below changed the schematic and the layout script together, and
+was run with ``signoff sim signoff/mixer.toml`` benches ip3, band, main,
+noise, test and power at the three corners (ip3 and main at RF CM 1.05 and
+1.15 V, main also at 1.10 V), on the extracted core with the other blocks on
+their schematics. The crossings came from the same benches run on
+signoff/crossings/mixer_crossings.toml at ff, 1.71 V, 85 C with the passives
+high (IIP3 and gain) and at ss, 1.89 V, -20 C with the passives low (M7),
+and from bench main at ss_cold at 85 C (gain). Attempts 1 to 3 kept the
+bank's legs as they were, so only their code 0 figures count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IIP3 tt, ss_cold, ff_hot (worst over the window)
+     - IIP3 at ff, 1.71 V, 85 C, R high
+     - gain at 1.4 GHz tt, ss_cold, ff_hot
+     - worst crossing gain
+     - M7 least headroom
+     - NF estimate (nf_ssb), worst
+     - test-mode difference, ss_cold and ss at 85 C
+   * - as released (Rsh 800 ohm a side, Rs 50 ohm)
+     - +9.11, +8.31, +8.71 dBm
+     - +7.58 dBm
+     - +3.95, +4.47, +3.17 dB
+     - +2.41 dB
+     - 58.5 mV
+     - 15.6 dB
+     - +1.05, +1.39 dB
+   * - 1. Rsh 267 ohm a side (a third), one res_high_po 5.73 um wide
+     - +10.45, +9.64, +10.18 dBm
+     - +8.88 dBm
+     - +2.72, +3.26, +1.92 dB
+     - +1.24 dB
+     - 58.5 mV
+     - 17.4 dB
+     - +0.95, +1.28 dB
+   * - 2. Rsh 200 ohm a side
+     - +11.05, +10.24, +10.82 dBm
+     - +9.47 dBm
+     - +2.15, +2.71, +1.35 dB
+     - +0.69 dB
+     - 58.4 mV
+     - 18.2 dB
+     - +0.92, +1.23 dB
+   * - 3. as 2, with Rs 52 ohm (+2 ohm)
+     - +11.24, +10.45, +10.97 dBm
+     - +9.65 dBm
+     - +1.97, +2.51, +1.18 dB
+     - +0.52 dB
+     - 54.9 mV
+     - 18.4 dB
+     - +0.91, +1.22 dB
+   * - 4. as 2, with Rs 51 ohm and the legs refitted (kept)
+     - +11.18, +10.38, +10.93 dBm
+     - +9.60 dBm
+     - +2.04, +2.58, +1.24 dB
+     - +0.57 dB
+     - 56.7 mV
+     - 18.3 dB
+     - +0.93, +1.24 dB
+
+Each dB of attenuation bought about 1.05 dB of IIP3 at ss_cold, and the
+extra ohms of Rs about 1.2 dB for each dB of gain, as the plan expected. The
+gain floor at the crossings set how far the trade could go. Attempt 3 left
++0.52 dB there before the bank was refitted, and the refit's wider switches
+and MIMs load the gates more in code 0, so it was taken back to 1 ohm of
+extra Rs. The kept circuit meets +10 dBm at the three corners at both ends
+of the window with 0.38 dB in hand at ss_cold (RF CM 1.15 V), so
+iip3_stretch left signoff/pending. The crossings read lower, down to
++9.60 dBm at ff, 1.71 V, 85 C with the passives high, which is kept as row
+iip3_ff_rc_high_low_supply with the specification's limit of +5 dBm and
+listed in signoff/pending as a project aim (section 5).
+
+Lower Rsh also lowers the gate node's resistance, so the gate pole moves up:
+flatness improved from -1.17 to -0.98 dB at ss_cold and the test-mode
+difference at the slow hot crossing from +1.39 to +1.24 dB. The noise
+estimate of row nf_ssb, read at the IF, rose from 15.6 to 18.3 dB at
+ss_cold, and the same estimate read with the gate network at 1.4 GHz (row
+nf_codes, code 0) from 16.8 to 19.0 dB, both under the stretch row's 20 dB.
+On 60 samples at ff_hot, the worst corner before, the LO feedthrough reads
+-39.3 dBc and -36.5 dBc with the 1 mV offset (bench feed). The power at tt
+is unchanged at 42.6 mW. The input resistance at DC falls from about
+1.75 kohm to about 0.7 kohm differential, which the 20 ohm driving stage
+drives (datasheet, pin table).
 
 5. Crossings of the specification's ranges
 ==========================================

@@ -400,9 +400,11 @@ where a case names a run.
 =====================================
 
 The release with the attenuator bank was read as at a design review and run
-on a clean clone. The case below is fixed; the other cases of that review
-belong to the IIP3 trade and to the drawing of the buffers, and are entered
-here with that work.
+on a clean clone. Cases 27 and 31 are entered below. Case 31 has three
+parts: the IIP3 trade's budget, which the release with Rsh at 200 ohm a side
+covers, and the LO buffer's swing floor and the IF buffer's well junctions,
+which stay open until those blocks are drawn. Cases 28 to 30 belong to the
+drawing of the buffers and are entered with that work.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +423,27 @@ here with that work.
      - Target main depends on the layout and the logic image, and
        ``.ci/run`` runs ``make`` before ``make test``.
      - ``.ci/run`` on a clean clone with an empty HOME
+   * - 31
+     - The IIP3 trade's budget was set on corner figures, while the
+       crossings are worse: the worst IIP3 crossing over the RF common-mode
+       window was +7.58 dBm (ff, 1.71 V, 85 C, passives high) against
+       +8.31 dBm at the worst corner, and M7's least headroom 58.5 mV (ss,
+       1.89 V, -20 C, passives low), which leaves about 3.5 ohm of Rs. The
+       LO buffer's row compared a 1.7 GHz swing with a 1.3 GHz table, and a
+       gain comparison cannot show the IF buffer's well junctions, which
+       Magic extracts at about 61 fF against 160 fF from the kit's model.
+     - serious
+     - The trade was held to floors at the corners and at the crossings
+       (gain at least +1.0 and +0.5 dB) and spent about 1 ohm of Rs, so M7
+       keeps 56.7 mV at its crossing. The IIP3 stretch is judged at the
+       corners, the crossings are printed by ``make crossings``, and a
+       crossing below +10 dBm is listed in signoff/pending as a project aim.
+       Both crossings are rows of signoff/mixer.toml on two corners of
+       their own, where every row of the specification also runs. The LO
+       buffer's floor and the junction check are not done yet: both blocks
+       are still schematics.
+     - rows iip3_ff_rc_high_low_supply and
+       headroom_m7_ss_rc_low_high_supply, iip3_stretch at the three
+       corners, ``make crossings`` (design notes, sections 4.7 and 5); the
+       buffers' parts by none yet (signoff/pending rows layout_lo_buffer
+       and layout_if_buffer)
