@@ -7,14 +7,15 @@
 * ------------------------------------------------------------------------------
 * Gate attenuator
 * ------------------------------------------------------------------------------
-* Rsh/(Rg + Rsh) is 0.73 per side: the attenuation buys input IP3 dB for dB
-* from the gain margin, which the worst crossing's gain floor sets.
+* Rsh/(Rg + Rsh) is 0.77 per side: the attenuation buys input IP3 dB for dB
+* from the gain margin, and the noise estimate at the slow hot crossing sets
+* how far.
 XRG1  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm, two in parallel give Rg = 75 ohm
 XRG2  RF_P   gate_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
 XRG3  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
 XRG4  RF_N   gate_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.4  $ 150 ohm
-XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, half of Rsh; as wide as Rg so both track
-XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, half of Rsh; as wide as Rg so both track
+XRSH1 gate_p RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=3.13 $ 250 ohm, half of Rsh; as wide as Rg so both track
+XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=3.13 $ 250 ohm, half of Rsh; as wide as Rg so both track
 
 * ------------------------------------------------------------------------------
 * Transconductor
@@ -22,24 +23,24 @@ XRSH2 gate_n RFCM   VSS sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, half 
 XM1 gm_p gate_p src_p VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ W L of 100 um2 for offset, 2 mA at Vdsat near 0.17 V
 XM2 gm_n gate_n src_n VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ matches XM1
 
-* degeneration, Rs = 8 x 408 ohm per side, 51 ohm: M7 keeps 50 mV at its
+* degeneration, Rs = 8 x 424 ohm per side, 53 ohm: M7 keeps 50 mV at its
 * least-headroom crossing
-XRS1  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91 $ eight wide segments hold Rs mismatch near 0.2 mV
-XRS2  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS3  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS4  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS5  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS6  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS7  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS8  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS9  src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS10 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS11 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS12 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS13 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS14 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS15 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
-XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=5.91
+XRS1  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20 $ eight wide segments hold Rs mismatch near 0.2 mV
+XRS2  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS3  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS4  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS5  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS6  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS7  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS8  src_p tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS9  src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS10 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS11 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS12 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS13 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS14 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS15 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
+XRS16 src_n tail VSS sky130_fd_pr__res_high_po w=5.73 l=6.20
 
 * ------------------------------------------------------------------------------
 * Tail and bias
@@ -94,35 +95,35 @@ XCP  bleed VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF bypass for the blee
 * 1.4 GHz. Each stack is a MIM2 on a MIM1 in parallel, so the switch node,
 * which takes the MIM1's bottom plate, carries half the plate area of one MIM. The legs are sized
 * against the 1.4 GHz gain, where the gate capacitance already attenuates.
-XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=27.78 l=27.78 $ leg A, 3.1 pF a side in one stack
-XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=27.38 l=27.38 $ MIM2 on XCA1
-XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=27.78 l=27.78
-XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=27.38 l=27.38
-XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=6.36 L=0.15 nf=3 ad=1.2296 as=1.2296 pd=9.64 ps=9.64 $ leg A, about 255 ohm at VON
+XCA1  gate_p sa_p   sky130_fd_pr__cap_mim_m3_1 w=27.03 l=27.03 $ leg A, 2.9 pF a side in one stack
+XCA2  sa_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.63 l=26.63 $ MIM2 on XCA1
+XCA3  gate_n sa_n   sky130_fd_pr__cap_mim_m3_1 w=27.03 l=27.03
+XCA4  sa_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.63 l=26.63
+XMSA  sa_p   LEG_A  sa_n VSS sky130_fd_pr__nfet_01v8 W=6.03 L=0.15 nf=3 ad=1.1658 as=1.1658 pd=9.2 ps=9.2 $ leg A, about 270 ohm at VON
 XRHA1 sa_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHA2 sa_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10 $ leg B, 4.2 pF a side in two stacks
-XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70 $ MIM2 on XCB1
-XCB3  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
-XCB4  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
-XCB5  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
-XCB6  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
-XCB7  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=23.10 l=23.10
-XCB8  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.70 l=22.70
-XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=8.92 L=0.15 nf=4 ad=1.2934 as=1.9401 pd=10.08 ps=15.12 $ leg B, about 180 ohm
+XCB1  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48 $ leg B, 4.0 pF a side in two stacks
+XCB2  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.08 l=22.08 $ MIM2 on XCB1
+XCB3  gate_p sb_p   sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48
+XCB4  sb_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=22.08 l=22.08
+XCB5  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48
+XCB6  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.08 l=22.08
+XCB7  gate_n sb_n   sky130_fd_pr__cap_mim_m3_1 w=22.48 l=22.48
+XCB8  sb_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=22.08 l=22.08
+XMSB  sb_p   LEG_B  sb_n VSS sky130_fd_pr__nfet_01v8 W=8.44 L=0.15 nf=4 ad=1.2238 as=1.8357 pd=9.6 ps=14.4 $ leg B, about 190 ohm
 XRHB1 sb_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHB2 sb_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 
-XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ leg C, 5.9 pF a side in two stacks
-XCC2  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84 $ MIM2 on XCC1
-XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCC4  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
-XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
-XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.84 l=26.84
-XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=12.45 L=0.15 nf=5 ad=2.1663 as=2.1663 pd=16.68 ps=16.68 $ leg C, about 130 ohm
+XCC1  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=26.51 l=26.51 $ leg C, 5.5 pF a side in two stacks
+XCC2  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.11 l=26.11 $ MIM2 on XCC1
+XCC3  gate_p sc_p   sky130_fd_pr__cap_mim_m3_1 w=26.51 l=26.51
+XCC4  sc_p   gate_p sky130_fd_pr__cap_mim_m3_2 w=26.11 l=26.11
+XCC5  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=26.51 l=26.51
+XCC6  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.11 l=26.11
+XCC7  gate_n sc_n   sky130_fd_pr__cap_mim_m3_1 w=26.51 l=26.51
+XCC8  sc_n   gate_n sky130_fd_pr__cap_mim_m3_2 w=26.11 l=26.11
+XMSC  sc_p   LEG_C  sc_n VSS sky130_fd_pr__nfet_01v8 W=11.8 L=0.15 nf=5 ad=2.0532 as=2.0532 pd=15.9 ps=15.9 $ leg C, about 137 ohm
 XRHC1 sc_p   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 XRHC2 sc_n   VSS    VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50k hold
 

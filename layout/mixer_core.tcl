@@ -49,17 +49,17 @@ set dummy_nf      2
 set rg_w          5.73
 set rg_l          1.4
 set rsh_w         5.73
-set rsh_l         2.25
+set rsh_l         3.13
 
 # degeneration segments XRS1..16, eight a side, and loads XRL1..2
 set rs_w          5.73
-set rs_l          5.91
+set rs_l          6.20
 set rs_count      8
 set rl_w          5.73
 set rl_l          7.53
 
 # attenuator bank: MIM plate side and count a side, switch W and nf, holds
-set bank_legs     {A 27.78 1 6.36 3 B 23.10 2 8.92 4 C 27.24 2 12.45 5}
+set bank_legs     {A 27.03 1 6.03 3 B 22.48 2 8.44 4 C 26.51 2 11.8 5}
 set stack_gap     6.0
 set hold_w        0.35
 set hold_l        50.0
