@@ -112,7 +112,7 @@ sweeps: model
 # ------------------------------------------------------------------------------
 CROSS       := $(BUILD)/crossings
 CROSS_AT    := --at vdd=1.71,1.89 --at temp=-20,85
-CROSS_WHOLE := main band ip3 test startup cmloop codes bankloop
+CROSS_WHOLE := main band ip3 test startup cmloop codes bankloop noise
 
 # signoff sim exits 1 when a row misses, which a crossing may, so each run goes
 # on to the next. The table fails on any run that left a value out. The

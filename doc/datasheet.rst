@@ -67,8 +67,8 @@ unless noted.
      - DC-coupled. The driving stage sets the common mode, 1.10 V nominal,
        accepted from 1.05 to 1.15 V, and must hold its differential DC
        offset within 1 mV. Source 20 ohm differential. Input resistance
-       1.75 kohm differential at DC in every code (1.55 kohm at ff_hot,
-       1.94 kohm at ss_cold, fitted by the model bench); at 1.4 GHz see
+       0.65 kohm differential at DC in every code (0.57 kohm at ff_hot,
+       0.73 kohm at ss_cold, fitted by the model bench); at 1.4 GHz see
        section 7
    * - LO_P, LO_N
      - input
@@ -149,9 +149,13 @@ ss_cold (ss devices, 1.71 V, -20 C, resistors and capacitors high) and ff_hot
 =============================
 
 The rows of the specification are listed below at tt and at the worst of
-the three corners. The conditions are those of section 3, with RF at 1.4 GHz
-and -15 dBm, LO at 1.3 GHz and 0 dBm, and an RF common mode of 1.10 V,
-unless noted.
+the three corners, from one run of ``signoff run signoff/mixer.toml`` on
+commit 47aa687 (spec check 50 of 50 items passed). The same rows also run
+at two crossing corners of the configuration, ff_rc_high_1v71 (ff, 1.71 V,
+85 C, passives high) and ss_rc_low_1v89 (ss, 1.89 V, -20 C, passives low),
+and the crossing figure is given after the semicolon where it is lower. The
+conditions are those of section 3, with RF at 1.4 GHz and -15 dBm, LO at
+1.3 GHz and 0 dBm, and an RF common mode of 1.10 V, unless noted.
 
 .. list-table::
    :header-rows: 1
@@ -166,32 +170,32 @@ unless noted.
    * - gain
      - conversion gain at 1.4 GHz, IF 100 MHz
      - >= 0 dB
-     - +3.95 dB
-     - +3.17 dB (ff_hot)
+     - +2.30 dB
+     - +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71)
      - extracted, band
    * - iip3
      - two -15 dBm tones at 1.38 and 1.42 GHz
      - >= +5 dBm
-     - +9.20 dBm
-     - +8.50 dBm (ss_cold)
+     - +10.96 dBm
+     - +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71)
      - extracted, ip3
    * - flatness
      - gain at 1.8 GHz minus gain at 1.0 GHz, IF 100 MHz
      - -3 to +3 dB
-     - -1.02 dB
-     - -1.17 dB (ss_cold)
+     - -0.87 dB
+     - -1.00 dB (ss_cold); -1.22 dB (ff_rc_high_1v71)
      - extracted, band
    * - lo_feedthrough
      - LO at the IF pins against the IF, 60 mismatch samples a corner
      - <= -30 dBc
-     - -44.6 dBc
-     - -41.0 dBc (ff_hot)
+     - -43.6 dBc
+     - -40.0 dBc (ff_hot)
      - extracted, feed
    * - test_gain
      - test-mode gain minus conversion gain at 1.0 GHz, sequencer acting
      - -1.5 to +1.5 dB
-     - +0.90 dB
-     - +1.05 dB (ss_cold)
+     - +0.81 dB
+     - +0.94 dB (ss_cold); +1.23 dB (ff_rc_high_1v71)
      - extracted, test
    * - power
      - whole IP converting
@@ -202,8 +206,8 @@ unless noted.
    * - main_typical, main_corners
      - whole circuit converting 1.4 GHz to 100 MHz
      - >= 0 dB
-     - +3.95 dB
-     - +3.17 dB (ff_hot)
+     - +2.30 dB
+     - +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71)
      - extracted, main
    * - startup
      - supply ramp until the reference is within 5% of its final current
@@ -220,27 +224,27 @@ unless noted.
    * - model_gain
      - model gain at 1.4 GHz minus the transistors'
      - -1 to +1 dB
-     - +0.33 dB
-     - +0.37 dB (ss_cold)
+     - +0.32 dB
+     - +0.36 dB (ss_cold); +0.43 dB (ff_rc_high_1v71)
      - model against extracted, model
    * - core_iip3
      - core alone, IIP3 at its load nodes
      - >= +5 dBm
-     - +10.18 dBm
-     - +9.34 dBm (ff_hot)
-     - extracted, core (mixer_core.toml)
+     - +11.70 dBm
+     - +10.48 dBm (ff_hot)
+     - extracted, core (mixer_core.toml, ``signoff sim``)
    * - iip3_stretch
      - as iip3, stretch goal
      - >= +10 dBm
-     - +9.20 dBm
-     - +8.50 dBm (ss_cold)
-     - extracted, ip3, missed
+     - +10.96 dBm
+     - +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71)
+     - extracted, ip3, met at the three corners
    * - nf_ssb
      - SSB noise figure, estimate from .noise with the quad frozen, stretch
        goal
      - <= 20 dB
-     - 15.5 dB
-     - 15.6 dB (ss_cold)
+     - 17.7 dB
+     - 17.8 dB (ss_cold); 18.4 dB (ff_rc_high_1v71)
      - extracted, noise
 
 The project adds the rows below for the driving stage's window, the
@@ -258,55 +262,93 @@ headroom of the core and the model.
    * - rfcm_window_gain
      - gain at RF common mode 1.05 and 1.15 V
      - >= 0 dB
-     - +3.92 dB
-     - +3.13 dB (ff_hot, 1.05 V), extracted
+     - +2.27 dB
+     - +1.48 dB (ff_hot, 1.05 V); +0.92 dB (ff_rc_high_1v71, 1.15 V), extracted
    * - rfcm_window_iip3
      - IIP3 at RF common mode 1.05 and 1.15 V
      - >= +5 dBm
-     - +9.11 dBm
-     - +8.31 dBm (ss_cold, 1.15 V), extracted
+     - +10.88 dBm
+     - +10.11 dBm (ss_cold, 1.15 V); +9.31 dBm (ff_rc_high_1v71, 1.15 V), extracted
    * - headroom_m1, headroom_m2
      - worst Vds - Vdsat of M1, M2 over the LO period, RF CM 1.05 to 1.15 V
      - >= 50 mV
-     - 112 mV
-     - 98 mV (ff_hot, 1.05 V), extracted
+     - 118 mV
+     - 105 mV (ff_hot, 1.05 V); 76 mV (ff_hot at 1.71 V, 1.15 V), extracted
    * - headroom_m7
      - as above, tail M7
      - >= 50 mV
-     - 110 mV
-     - 93 mV (ss_cold, 1.05 V), extracted
+     - 104 mV
+     - 87 mV (ss_cold, 1.05 V); 53 mV (ss_rc_low_1v89, 1.05 V), extracted
    * - lo_feedthrough_offset
      - LO feedthrough with +1 mV and -1 mV of driver offset, 60 samples
      - <= -30 dBc
-     - -41.2 dBc
-     - -37.7 dBc (ff_hot), extracted
+     - -40.7 dBc
+     - -37.1 dBc (ff_hot), extracted
    * - offset_sigma
      - sigma of the input offset that the quad switches, 60 samples
      - <= 1.33 mV
-     - 0.84 mV
-     - 0.84 mV (ss_cold), extracted
+     - 1.10 mV
+     - 1.11 mV (ss_cold), extracted
    * - model_iip3
      - model IIP3, two -15 dBm tones
      - >= +5 dBm
-     - +8.92 dBm
-     - +8.22 dBm (ss_cold), model
+     - +10.74 dBm
+     - +9.98 dBm (ss_cold); +9.24 dBm (ff_rc_high_1v71), model
    * - model_iip3_m15, model_iip3_m10
      - model IIP3 minus the transistors', -15 and -10 dBm tones
      - -1 to +1 dB
-     - -0.28, -0.14 dB
-     - -0.31 dB (ff_hot, -15 dBm), model against extracted
+     - -0.23, -0.14 dB
+     - -0.27 dB (ss_cold, -15 dBm); -0.34 dB (ff_rc_high_1v71), model
+       against extracted
    * - model_if50, model_if200
      - model gain at IF 50 and 200 MHz against 100 MHz, minus the
        transistors'
      - -0.3 to +0.3 dB
      - -0.00, -0.04 dB
-     - -0.08 dB (ss_cold, 200 MHz), model against extracted
+     - -0.08 dB (ss_cold, 200 MHz); -0.12 dB (ff_rc_high_1v71), model
+       against extracted
 
 The gain at IF 50, 100 and 200 MHz with the LO at 1.3 GHz (bench ifband,
-extracted) is +4.20, +3.95 and +2.96 dB at tt, +4.76, +4.47 and +3.24 dB at
-ss_cold, and +3.38, +3.17 and +2.39 dB at ff_hot. The project aims at 1 dB
-or less between 200 and 100 MHz, which is missed by 0.23 dB at ss_cold
-(section 12).
+extracted) is +2.55, +2.30 and +1.34 dB at tt, +3.11, +2.83 and +1.62 dB at
+ss_cold, and +1.74, +1.53 and +0.77 dB at ff_hot. The project aims at 1 dB
+or less between 200 and 100 MHz, which is missed by 0.21 dB at ss_cold and
+by 0.69 dB at ff_rc_high_1v71 (section 12).
+
+4.1 Compression
+---------------
+
+The input 1 dB compression point is the power at the pins (the tone's
+differential pin voltage in 100 ohm, as for IIP3) at which the conversion
+gain at 1.4 GHz has fallen 1 dB below its value at -25 dBm, with the LO at
+1.3 GHz and 0 dBm. Bench p1db finds it with one transient a level (row
+p1db, printed with no limit, in the same run). The table gives it beside
+the small-signal gain and the IIP3 at 1.10 V, with the figures of the
+release with Rsh at 800 ohm a side from the same bench on commit 17c383a
+(``signoff sim``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB
+     - IIP3
+     - IIP3 - P1dB
+     - Input P1dB, Rsh 800 ohm
+   * - tt
+     - +0.19 dBm
+     - +10.96 dBm
+     - 10.8 dB
+     - -1.45 dBm
+   * - ss_cold
+     - -0.02 dBm
+     - +10.25 dBm
+     - 10.3 dB
+     - -1.69 dBm
+   * - ff_hot
+     - +0.01 dBm
+     - +10.92 dBm
+     - 10.9 dB
+     - -1.62 dBm
 
 5. Power
 ========
@@ -328,7 +370,7 @@ tt only.
      - 19.7 mA
      - 33.8 mW
    * - ff_hot
-     - 28.9 mA
+     - 28.8 mA
      - 54.5 mW
 
 The LO buffer's reference current scales with 1/(mu R^2), to about 0.7 of
@@ -367,9 +409,10 @@ at tt are listed below.
 ---------------
 
 The RF input is DC-coupled. Two 150 ohm resistors in parallel (Rg, 75 ohm)
-feed each gate of the gm pair, and a shunt Rsh of 1.6 kohm between the gates
-forms the attenuator with them, to which the bank adds its legs (section 7). The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
-carries 2.15 mA per side through 50 ohm source resistors to a common 4.3 mA
+feed each gate of the gm pair, and a shunt Rsh of 500 ohm between the gates
+(250 ohm a side, its midpoint RFCM) forms the attenuator with them, which
+passes 0.77 of the pin voltage to the gates at DC, to which the bank adds its legs (section 7). The gm pair M1 M2 (nfet_01v8_lvt, W 200 L 0.5)
+carries 2.15 mA per side through 53 ohm source resistors to a common 4.3 mA
 tail of three devices. The quad M3 to M6 (W 150 L 0.35) switches the pair's
 current between the two 500 ohm loads, and PMOS bleed sources (L 0.35) feed
 1.18 mA into each load node, so the quad carries the whole 2.15 mA while RL
@@ -470,16 +513,15 @@ the worst of ss_cold and ff_hot, with GAIN driven through the logic block's
 RTL in d_cosim (extracted). The gain of codes 1 to 3 is the gain of code 0
 plus the step of rows step_code1 to step_code3 (bench codes, the mean of
 the two ends of the RF common-mode window). The noise figure is the
-estimate of row nf_codes in the clean-clone run of ``.ci/run`` that added it
-(bench noise, extracted core, quad frozen, leg enables tied as the decoder
+estimate of row nf_codes in the same run (bench noise, extracted core, quad frozen, leg enables tied as the decoder
 sets them), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF; row nf_ssb reads code 0 wholly
-at 100 MHz and gives 1.1 dB less (section 12). The noise figure is referred
+at 100 MHz and gives 0.7 to 0.8 dB less (section 12). The noise figure is referred
 to a 100 ohm source, whose divider with the falling input impedance takes
-2.1 dB more in code 3 than in code 0 (by hand, from the input impedances
+1.8 dB more in code 3 than in code 0 (by hand, from the input impedances
 in the table), so it rises by more than the step. The input impedance is
 differential at 1.4 GHz, from the model bench's fitting runs
-(benches/model_att.sp, extracted, LO held); at DC it is 1.75 kohm in every
+(benches/model_att.sp, extracted, LO held); at DC it is 0.65 kohm in every
 code.
 
 .. list-table::
@@ -494,40 +536,44 @@ code.
      - Input impedance at 1.4 GHz, tt
    * - 0
      - 0 dB
-     - +3.95 dB (+3.17 dB, ff_hot)
-     - +9.20 dBm (+8.50 dBm, ss_cold); +5 dBm
-     - 16.6 dB (16.8 dB, ss_cold)
-     - 245 - j349 ohm
+     - +2.30 dB (+1.53 dB, ff_hot)
+     - +10.96 dBm (+10.25 dBm, ss_cold); +5 dBm
+     - 18.5 dB (18.6 dB, ss_cold)
+     - 328 - j232 ohm
    * - 1
-     - -3.05 dB (-3.17 to -2.92 dB)
-     - +0.89 dB (+0.25 dB, ff_hot)
-     - +16.76 dBm (+15.17 dBm, ff_hot); +8 dBm
-     - 20.4 dB (20.6 dB, ss_cold)
-     - 288 - j129 ohm
+     - -2.99 dB (-3.11 to -2.85 dB)
+     - -0.68 dB (-1.32 dB, ff_hot)
+     - +20.94 dBm (+17.97 dBm, ff_hot); +8 dBm
+     - 22.1 dB (22.3 dB, ss_cold)
+     - 273 - j82 ohm
    * - 2
-     - -6.01 dB (-6.22 to -5.78 dB)
-     - -2.06 dB (-2.61 dB, ff_hot)
-     - +20.51 dBm (+18.21 dBm, ss_cold); +11 dBm
-     - 23.9 dB (24.1 dB, ss_cold)
-     - 241 - j55 ohm
+     - -5.97 dB (-6.20 to -5.73 dB)
+     - -3.66 dB (-4.20 dB, ff_hot)
+     - +18.98 dBm (+17.75 dBm, ss_cold); +11 dBm
+     - 25.6 dB (25.8 dB, ss_cold)
+     - 227 - j38 ohm
    * - 3
-     - -9.01 dB (-9.31 to -8.71 dB)
-     - -5.07 dB (-5.53 dB, ff_hot)
-     - +19.48 dBm (+18.36 dBm, ss_cold); +14 dBm
-     - 27.2 dB (27.5 dB, ss_cold)
-     - 209 - j28 ohm
+     - -8.97 dB (-9.28 to -8.65 dB)
+     - -6.66 dB (-7.12 dB, ff_hot)
+     - +18.99 dBm (+18.15 dBm, ss_cold); +14 dBm
+     - 28.8 dB (29.1 dB, ss_cold)
+     - 200 - j21 ohm
 
-The gain at 1.8 GHz against 1.0 GHz is -0.97, -0.94 and -0.93 dB in codes 1
-to 3 at tt and -1.06 dB at worst (ff_hot, code 3; row flatness_codes, bench
+The gain at 1.8 GHz against 1.0 GHz is -0.88, -0.89 and -0.90 dB in codes 1
+to 3 at tt and -1.03 dB at worst (ff_hot, code 3; row flatness_codes, bench
 bandcodes), and the LO feedthrough in code 3 with the RF at -6 dBm is
--44.2 dBc at worst over 60 mismatch samples a corner (row
+-43.2 dBc at worst over 60 mismatch samples at tt (row
 lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
-+0.90 dB at tt and +1.05 dB at ss_cold against the conversion gain of code 0
-(row test_gain_gain3).
++0.81 dB at tt and +0.94 dB at ss_cold against the conversion gain of code 0
+(row test_gain_gain3). The codes' IIP3 is spread by the switches' own
+third-order product, which cancels part of the core's in codes 1 and 2 and
+adds to it in code 3, so code 3 reads 0.7 to 1.0 dB below the core's own
+figure (design notes, section 7.9).
 
-The open bank costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at
-tt, and 0.15, 0.24 and 0.35 dB at ss, 85 C and 1.71 V, from band runs with
-and without the bank's devices (design notes, section 7.3). The curves of
+The open bank costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and 0.12, 0.21 and 0.30 dB at ss, 85 C and 1.71 V, from band runs with
+and without the bank's devices (``signoff sim`` on copies of commit 47aa687,
+design notes, section 7.9). The curves of
 gain and IIP3 against the code are in section 10.
 
 8. Test mode
@@ -631,45 +677,45 @@ mixer_fit.spice. The fitted parameters are listed below.
      - ss_cold
      - ff_hot
    * - rin (ohm)
-     - 1749
-     - 1940
-     - 1549
+     - 652
+     - 727
+     - 575
    * - att
-     - 0.913
-     - 0.913
-     - 0.914
+     - 0.767
+     - 0.767
+     - 0.767
    * - step1, step2, step3 (code k against code 0)
-     - 0.701, 0.499, 0.353
-     - 0.691, 0.486, 0.341
-     - 0.713, 0.512, 0.366
+     - 0.708, 0.501, 0.356
+     - 0.697, 0.488, 0.343
+     - 0.719, 0.516, 0.369
    * - frf (GHz)
-     - 3.48
-     - 3.32
-     - 3.67
+     - 3.99
+     - 3.83
+     - 4.19
    * - gm1 (mS)
-     - 4.62
-     - 4.48
-     - 4.76
+     - 4.47
+     - 4.32
+     - 4.61
    * - gm3 (mA/V3)
+     - 3.36
+     - 3.48
      - 3.63
-     - 3.86
-     - 3.92
    * - lo_gain
      - 3.36
      - 2.19
-     - 4.64
+     - 4.65
    * - lo_amp (mV)
      - 696
      - 556
      - 840
    * - vsw (mV)
-     - 195
+     - 194
      - 170
-     - 225
+     - 224
    * - ilim (mA)
-     - 2.11
-     - 2.13
-     - 1.93
+     - 2.29
+     - 2.31
+     - 1.99
    * - g1 (mS)
      - 1.15
      - 1.03
@@ -696,20 +742,20 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 0.972
    * - a3 (1/V2)
      - -0.005
-     - -0.015
+     - -0.010
      - -0.005
    * - go (mS)
      - 21.8
      - 23.1
      - 20.5
    * - isink (mA)
-     - 5.25
-     - 4.90
+     - 5.30
+     - 4.65
      - 5.85
    * - vcm (mV)
-     - 657
-     - 495
-     - 822
+     - 660
+     - 498
+     - 824
 
 The model against the transistors, from the same bench, is given below. The
 transistor figures come from the project's decks main, codes (code 3, GAIN
@@ -726,43 +772,44 @@ and its steps step1 to step3 are fitted from the gate's attenuation at
      - ss_cold model / transistors
      - ff_hot model / transistors
    * - gain at 1.4 GHz
-     - +4.27 / +3.95 dB
-     - +4.84 / +4.47 dB
-     - +3.44 / +3.17 dB
+     - +2.62 / +2.30 dB
+     - +3.19 / +2.83 dB
+     - +1.79 / +1.53 dB
    * - gain at 1.4 GHz in code 3
-     - -4.74 / -5.05 dB
-     - -4.47 / -4.82 dB
-     - -5.26 / -5.52 dB
+     - -6.34 / -6.65 dB
+     - -6.08 / -6.43 dB
+     - -6.85 / -7.10 dB
    * - IIP3, -15 dBm tones
-     - +8.92 / +9.20 dBm
-     - +8.22 / +8.50 dBm
-     - +8.81 / +9.12 dBm
+     - +10.74 / +10.96 dBm
+     - +9.98 / +10.25 dBm
+     - +10.67 / +10.92 dBm
    * - IIP3, -10 dBm tones
-     - +8.29 / +8.42 dBm
-     - +7.82 / +7.88 dBm
-     - +7.89 / +7.94 dBm
+     - +10.37 / +10.50 dBm
+     - +9.74 / +9.88 dBm
+     - +10.02 / +10.10 dBm
    * - gain at IF 50 MHz against 100 MHz
-     - +0.25 / +0.25 dB
-     - +0.30 / +0.29 dB
-     - +0.21 / +0.21 dB
+     - +0.24 / +0.24 dB
+     - +0.29 / +0.28 dB
+     - +0.20 / +0.20 dB
    * - gain at IF 200 MHz against 100 MHz
-     - -1.03 / -0.99 dB
-     - -1.31 / -1.23 dB
-     - -0.80 / -0.78 dB
+     - -1.01 / -0.97 dB
+     - -1.29 / -1.21 dB
+     - -0.78 / -0.77 dB
 
 The sweeps of ``make sweeps`` (model/sweep.py) run the fitted model at each
 corner and are recorded in model/iip3_vs_level.csv,
 model/iip3_vs_level_code3.csv (code 3, tones 9 dB higher), model/if_band.csv
 and model/rf_band.csv, with any point that failed (none in this release).
 Section 10 draws the first three. In code 3 the model's IIP3 with tones at
--6 dBm is +17.96 dBm at tt against the transistors' +19.48 dBm (bench
-ip3codes), so the code-3 record lies about 1.5 dB below the transistors;
+-6 dBm is +19.72 dBm at tt against the transistors' +18.99 dBm (bench
+ip3codes), so the code-3 record lies about 0.7 dB above the transistors.
+The model has no switch in its legs, and the switches' own third-order
+product lowers the transistors' code 3 IIP3 (design notes, section 7.9);
 the model is compared with them in code 3 only on its gain (row
-model_gain_code3), and the cause of the difference was not analysed. The
-model's IIP3 keeps the 3:1 slope of its third-order
-products up to about -20 dBm and falls by 1.6 dB at tt from there to -5 dBm.
-Across RF the model's gain falls by 0.7 dB from 1.0 to 1.8 GHz at tt where
-the transistors' falls by 1.0 dB (bench band), because its RF pole is fitted
+model_gain_code3). The model's IIP3 keeps the 3:1 slope of its third-order
+products up to about -20 dBm and falls by 1.2 dB at tt from there to -5 dBm.
+Across RF the model's gain falls by 0.5 dB from 1.0 to 1.8 GHz at tt where
+the transistors' falls by 0.9 dB (bench band), because its RF pole is fitted
 with the LO held and misses the loss at the switching quad's common-source
 node.
 

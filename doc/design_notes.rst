@@ -864,38 +864,52 @@ bank's legs as they were, so only their code 0 figures count.
      - 54.9 mV
      - 18.4 dB
      - +0.91, +1.22 dB
-   * - 4. as 2, with Rs 51 ohm and the legs refitted (kept)
+   * - 4. as 2, with Rs 51 ohm and the legs refitted
      - +11.18, +10.38, +10.93 dBm
      - +9.60 dBm
      - +2.04, +2.58, +1.24 dB
      - +0.57 dB
      - 56.7 mV
-     - 18.3 dB
+     - 18.3 dB (18.9 dB at ss, 1.71 V, 85 C)
      - +0.93, +1.24 dB
+   * - 5. Rsh 250 ohm a side, Rs 53 ohm, legs refitted (kept)
+     - +10.88, +10.11, +10.56 dBm
+     - +9.31 dBm
+     - +2.30, +2.83, +1.53 dB
+     - +0.84 dB
+     - 53.2 mV
+     - 17.8 dB (18.4 dB at ss, 1.71 V, 85 C)
+     - +0.94, +1.26 dB
 
-Each dB of attenuation bought about 1.05 dB of IIP3 at ss_cold, and the
-extra ohms of Rs about 1.2 dB for each dB of gain, as the plan expected. The
-gain floor at the crossings set how far the trade could go. Attempt 3 left
-+0.52 dB there before the bank was refitted, and the refit's wider switches
-and MIMs load the gates more in code 0, so it was taken back to 1 ohm of
-extra Rs. The kept circuit meets +10 dBm at the three corners at both ends
-of the window with 0.38 dB in hand at ss_cold (RF CM 1.15 V), so
-iip3_stretch left signoff/pending. The crossings read lower, down to
-+9.60 dBm at ff, 1.71 V, 85 C with the passives high, which is kept as row
+Each dB of attenuation bought about 1.0 dB of IIP3 at ss_cold for 1.3 dB of
+noise estimate, and each ohm of Rs about 0.1 dB of IIP3 for 0.07 dB of noise
+and 1.8 mV of M7's headroom, so Rs is the better lever while the headroom
+lasts. Attempt 4 met every floor at the corners and at the crossings of
+``make crossings`` (gain +0.57 dB at ss, 1.71 V, 85 C with the passives
+high). Its release run, with the two crossing corners of signoff/mixer.toml,
+then printed row nf_ssb at 18.86 dB at ff, 1.71 V, 85 C with the passives
+high, and bench noise run at all sixteen crossings read up to 18.93 dB at
+ss, 1.71 V, 85 C, above the floor of 18.5 dB, which ``make crossings`` had
+not run. Attempt 5 gives back 0.5 dB of attenuation and spends 2 ohm more of
+Rs, which holds the noise estimate at 18.43 dB at that crossing, leaves M7
+53.2 mV at its crossing and keeps +10 dBm at the three corners at both ends
+of the window, with 0.11 dB in hand at ss_cold (RF CM 1.15 V), not the
+0.3 dB that the noise floor does not allow. iip3_stretch therefore left
+signoff/pending. The crossings read lower, down to +9.31 dBm at ff, 1.71 V,
+85 C with the passives high, which is kept as row
 iip3_ff_rc_high_low_supply with the specification's limit of +5 dBm and
-listed in signoff/pending as a project aim (section 5).
+listed in signoff/pending as a project aim (section 5). ``make crossings``
+now runs bench noise too.
 
 Lower Rsh also lowers the gate node's resistance, so the gate pole moves up:
-flatness improved from -1.17 to -0.98 dB at ss_cold and the test-mode
-difference at the slow hot crossing from +1.39 to +1.24 dB. The noise
-estimate of row nf_ssb, read at the IF, rose from 15.6 to 18.3 dB at
+flatness improved from -1.17 to -1.00 dB at ss_cold and the test-mode
+difference at the slow hot crossing from +1.39 to +1.26 dB. The noise
+estimate of row nf_ssb, read at the IF, rose from 15.6 to 17.8 dB at
 ss_cold, and the same estimate read with the gate network at 1.4 GHz (row
-nf_codes, code 0) from 16.8 to 19.0 dB, both under the stretch row's 20 dB.
-On 60 samples at ff_hot, the worst corner before, the LO feedthrough reads
--39.3 dBc and -36.5 dBc with the 1 mV offset (bench feed). The power at tt
-is unchanged at 42.6 mW. The input resistance at DC falls from about
-1.75 kohm to about 0.7 kohm differential, which the 20 ohm driving stage
-drives (datasheet, pin table).
+nf_codes, code 0) from 16.8 to 18.6 dB, both under the stretch row's 20 dB.
+The power at tt is unchanged at 42.6 mW. The input resistance at DC falls
+from 1.75 kohm to about 0.65 kohm differential (2 (Rg + Rsh)), which the
+20 ohm driving stage drives (datasheet, pin table).
 
 5. Crossings of the specification's ranges
 ==========================================
@@ -926,11 +940,29 @@ bench startup). The core's bias is therefore 7.5%
 above the loop's current, not 15%, which gives 61.7 mV there with the
 attenuator bank in place and changes the worst IIP3 by less than 0.1 dB. The
 bank's replica loop first left its output stage's range at ss, 85 C with the
-passives low (section 7.5); after its fix the steps stay within 0.31 dB of
--3k dB and the loop keeps 68.8 degrees of margin at every crossing. No row of
-the specification or of the project misses at any crossing, and the
-test-mode difference is worst at ss, 1.71 V, 85 C with the passives high
-(+1.39 dB). The stretch row iip3_stretch misses at every crossing but one.
+passives low (section 7.5), which was fixed.
+
+The table below is from ``make crossings`` on the release with Rsh at
+250 ohm a side (section 4.7), which now runs bench noise too. No row of the
+specification or of the project misses at any crossing. The gain at 1.4 GHz
+is least at ss, 1.71 V, 85 C with the passives high (+0.84 dB at RF CM
+1.15 V), the noise estimate of row nf_ssb is highest there (18.43 dB), M7's
+headroom is least at ss, 1.89 V, -20 C with the passives low (53.2 mV at
+1.05 V), and the test-mode difference is worst at ss, 1.71 V, 85 C with the
+passives high (+1.26 dB). The steps stay within 0.37 dB of -3k dB and the
+replica loop keeps 68.8 degrees of margin. The input IP3 over the window
+falls below the stretch row's +10 dBm at four crossings, all at 1.71 V or
+with the passives high: +9.31 dBm at ff, 1.71 V, 85 C with the passives
+high, +9.58 dBm at ff, 1.71 V, -20 C, +9.71 dBm at ff, 1.89 V, 85 C (both
+passives high) and +9.75 dBm at ss, 1.71 V, 85 C with the passives high.
+They are listed in signoff/pending as a project aim. The IIP3 crossing at
+ff, 1.71 V, 85 C with the passives high and the headroom crossing at ss,
+1.89 V, -20 C with the passives low are kept as rows of signoff/mixer.toml,
+each on a corner of its own where every row of the specification also runs.
+Rows that share a bench figure (headroom_m1 and headroom_m1_ff_low_supply,
+for example) print the same values here, since the table gives each row's
+figure at every crossing whatever corners the row names, and a row with no
+limit (nf_codes, over codes 0 to 3) gives its range.
 
 The passive corners were first run without the sweep of supply and
 temperature. The rows that set their own supply or temperature then stood
@@ -960,112 +992,112 @@ so that run now takes the same sweep as the first.
      - ff, 1.89 V, 85 C, R high, C high
    * - iip3
      - at least 5
-     - 8.495
-     - 9.032
-     - 8.407
-     - 8.792
-     - 9.141
-     - 9.757
-     - 8.75
-     - 9.119
-     - 9.45
-     - 10.06
-     - 9.044
-     - 9.357
-     - 8.002
-     - 8.567
-     - 7.855
-     - 8.152
+     - 10.25
+     - 10.76
+     - 10.1
+     - 10.48
+     - 10.99
+     - 11.57
+     - 10.55
+     - 10.92
+     - 11.27
+     - 11.83
+     - 10.74
+     - 11.04
+     - 9.792
+     - 10.32
+     - 9.578
+     - 9.866
    * - gain
      - at least 0
-     - 4.47
-     - 4.669
-     - 2.534
-     - 2.836
-     - 4.735
-     - 4.913
-     - 2.906
-     - 3.173
-     - 4.607
-     - 4.808
-     - 2.756
-     - 3.065
-     - 4.544
-     - 4.727
-     - 2.598
-     - 2.871
+     - 2.831
+     - 3.02
+     - 0.962
+     - 1.253
+     - 3.042
+     - 3.211
+     - 1.275
+     - 1.533
+     - 2.92
+     - 3.111
+     - 1.131
+     - 1.429
+     - 2.901
+     - 3.074
+     - 1.022
+     - 1.285
    * - flatness
      - -3 to 3
-     - -1.168
-     - -1.07
-     - -1.442
-     - -1.273
+     - -1.002
+     - -0.909
+     - -1.258
+     - -1.095
+     - -0.6916
+     - -0.6149
+     - -0.9044
+     - -0.7801
+     - -0.7276
+     - -0.6453
+     - -0.9549
      - -0.8109
-     - -0.7303
-     - -1.039
-     - -0.9094
-     - -0.8449
-     - -0.7589
-     - -1.088
-     - -0.9386
-     - -1.135
-     - -1.042
-     - -1.406
-     - -1.255
+     - -0.9675
+     - -0.8793
+     - -1.22
+     - -1.075
    * - test_gain
      - -1.5 to 1.5
-     - 1.05
-     - 0.958
-     - 1.385
-     - 1.258
-     - 0.6787
-     - 0.6077
-     - 0.8809
-     - 0.7869
-     - 0.7047
-     - 0.6277
-     - 0.9148
-     - 0.8067
-     - 1.022
-     - 0.9344
-     - 1.355
-     - 1.238
+     - 0.9442
+     - 0.8553
+     - 1.265
+     - 1.142
+     - 0.6038
+     - 0.5359
+     - 0.7958
+     - 0.7056
+     - 0.6313
+     - 0.5573
+     - 0.8312
+     - 0.7271
+     - 0.9133
+     - 0.8295
+     - 1.232
+     - 1.12
    * - main_typical
      - at least 0
-     - 4.47
-     - 4.669
-     - 2.534
-     - 2.836
-     - 4.735
-     - 4.913
-     - 2.906
-     - 3.173
-     - 4.607
-     - 4.808
-     - 2.756
-     - 3.065
-     - 4.544
-     - 4.727
-     - 2.598
-     - 2.871
+     - 2.831
+     - 3.02
+     - 0.962
+     - 1.253
+     - 3.042
+     - 3.211
+     - 1.275
+     - 1.533
+     - 2.92
+     - 3.111
+     - 1.131
+     - 1.429
+     - 2.901
+     - 3.074
+     - 1.022
+     - 1.285
    * - main_corners
      - at least 0
-     - 4.47
-     - 4.669
-     - 2.534
-     - 2.836
-     - 4.735
-     - 4.913
-     - 2.906
-     - 3.173
-     - 4.607
-     - 4.808
-     - 2.756
-     - 3.065
-     - 4.544
-     - 4.727
-     - 2.598
-     - 2.871
+     - 2.831
+     - 3.02
+     - 0.962
+     - 1.253
+     - 3.042
+     - 3.211
+     - 1.275
+     - 1.533
+     - 2.92
+     - 3.111
+     - 1.131
+     - 1.429
+     - 2.901
+     - 3.074
+     - 1.022
+     - 1.285
    * - startup
      - at most 5
      - 0.6864
@@ -1086,292 +1118,364 @@ so that run now takes the same sweep as the first.
      - 0.3001
    * - lo_cm_stability
      - at least 60
-     - 87.47
-     - 86.24
-     - 88.56
-     - 87.36
-     - 87.45
-     - 86.22
-     - 89.34
-     - 88.39
+     - 87.49
+     - 86.26
+     - 88.57
+     - 87.38
+     - 87.46
+     - 86.23
+     - 89.35
+     - 88.4
      - 88.25
-     - 87.26
+     - 87.27
      - 91.15
-     - 92.02
-     - 86.81
-     - 85.45
-     - 87.89
-     - 86.45
+     - 92.03
+     - 86.83
+     - 85.46
+     - 87.9
+     - 86.47
    * - iip3_stretch (stretch)
      - at least 10
-     - 8.495 (missed)
-     - 9.032 (missed)
-     - 8.407 (missed)
-     - 8.792 (missed)
-     - 9.141 (missed)
-     - 9.757 (missed)
-     - 8.75 (missed)
-     - 9.119 (missed)
-     - 9.45 (missed)
-     - 10.06
-     - 9.044 (missed)
-     - 9.357 (missed)
-     - 8.002 (missed)
-     - 8.567 (missed)
-     - 7.855 (missed)
-     - 8.152 (missed)
+     - 10.25
+     - 10.76
+     - 10.1
+     - 10.48
+     - 10.99
+     - 11.57
+     - 10.55
+     - 10.92
+     - 11.27
+     - 11.83
+     - 10.74
+     - 11.04
+     - 9.792 (missed)
+     - 10.32
+     - 9.578 (missed)
+     - 9.866 (missed)
+   * - nf_ssb (stretch)
+     - at most 20
+     - 17.8
+     - 17.81
+     - 18.43
+     - 18.4
+     - 17.08
+     - 17.07
+     - 17.77
+     - 17.72
+     - 17.15
+     - 17.14
+     - 17.86
+     - 17.8
+     - 17.74
+     - 17.75
+     - 18.36
+     - 18.34
    * - rfcm_window_gain
      - at least 0
-     - 4.398
-     - 4.592
-     - 2.409
-     - 2.784
-     - 4.666
-     - 4.847
-     - 2.783
-     - 3.126
-     - 4.53
-     - 4.715
-     - 2.605
-     - 2.999
-     - 4.476
-     - 4.663
-     - 2.49
-     - 2.824
+     - 2.761
+     - 2.942
+     - 0.8401
+     - 1.2
+     - 2.975
+     - 3.144
+     - 1.156
+     - 1.484
+     - 2.847
+     - 3.015
+     - 0.9849
+     - 1.359
+     - 2.835
+     - 3.01
+     - 0.9178
+     - 1.237
    * - rfcm_window_iip3
      - at least 5
-     - 8.314
-     - 8.918
-     - 8.092
-     - 8.585
-     - 8.78
+     - 10.11
+     - 10.64
+     - 9.752
+     - 10.28
+     - 10.68
+     - 11.39
+     - 10.18
+     - 10.56
+     - 11.02
+     - 11.48
+     - 10.27
+     - 10.07
      - 9.579
-     - 8.387
-     - 8.713
-     - 9.154
-     - 9.726
-     - 8.72
-     - 8.538
-     - 7.747
-     - 8.509
-     - 7.575
-     - 7.99
+     - 10.25
+     - 9.308
+     - 9.705
    * - headroom_m1
      - at least 50
-     - 119.4
-     - 136.3
-     - 85.44
-     - 121.1
-     - 107.6
-     - 117.3
-     - 71.53
-     - 98.26
-     - 112.9
-     - 121.2
-     - 73.94
-     - 108.4
-     - 115.6
-     - 130.3
-     - 81.88
-     - 114.6
+     - 125
+     - 142.5
+     - 91.03
+     - 127.1
+     - 113.9
+     - 124.1
+     - 76.94
+     - 105.4
+     - 118.6
+     - 128.3
+     - 79.68
+     - 114.7
+     - 120.9
+     - 136
+     - 87.22
+     - 120.3
    * - headroom_m2
      - at least 50
-     - 120.2
-     - 135.6
-     - 85.26
-     - 121.9
-     - 107.3
-     - 117.5
-     - 70.54
-     - 98.09
-     - 111.9
-     - 120.6
-     - 73.96
-     - 107
-     - 115.2
-     - 128.9
-     - 82.63
-     - 113.8
+     - 125.3
+     - 142.1
+     - 90.41
+     - 127.4
+     - 113.3
+     - 123.8
+     - 76.33
+     - 104.7
+     - 118.2
+     - 127.4
+     - 79.97
+     - 113.9
+     - 120.9
+     - 135.2
+     - 87.64
+     - 119.9
    * - headroom_m7
      - at least 50
-     - 93.07
-     - 89.87
-     - 112.4
-     - 110.1
-     - 111.3
-     - 108
-     - 127.7
-     - 125
-     - 61.66
-     - 58.47
-     - 72.4
-     - 70.21
-     - 142.8
-     - 139.5
-     - 166.9
-     - 164.1
+     - 87.38
+     - 84.23
+     - 106.9
+     - 104.5
+     - 105.7
+     - 102.5
+     - 122.3
+     - 119.7
+     - 56.32
+     - 53.18
+     - 67.09
+     - 64.94
+     - 137.1
+     - 133.8
+     - 161.4
+     - 158.7
    * - headroom_m1_ff_low_supply
      - at least 50
-     - 119.4
-     - 136.3
-     - 85.44
-     - 121.1
-     - 107.6
-     - 117.3
-     - 71.53
-     - 98.26
-     - 112.9
-     - 121.2
-     - 73.94
-     - 108.4
-     - 115.6
-     - 130.3
-     - 81.88
-     - 114.6
+     - 125
+     - 142.5
+     - 91.03
+     - 127.1
+     - 113.9
+     - 124.1
+     - 76.94
+     - 105.4
+     - 118.6
+     - 128.3
+     - 79.68
+     - 114.7
+     - 120.9
+     - 136
+     - 87.22
+     - 120.3
    * - headroom_m2_ff_low_supply
      - at least 50
-     - 120.2
-     - 135.6
-     - 85.26
-     - 121.9
-     - 107.3
-     - 117.5
-     - 70.54
-     - 98.09
-     - 111.9
-     - 120.6
-     - 73.96
-     - 107
-     - 115.2
-     - 128.9
-     - 82.63
-     - 113.8
+     - 125.3
+     - 142.1
+     - 90.41
+     - 127.4
+     - 113.3
+     - 123.8
+     - 76.33
+     - 104.7
+     - 118.2
+     - 127.4
+     - 79.97
+     - 113.9
+     - 120.9
+     - 135.2
+     - 87.64
+     - 119.9
    * - test_gain_ss_hot
      - -1.5 to 1.5
-     - 1.05
-     - 0.958
-     - 1.385
-     - 1.258
-     - 0.6787
-     - 0.6077
-     - 0.8809
-     - 0.7869
-     - 0.7047
-     - 0.6277
-     - 0.9148
-     - 0.8067
-     - 1.022
-     - 0.9344
-     - 1.355
-     - 1.238
+     - 0.9442
+     - 0.8553
+     - 1.265
+     - 1.142
+     - 0.6038
+     - 0.5359
+     - 0.7958
+     - 0.7056
+     - 0.6313
+     - 0.5573
+     - 0.8312
+     - 0.7271
+     - 0.9133
+     - 0.8295
+     - 1.232
+     - 1.12
+   * - iip3_ff_rc_high_low_supply
+     - at least 5
+     - 10.11
+     - 10.64
+     - 9.752
+     - 10.28
+     - 10.68
+     - 11.39
+     - 10.18
+     - 10.56
+     - 11.02
+     - 11.48
+     - 10.27
+     - 10.07
+     - 9.579
+     - 10.25
+     - 9.308
+     - 9.705
+   * - headroom_m7_ss_rc_low_high_supply
+     - at least 50
+     - 87.38
+     - 84.23
+     - 106.9
+     - 104.5
+     - 105.7
+     - 102.5
+     - 122.3
+     - 119.7
+     - 56.32
+     - 53.18
+     - 67.09
+     - 64.94
+     - 137.1
+     - 133.8
+     - 161.4
+     - 158.7
    * - step_code1
      - -3.5 to -2.5
-     - -3.176
-     - -3.185
-     - -3.006
-     - -3.012
-     - -3.024
-     - -3.032
-     - -2.917
-     - -2.921
-     - -3.041
-     - -3.049
-     - -2.934
-     - -2.934
-     - -3.142
-     - -3.152
-     - -2.97
-     - -2.98
+     - -3.111
+     - -3.118
+     - -2.953
+     - -2.961
+     - -2.94
+     - -2.945
+     - -2.851
+     - -2.854
+     - -2.954
+     - -2.96
+     - -2.863
+     - -2.861
+     - -3.075
+     - -3.082
+     - -2.922
+     - -2.931
    * - step_code2
      - -6.5 to -5.5
-     - -6.223
-     - -6.242
-     - -5.918
-     - -5.935
-     - -5.965
-     - -5.976
-     - -5.771
-     - -5.78
-     - -5.992
-     - -6.012
-     - -5.799
-     - -5.805
-     - -6.163
-     - -6.181
-     - -5.858
-     - -5.876
+     - -6.197
+     - -6.212
+     - -5.912
+     - -5.927
+     - -5.9
+     - -5.909
+     - -5.727
+     - -5.735
+     - -5.926
+     - -5.938
+     - -5.749
+     - -5.754
+     - -6.13
+     - -6.146
+     - -5.852
+     - -5.867
    * - step_code3
      - -9.5 to -8.5
-     - -9.309
-     - -9.336
-     - -8.898
-     - -8.922
-     - -8.964
-     - -8.98
-     - -8.691
-     - -8.706
-     - -9.004
-     - -9.028
-     - -8.732
-     - -8.744
-     - -9.226
-     - -9.253
-     - -8.809
-     - -8.835
+     - -9.276
+     - -9.3
+     - -8.888
+     - -8.909
+     - -8.882
+     - -8.897
+     - -8.635
+     - -8.647
+     - -8.921
+     - -8.938
+     - -8.671
+     - -8.681
+     - -9.187
+     - -9.21
+     - -8.8
+     - -8.821
    * - bank_loop_stability
      - at least 60
-     - 73.35
-     - 72.59
-     - 80.92
-     - 80.48
-     - 73.95
-     - 73.19
-     - 81.13
-     - 80.69
+     - 73.33
+     - 72.58
+     - 80.91
+     - 80.47
+     - 73.93
+     - 73.17
+     - 81.12
+     - 80.67
+     - 77.56
+     - 76.75
+     - 85.69
+     - 83.49
+     - 69.61
+     - 68.8
+     - 78.03
      - 77.57
-     - 76.76
-     - 85.7
-     - 83.5
-     - 69.64
-     - 68.83
-     - 78.04
-     - 77.58
+   * - nf_codes (stretch)
+     - no limit
+     - 18.6 to 29.1
+     - 18.59 to 29.13
+     - 19.36 to 29.47
+     - 19.32 to 29.44
+     - 17.68 to 28.21
+     - 17.66 to 28.22
+     - 18.47 to 28.75
+     - 18.41 to 28.71
+     - 17.74 to 28.34
+     - 17.72 to 28.35
+     - 18.56 to 28.89
+     - 18.49 to 28.84
+     - 18.54 to 28.92
+     - 18.54 to 28.96
+     - 19.3 to 29.29
+     - 19.26 to 29.28
    * - test_gain_gain3
      - -1.5 to 1.5
-     - 1.05
-     - 0.958
-     - 1.385
-     - 1.258
-     - 0.6787
-     - 0.6077
-     - 0.8809
-     - 0.7869
-     - 0.7047
-     - 0.6277
-     - 0.9148
-     - 0.8067
-     - 1.022
-     - 0.9344
-     - 1.355
-     - 1.238
+     - 0.9442
+     - 0.8553
+     - 1.265
+     - 1.142
+     - 0.6038
+     - 0.5359
+     - 0.7958
+     - 0.7056
+     - 0.6313
+     - 0.5573
+     - 0.8312
+     - 0.7271
+     - 0.9133
+     - 0.8295
+     - 1.232
+     - 1.12
    * - core_iip3
      - at least 5
-     - 9.837
-     - 9.452
-     - 9.547
-     - 8.32
-     - 9.573
+     - 11.61
      - 10.19
-     - 9.268
-     - 9.341
-     - 10.04
+     - 11.16
+     - 8.836
+     - 11.41
+     - 11.73
+     - 11.04
+     - 10.48
+     - 11.81
      -
      -
      -
      -
      -
      -
-     - 8.431
+     - 9.199
 
 6. Behavioural model
 ====================
@@ -1430,9 +1534,9 @@ load node nor the IF pins.
      - bisection of the model's own load-node IIP3, two rounds
 
 The fit at each corner, from ``signoff sim signoff/mixer.toml model --corner
-tt,ss_cold,ff_hot`` (extracted core), is given in the datasheet, section 8.
+tt,ss_cold,ff_hot`` (extracted core), is given in the datasheet, section 9.
 The ladder matches the AC run within 0.5% rms up to 400 MHz at every corner,
-and its CK comes out at 1.1 to 1.3 pF per side against the 1.0 pF drawn,
+and its CK comes out at 1.0 to 1.3 pF per side against the 1.0 pF drawn,
 because the follower's gate-source capacitance feeds the output back as CK
 does.
 
@@ -1488,15 +1592,15 @@ Row model_gain holds the model's conversion gain at 1.4 GHz within the
 specification's 1 dB of the transistors'. The project adds four rows on the
 same runs. The IIP3 rows (model_iip3_m15 and model_iip3_m10) allow 1 dB.
 The IP3 sweep is recorded to show where the 3:1 slope bends and by how much,
-and the IIP3 row of the specification has 2.0 dB of margin at ss_cold
-(+6.98 against +5 dBm), so a model within 1 dB puts every recorded point on
+and the IIP3 row of the specification had 2.0 dB of margin at ss_cold
+(+6.98 against +5 dBm) when the tolerance was set, so a model within 1 dB puts every recorded point on
 the same side of the limit as the transistors where the margin is more than
 1 dB. The IF-band rows (model_if50 and model_if200) allow 0.3 dB, a third of
 the project's aim of 1 dB for the gain at IF 200 MHz against 100 MHz, so
 that the recorded IF band can tell a 1 dB droop from the aim. Row model_iip3
 holds the model's own IIP3 at -15 dBm to the specification's +5 dBm, so
 that the model that carries the sweeps shows the linearity that is
-specified. The figures of the last run are in the datasheet, section 8.
+specified. The figures of the last run are in the datasheet, section 9.
 
 6.7 Planted fault on the model
 ------------------------------
@@ -1504,7 +1608,8 @@ specified. The figures of the last run are in the datasheet, section 8.
 tests/faults/ifbuf_sink_width.patch types the IF buffer's sinks with
 W=43 in place of W=430. In the fault run of ``signoff run
 signoff/mixer.toml`` the fit read a sink limit of 0.5 mA at tt and ss_cold
-and 0.7 mA at ff_hot (5.35, 3.30 and 8.00 mA without the fault; the fit's
+and 0.7 mA at ff_hot (5.35, 3.30 and 8.00 mA without the fault in that release, and 5.30, 4.65
+and 5.85 mA in the model bench of the release with Rsh at 250 ohm; the fit's
 grid stops at 0.5 mA), and the model's IIP3 at -15 dBm fell to -3.9 dBm at
 tt, -3.1 dBm at ss_cold and -2.3 dBm at ff_hot, so row model_iip3 failed at
 every corner. In the same run the agreement rows held except at ss_cold,
@@ -1848,3 +1953,133 @@ on the extracted core, as in the datasheet), so the source's divider loses
 the gate's capacitance costs at 1.4 GHz. The bound was withdrawn and the
 datasheet now gives the estimate of each code. Row nf_ssb keeps its figure
 read at 100 MHz, on which the stretch row has been judged from the start.
+
+7.9 Legs refitted for the lower Rsh
+-----------------------------------
+
+The legs sit in parallel with Rsh, so the lower Rsh of section 4.7 changed
+code 0's attenuation, and the legs had to grow to keep their steps. For Rsh
+at 200 ohm a side (attempt 4) the added conductance a side rises by hand from
+6.0, 8.5 and 12.0 mS to 7.6, 10.7 and 15.1 mS for legs A, B and C, about
+25.6% in every leg. The switch widths and MIM areas were first scaled by
+that ratio, which gave code 3 steps of -9.12 dB at tt and -9.45 dB at
+ss_cold, 0.05 dB from the limit. A second fit from those steps took legs A,
+B and C back by 3.2%, 1% and 2.4%, which centred code 3 at -9.00 dB at tt
+between -9.31 and -8.67 dB at ss_cold and ff_hot (bench codes, extracted
+core). For Rsh at 250 ohm (attempt 5, kept) every leg was scaled by 0.947,
+the ratio of the hand conductances, which gives code 3 -8.96 dB at tt
+between -9.27 and -8.65 dB. Every switch finger stays between 2 and 3 um, in
+the replica's model bin, so the switches now have 3, 4 and 5 fingers (W 6.03,
+8.44 and 11.8 um). Leg B's MIM would exceed the generator's 30 um side, so
+it is drawn as two stacks like leg C. The drawn core is 171.7 by 230.8 um.
+
+The open bank's cost to code 0 was measured again as in section 7.3, with
+bench band on the extracted core and on a copy whose extraction and
+schematic have the bank's devices and the capacitors on the switch nodes
+removed (the gate trunks stay). The table lists the cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and corner
+     - 1.0 GHz
+     - 1.4 GHz
+     - 1.8 GHz
+   * - Rsh 200 ohm, legs of attempt 4, tt
+     - 0.09 dB
+     - 0.15 dB
+     - 0.23 dB
+   * - Rsh 200 ohm, legs of attempt 4, ss, 85 C, 1.71 V
+     - 0.12 dB
+     - 0.20 dB
+     - 0.29 dB
+   * - Rsh 250 ohm, legs as kept, tt
+     - 0.10 dB
+     - 0.16 dB
+     - 0.24 dB
+   * - Rsh 250 ohm, legs as kept, ss, 85 C, 1.71 V
+     - 0.12 dB
+     - 0.21 dB
+     - 0.30 dB
+
+Against the release with Rsh at 800 ohm (0.12, 0.19 and 0.28 dB at tt) the
+cost fell by about a seventh although the legs are a fifth wider. The gate
+node's source resistance fell in nearly the same ratio (Rg and Rsh in
+parallel, 57.7 against 68.6 ohm a side), which is the likely cause, though
+no run separated the two.
+
+Code 3's IIP3 read below code 2's in the earlier release, so the switch
+nodes were probed in copies of bench ip3codes' decks, run by hand over the
+Fourier window. The bench raises its tones 3 dB with each code, so the gates
+carry the same level in every code and a closed switch sees the same swing
+in codes 2 and 3. The table gives the swing of the kept circuit with the
+tones at -6 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Across a closed switch
+     - Node against VSS
+     - VON
+     - Least Vgs - Vth
+   * - tt
+     - 105 mV peak
+     - +63 to -65 mV
+     - 1.16 V
+     - 0.40 V
+   * - ss_cold
+     - 103 mV peak
+     - +60 to -62 mV
+     - 1.14 V
+     - 0.33 V
+
+The swing is 15% below the earlier release's (123 mV at tt), because the
+gate is attenuated 1.5 dB more, and the overdrive moved by less than 6 mV.
+An open switch stays 0.65 V below threshold at the same swing, and no switch
+node goes below -69 mV, far from opening a junction.
+
+The spread of the codes' IIP3 comes from the switches all the same. Their
+third-order product adds to the core's with a phase that changes with the
+number of closed legs: it cancels most of the core's product in code 1, part
+of it in code 2, and adds to it in code 3. With each closed switch replaced
+by a fixed resistor of its on-resistance, every code reads code 0's IIP3,
+as the next table shows (figure iip3_less_3k_dbm for codes 1 to 3, bench
+ip3 at RF CM 1.10 V for code 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches and corner
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 0
+   * - MOS, tt
+     - +17.9 dBm
+     - +13.0 dBm
+     - +10.0 dBm
+     - +11.0 dBm
+   * - fixed resistors, tt
+     - +10.8 dBm
+     - +10.7 dBm
+     - +10.6 dBm
+     -
+   * - MOS, ss_cold
+     - +15.5 dBm
+     - +11.8 dBm
+     - +9.2 dBm
+     - +10.3 dBm
+   * - fixed resistors, ss_cold
+     - +10.2 dBm
+     - +10.2 dBm
+     - +10.2 dBm
+     -
+
+Code 3 therefore reads 0.7 to 1.0 dB below the core's own figure, and row
+iip3_codes keeps more than 4 dB to spare at every corner (+9.99, +9.15 and
++10.89 dBm at tt, ss_cold and ff_hot). The runs of this section were made
+with ``signoff sim`` on the extracted core, the probed and fixed-resistor
+decks by hand from copies of the bench's run folders. Why the phase
+turns between two and three closed legs was not looked into, and neither
+the probes nor the fixed-resistor runs were made at ff_hot.

@@ -401,7 +401,7 @@ where a case names a run.
 
 The release with the attenuator bank was read as at a design review and run
 on a clean clone. Cases 27 and 31 are entered below. Case 31 has three
-parts: the IIP3 trade's budget, which the release with Rsh at 200 ohm a side
+parts: the IIP3 trade's budget, which the release with Rsh at 250 ohm a side
 covers, and the LO buffer's swing floor and the IF buffer's well junctions,
 which stay open until those blocks are drawn. Cases 28 to 30 belong to the
 drawing of the buffers and are entered with that work.
@@ -434,8 +434,11 @@ drawing of the buffers and are entered with that work.
        Magic extracts at about 61 fF against 160 fF from the kit's model.
      - serious
      - The trade was held to floors at the corners and at the crossings
-       (gain at least +1.0 and +0.5 dB) and spent about 1 ohm of Rs, so M7
-       keeps 56.7 mV at its crossing. The IIP3 stretch is judged at the
+       (gain at least +1.0 and +0.5 dB, noise estimate at most 18.5 dB) and
+       spent 3 ohm of Rs, so M7 keeps 53.2 mV at its crossing. The noise
+       floor, which ``make crossings`` did not run until this release, bound
+       first: +10.11 dBm at ss_cold with 18.43 dB of noise estimate at the
+       slow hot crossing. The IIP3 stretch is judged at the
        corners, the crossings are printed by ``make crossings``, and a
        crossing below +10 dBm is listed in signoff/pending as a project aim.
        Both crossings are rows of signoff/mixer.toml on two corners of

@@ -67,3 +67,13 @@ def test_missing_run_fails(tmp_path):
 def test_a_crossing_without_a_row_is_reported():
     worst = table()
     assert ("gain", "ff, 1.71 V, 85 C, R low, C low") in crossings_table.missing_cells(worst)
+
+
+def test_row_with_no_limit_gives_its_range():
+    bounds = dict(BOUNDS, nf_codes=(None, None, True))
+    entries = [("nf_codes", "ss_cold temp=85.0 code=1", 20.5), ("nf_codes", "ss_cold temp=85.0 code=3", 27.5),
+               ("nf_codes", "ss_cold temp=85.0 code=0", 18.4)]
+    worst = crossings_table.worst(entries, bounds, KNOWN)
+    assert worst[("nf_codes", "ss, 1.71 V, 85 C, R high, C high")] == (18.4, 27.5)
+    text = crossings_table.render(worst, bounds)
+    assert "no limit" in text and "18.4 to 27.5" in text

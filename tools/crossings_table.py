@@ -97,7 +97,11 @@ def worst(entries, bounds, known):
         if row not in bounds:
             raise TableError(f"row {row} has no bound in the configurations")
         key = (row, crossing(where, known))
-        if key not in table or margin(value, bounds[row]) < margin(table[key], bounds[row]):
+        if bounds[row][:2] == (None, None):
+            # printed rows with no limit: the range over the crossing's runs
+            low, high = table.get(key, (value, value))
+            table[key] = (min(low, value), max(high, value))
+        elif key not in table or margin(value, bounds[row]) < margin(table[key], bounds[row]):
             table[key] = value
     return table
 
@@ -121,12 +125,17 @@ def render(table, bounds):
     for row in rows:
         low, high, stretch = bounds[row]
         limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
-        limit = (f"at least {low:g}" if high is None else f"at most {high:g}" if low is None else limit)
+        if (low, high) == (None, None):
+            limit = "no limit"
+        elif high is None or low is None:
+            limit = f"at least {low:g}" if high is None else f"at most {high:g}"
         lines += [f"   * - {row}" + (" (stretch)" if stretch else ""), f"     - {limit}"]
         for place in places:
             value = table.get((row, place))
             if value is None:
                 lines.append("     -")
+            elif isinstance(value, tuple):
+                lines.append(f"     - {value[0]:.4g} to {value[1]:.4g}")
             else:
                 miss = " (missed)" if margin(value, bounds[row]) < 0 else ""
                 lines.append(f"     - {value:.4g}{miss}")

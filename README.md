@@ -17,7 +17,8 @@ Verilog-A model of the whole circuit, fitted at each corner from block runs,
 carries the IP3-against-level and IF-band sweeps. A switched attenuator
 bank in the core, the specification's later work, lowers the gain in steps
 of 3 dB under GAIN[1:0] (section 3). Both sign-off configurations end
-SIGNOFF PASS. The stretch row of +10 dBm IIP3 is missed (section 5). The
+SIGNOFF PASS. The stretch row of +10 dBm IIP3 is met at the three corners
+and missed at four crossings of the specification's ranges (section 5). The
 datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
@@ -54,28 +55,33 @@ steps follow Rg over the corners.
 ## 2. Results
 
 Every figure below comes from one run of `signoff run signoff/mixer.toml` on
-this release (ngspice 45 with the kit's models), made by `make test`, which
-ends SIGNOFF PASS. mixer_core is simulated
+this release (ngspice 45 with the kit's models, commit 47aa687 with the
+documents of this release), whose spec check passed 50 of 50 items, unless a
+row names another run. mixer_core is simulated
 from its extracted layout (Magic, capacitance only, fingers joined by
 tools/merge_fingers.py), and bias_ref, lo_buffer, if_buffer and bank_bias
 from their schematics. Every row of the specification is measured in code 0. The tt column is the typical corner (1.80 V, 27 C). The worst
 column is the worst of tt, ss_cold (ss, 1.71 V, -20 C, high R and C) and
-ff_hot (ff, 1.89 V, 85 C, low R and C). signoff labels these rows "met on
-the schematic" because four of the five blocks are not drawn.
+ff_hot (ff, 1.89 V, 85 C, low R and C). Two crossing corners of the
+configuration, ff_rc_high_1v71 (ff, 1.71 V, 85 C, high R and C) and
+ss_rc_low_1v89 (ss, 1.89 V, -20 C, low R and C), carry every row of the
+specification as well, and their worst figure is given where it is lower.
+signoff labels these rows "met on the schematic" because four of the five
+blocks are not drawn.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +9.20 dBm | +8.50 dBm (ss_cold) | extracted core | met |
-| gain | band.gain_1g4_db | >= 0 dB | +3.95 dB | +3.17 dB (ff_hot) | extracted core | met |
-| flatness | band.droop_db | -3 to +3 dB | -1.02 dB | -1.17 dB (ss_cold) | extracted core | met |
-| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -44.6 dBc | -41.0 dBc (ff_hot, sample 3) | extracted core, mismatch | met |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | extracted core | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +10.96 dBm | +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71) | extracted core | met |
+| gain | band.gain_1g4_db | >= 0 dB | +2.30 dB | +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71) | extracted core | met |
+| flatness | band.droop_db | -3 to +3 dB | -0.87 dB | -1.00 dB (ss_cold); -1.22 dB (ff_rc_high_1v71) | extracted core | met |
+| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -43.6 dBc | -40.0 dBc (ff_hot, sample 42) | extracted core, mismatch | met |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.81 dB | +0.94 dB (ss_cold); +1.23 dB (ff_rc_high_1v71) | extracted core | met |
 | power | power.power_mw | <= 44 mW | 42.6 mW | tt only | extracted core | met |
-| main_typical | main.gain_db | >= 0 dB | +3.95 dB | tt only | extracted core | met |
-| main_corners | main.gain_db | >= 0 dB | +3.95 dB | +3.17 dB (ff_hot) | extracted core | met |
+| main_typical | main.gain_db | >= 0 dB | +2.30 dB | tt only | extracted core | met |
+| main_corners | main.gain_db | >= 0 dB | +2.30 dB | +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71) | extracted core | met |
 | startup | startup.settle_us | <= 5 us | 0.41 us | 0.69 us (ss_cold) | schematic (bias_ref alone) | met |
 | lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
-| model_gain | model.gain_error_db | -1 to +1 dB | +0.33 dB | +0.37 dB (ss_cold) | model against extracted core | met |
+| model_gain | model.gain_error_db | -1 to +1 dB | +0.32 dB | +0.36 dB (ss_cold); +0.43 dB (ff_rc_high_1v71) | model against extracted core | met |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
@@ -85,8 +91,9 @@ the schematic" because four of the five blocks are not drawn.
 | hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed logic block, OpenROAD | met |
 | setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed logic block, OpenROAD | met |
 | hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed logic block, OpenROAD | met |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +9.20 dBm | +8.50 dBm (ss_cold) | extracted core | missed at every corner, gates nothing, listed in signoff/pending |
-| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 15.5 dB (estimate) | 15.6 dB (ss_cold) | extracted core, .noise with the quad frozen | met, gates nothing |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +10.96 dBm | +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71) | extracted core | met at the three corners, missed at the crossing corner, gates nothing |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 17.7 dB (estimate) | 17.8 dB (ss_cold); 18.4 dB (ff_rc_high_1v71) | extracted core, .noise with the quad frozen | met, gates nothing |
+| p1db (no limit) | p1db.p1db_dbm, input 1 dB compression, one tone at 1.4 GHz | printed | +0.19 dBm | -0.02 dBm (ss_cold) | extracted core | printed, gates nothing |
 
 The drawn core has a configuration of its own, `signoff run
 signoff/mixer_core.toml`, of kind analog, which ends SIGNOFF PASS. Its row
@@ -95,26 +102,30 @@ the reference and loaded by the IF buffer.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +10.18 dBm | +9.84 dBm | +9.34 dBm | met |
+| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +11.70 dBm | +11.61 dBm | +10.48 dBm | met |
 | drc | KLayout deck and Magic's full rules | 0 errors | 0 | | | met |
 | lvs | netgen against cells/mixer_core.spice | match | match | | | met |
 
 The project adds rows of its own for the accepted RF common-mode window
 (1.05 to 1.15 V), for the headroom of the gm pair and the tail, for a 1 mV DC
 offset from the driving stage, for the spread of the mixer's own input offset,
-and for two crossings of the specification's ranges (design notes,
-section 5). They come from the same run, on the extracted core.
+and for four crossings of the specification's ranges (design notes,
+section 5). They come from the same run, on the extracted core, except
+core_iip3 above, which is from `signoff sim signoff/mixer_core.toml core
+--corner tt,ss_cold,ff_hot` on the same commit.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +3.92 dB | +3.13 dB (ff_hot, 1.05 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +9.11 dBm | +8.31 dBm (ss_cold, 1.15 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 112 mV | 98 mV (ff_hot, 1.05 V) | met |
-| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 110 mV (1.05 V) | 93 mV (ss_cold, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -41.2 dBc | -37.7 dBc (ff_hot, +1 mV, sample 3) | met |
-| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.84 mV | 0.84 mV (ss_cold) | met |
-| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 71 mV (RF CM 1.15 V) | met |
-| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.39 dB | met |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.27 dB | +1.48 dB (ff_hot, 1.05 V); +0.92 dB (ff_rc_high_1v71, 1.15 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +10.88 dBm | +10.11 dBm (ss_cold, 1.15 V); +9.31 dBm (ff_rc_high_1v71, 1.15 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 118 mV | 105 mV (ff_hot, 1.05 V); 87 mV (ff_rc_high_1v71) | met |
+| headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 104 mV (1.05 V) | 87 mV (ss_cold, 1.05 V); 53 mV (ss_rc_low_1v89, 1.05 V) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -40.7 dBc | -37.1 dBc (ff_hot, -1 mV, sample 42) | met |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 1.10 mV | 1.11 mV (ss_cold) | met |
+| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 76 mV (RF CM 1.15 V) | met |
+| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.26 dB | met |
+| iip3_ff_rc_high_low_supply | ip3.iip3_dbm at ff, 85 C, 1.71 V, passives high, RF CM 1.05 and 1.15 V | >= +5 dBm | | +9.31 dBm (1.15 V) | met |
+| headroom_m7_ss_rc_low_high_supply | M7 at ss, -20 C, 1.89 V, passives low, RF CM 1.05 to 1.15 V | >= 50 mV | | 53.2 mV (1.05 V) | met |
 | decoder_bench | seq.decoder_failures | 0 | 0 | no corners | met |
 | decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | met |
 
@@ -125,12 +136,12 @@ Its project rows are below, from the same run.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.31 dB | +0.36 dB (ss_cold) | met |
-| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +8.92 dBm | +8.22 dBm (ss_cold) | met |
-| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.28 dB | -0.31 dB (ff_hot) | met |
-| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.14 dB | -0.14 dB (tt) | met |
-| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.00 dB (ff_hot) | met |
-| model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold) | met |
+| model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.31 dB | +0.35 dB (ss_cold); +0.42 dB (ff_rc_high_1v71) | met |
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +10.74 dBm | +9.98 dBm (ss_cold); +9.24 dBm (ff_rc_high_1v71) | met |
+| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.23 dB | -0.27 dB (ss_cold); -0.34 dB (ff_rc_high_1v71) | met |
+| model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.14 dB | -0.14 dB (ss_cold); -0.27 dB (ff_rc_high_1v71) | met |
+| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | +0.01 dB (ff_rc_high_1v71) | met |
+| model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold); -0.12 dB (ff_rc_high_1v71) | met |
 
 The six planted faults are caught in the same run: a drain of the
 reference's start-up device left open (row startup), the sequencer's NEG
@@ -145,17 +156,18 @@ Other figures printed by the same run, on the extracted core:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 at the core load nodes (ip3 bench) | +10.13 dBm | +9.62 dBm | +9.77 dBm |
-| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +11.58, +11.64 dBm | +11.04, +10.94 dBm | +12.17, +12.33 dBm |
-| minimum current of a quad pair in the two-tone run | 0.13 mA | 0.22 mA | 0.09 mA |
-| worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 162 mV | 221 mV | 97 mV |
-| test-mode gain, conversion gain at 1.0 GHz | +5.31, +4.41 dB | +6.05, +5.00 dB | +4.37, +3.58 dB |
-| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +4.20, +3.95, +2.96 dB | +4.76, +4.47, +3.24 dB | +3.38, +3.17, +2.39 dB |
+| IIP3 at the core load nodes (ip3 bench) | +11.90 dBm | +11.37 dBm | +11.59 dBm |
+| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +13.40, +13.47 dBm | +12.89, +12.69 dBm | +14.10, +14.25 dBm |
+| minimum current of a quad pair in the two-tone run | 0.16 mA | 0.26 mA | 0.11 mA |
+| worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 172 mV | 232 mV | 108 mV |
+| test-mode gain, conversion gain at 1.0 GHz | +3.50, +2.69 dB | +4.22, +3.28 dB | +2.59, +1.88 dB |
+| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +2.55, +2.30, +1.34 dB | +3.11, +2.83, +1.62 dB | +1.74, +1.53, +0.77 dB |
+| input 1 dB compression point (bench p1db) | +0.19 dBm | -0.02 dBm | +0.01 dBm |
 
 The gain at IF 200 MHz stays within the project's aim of 1 dB of the 100 MHz
-gain at tt (-0.99 dB) and ff_hot (-0.78 dB) but not at ss_cold (-1.23 dB),
-which is listed in signoff/pending with its attempts. Every test-mode state
-lasts 400.0 ns at every corner.
+gain at tt (-0.97 dB) and ff_hot (-0.77 dB) but not at ss_cold (-1.21 dB)
+nor at ff_rc_high_1v71 (-1.69 dB), which is listed in signoff/pending with
+its attempts. Every test-mode state lasts 400.0 ns at every corner.
 
 The supply current, the power and the DC level of the IF outputs at each
 corner, from the power bench (`signoff sim signoff/mixer.toml power --corner
@@ -166,7 +178,7 @@ C`, extracted core), are given below. The limit of
 |---|---|---|---|
 | tt | 23.7 mA | 42.6 mW | 0.66 V |
 | ss_cold | 19.7 mA | 33.8 mW | 0.50 V |
-| ff_hot | 28.9 mA | 54.5 mW | 0.82 V |
+| ff_hot | 28.8 mA | 54.5 mW | 0.82 V |
 
 The datasheet's curves (gain against RF frequency, the IF band, IIP3
 against tone level, LO feedthrough over the samples, test mode, gain and
@@ -183,7 +195,7 @@ The pins of mixer_top are listed below, at 1.80 V and 27 C unless noted.
 | Pin | Direction | Level and load |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
-| RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential |
+| RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential. Input resistance 0.65 kohm differential at DC in every code (0.73 kohm at ss_cold, 0.57 kohm at ff_hot) |
 | LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 100 ohm termination, AC-coupled inside |
 | IF_P, IF_N | output | 0.66 V DC (0.50 V at ss_cold, 0.82 V at ff_hot, power bench, extracted core). Load 200 ohm differential and 0.3 pF from each pin to VSS |
 | LO_SEL, TEST_P, TEST_N | input | CMOS, from the test sequencer. LO_SEL high hands the quad to TEST_P and TEST_N |
@@ -219,43 +231,47 @@ the logic block's RTL in d_cosim (rows step_code1 to step_code3, iip3_codes,
 flatness_codes, from benches codes, ip3codes and bandcodes). The gain of
 codes 1 to 3 is the gain of code 0 plus the step, the mean of the two ends of
 the RF common-mode window. The noise figure is the estimate of row nf_codes
-in the clean-clone run of `.ci/run` that added it (bench noise, extracted
+in the same run (bench noise, extracted
 core, quad frozen), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF (design notes, section 7.8). Its
 leg enables are tied as the decoder sets them, because .noise has no
 co-simulation. Row nf_ssb reads code 0 wholly at 100 MHz and gives 1.1 dB
 less. The noise figure rises faster than the gain falls, because the noise
 figure is referred to a 100 ohm source whose divider with the falling input
-impedance takes 2.1 dB more in code 3 (by hand, from the impedances in the
+impedance takes 1.8 dB more in code 3 (by hand, from the impedances in the
 table). The input
 impedance is differential at 1.4 GHz, from the model bench's fitting runs
-(benches/model_att.sp); at DC it is 1.75 kohm in every code.
+(benches/model_att.sp); at DC it is 0.65 kohm in every code (2 (Rg + Rsh),
+0.73 kohm at ss_cold and 0.57 kohm at ff_hot, fitted by the model bench).
 
 | Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
 |---|---|---|---|---|---|---|
-| 0 | 0 dB | +3.95 dB (+3.17 dB, ff_hot) | +9.20 dBm (+8.50 dBm, ss_cold) | +5 dBm | 16.6 dB (16.8 dB, ss_cold) | 245 - j349 ohm |
-| 1 | -3.05 dB (-3.17 to -2.92 dB) | +0.89 dB (+0.25 dB, ff_hot) | +16.76 dBm (+15.17 dBm, ff_hot) | +8 dBm | 20.4 dB (20.6 dB, ss_cold) | 288 - j129 ohm |
-| 2 | -6.01 dB (-6.22 to -5.78 dB) | -2.06 dB (-2.61 dB, ff_hot) | +20.51 dBm (+18.21 dBm, ss_cold) | +11 dBm | 23.9 dB (24.1 dB, ss_cold) | 241 - j55 ohm |
-| 3 | -9.01 dB (-9.31 to -8.71 dB) | -5.07 dB (-5.53 dB, ff_hot) | +19.48 dBm (+18.36 dBm, ss_cold) | +14 dBm | 27.2 dB (27.5 dB, ss_cold) | 209 - j28 ohm |
+| 0 | 0 dB | +2.30 dB (+1.53 dB, ff_hot) | +10.96 dBm (+10.25 dBm, ss_cold) | +5 dBm | 18.5 dB (18.6 dB, ss_cold) | 328 - j232 ohm |
+| 1 | -2.99 dB (-3.11 to -2.85 dB) | -0.68 dB (-1.32 dB, ff_hot) | +20.94 dBm (+17.97 dBm, ff_hot) | +8 dBm | 22.1 dB (22.3 dB, ss_cold) | 273 - j82 ohm |
+| 2 | -5.97 dB (-6.20 to -5.73 dB) | -3.66 dB (-4.20 dB, ff_hot) | +18.98 dBm (+17.75 dBm, ss_cold) | +11 dBm | 25.6 dB (25.8 dB, ss_cold) | 227 - j38 ohm |
+| 3 | -8.97 dB (-9.28 to -8.65 dB) | -6.66 dB (-7.12 dB, ff_hot) | +18.99 dBm (+18.15 dBm, ss_cold) | +14 dBm | 28.8 dB (29.1 dB, ss_cold) | 200 - j21 ohm |
 
 The other gain-control rows of the same run are below.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -3.05, -6.01, -9.01 dB | -9.31 dB (ss_cold, code 3, 1.15 V) | met |
-| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +10.48 dBm (code 3) | +9.36 dBm (ss_cold, code 3) | met |
-| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.97 dB (code 1) | -1.06 dB (ff_hot, code 3) | met |
-| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples a corner | <= -30 dBc | -44.2 dBc (sample 3) | -44.2 dBc (tt, sample 3) | met |
-| settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.010, -0.000 dB | -0.015 dB (ss_cold, 0 to 3) | met |
-| bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 77.1 deg | 73.3 deg (ss_cold) | met |
-| test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.90 dB | +1.05 dB (ss_cold) | met |
-| nf_codes (stretch) | noise.nf_ssb_rf_db, estimate in codes 0 to 3 | printed, no limit | 16.6 to 27.2 dB | 27.5 dB (ss_cold, code 3) | printed, gates nothing |
+| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -2.99, -5.97, -8.97 dB | -8.65 dB (ff_hot, code 3, 1.05 V) | met |
+| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +9.99 dBm (code 3) | +9.15 dBm (ss_cold, code 3) | met |
+| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.90 dB (code 3) | -1.03 dB (ff_hot, code 3) | met |
+| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples at tt | <= -30 dBc | -43.2 dBc (sample 42) | tt only | met |
+| settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.011, -0.000 dB | -0.016 dB (ss_cold, 0 to 3) | met |
+| bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 77.0 deg | 73.3 deg (ss_cold) | met |
+| test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.81 dB | +0.94 dB (ss_cold) | met |
+| nf_codes (stretch) | noise.nf_ssb_rf_db, estimate in codes 0 to 3 | printed, no limit | 18.5 to 28.8 dB | 29.1 dB (ss_cold, code 3) | printed, gates nothing |
 
 ![Gain, IIP3 and noise figure estimate against the GAIN code](doc/img/gain_iip3_vs_code.png)
 
-The open bank costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at
-tt, and the test-mode difference at ss, 85 C and 1.71 V reads +1.39 dB with
-it against +1.24 dB without it (design notes, section 7.3).
+The open bank costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at
+tt, and 0.12, 0.21 and 0.30 dB at ss, 85 C and 1.71 V (bench band with and
+without the bank's devices, `signoff sim` on copies of commit 47aa687, design
+notes, section 7.9). The codes' IIP3 spread comes from the switches' own
+third-order product, which cancels part of the core's in codes 1 and 2 and
+adds to it in code 3 (same section).
 
 ## 5. Open items
 
@@ -274,23 +290,32 @@ if_buffer, bias_ref, bank_bias and mixer_top are simulated as schematics
 with estimated wire loads, and each stays in signoff/pending until it is
 drawn.
 
-The stretch row iip3_stretch (+10 dBm) is missed at every corner and gates
-nothing. The core and the IF buffer are now biased from a
-threshold-referenced loop whose current holds within 5% of tt over the
-corners, which raised the worst IIP3 from +6.98 to +8.64 dBm (+8.50 dBm
-with the bank and Rg of 75 ohm), and the
-analysis and three attempts (design notes, section 4.6) show that the rest
-lies past the power limit at tt. Two aims of the project, which are not
-limits of the specification, are missed and stay listed with three recorded
-attempts each (design notes, sections 4.4 and 4.5): the gain at IF 200 MHz
-at ss_cold (1.23 dB below 100 MHz against an aim of 1 dB) and the test-mode
-difference at the slow hot crossing (+1.39 dB against an aim of 1.2 dB,
-within the 1.5 dB limit, of which the open bank takes 0.15 dB).
+The stretch row iip3_stretch (+10 dBm) is met at the three corners at both
+ends of the RF common-mode window, worst +10.11 dBm at ss_cold with the RF
+common mode at 1.15 V. The bias lever was spent first (design notes, section
+4.6), and then the gain margin: Rsh went from 800 to 250 ohm a side and Rs
+from 50 to 53 ohm, which cost 1.65 dB of gain at tt and 2.2 dB of noise
+estimate for about 1.8 dB of IIP3 at the worst corner (section 4.7, five recorded attempts). The trade
+stopped where the noise estimate reached its floor of 18.5 dB at the slow
+hot crossing (18.43 dB), so four crossings of the ranges stay below
++10 dBm, least +9.31 dBm at ff, 1.71 V, 85 C with the passives high, and
+are listed in signoff/pending as a project aim. The input resistance at DC
+fell from 1.75 to 0.65 kohm differential, and the input offset that the
+quad sees, referred to the pins, rose from 0.84 to 1.11 mV sigma against a
+limit of 1.33 mV, mostly because an offset at the gates is referred to the
+pins through the attenuator, which now passes 0.77 of the pin voltage
+against 0.91.
+
+Two other aims of the project, which are not limits of the specification,
+are missed and stay listed with three recorded attempts each (design notes,
+sections 4.4 and 4.5): the gain at IF 200 MHz at ss_cold (1.21 dB below
+100 MHz against an aim of 1 dB) and the test-mode difference at the slow
+hot crossing (+1.26 dB against an aim of 1.2 dB, within the 1.5 dB limit).
 
 The behavioural model follows the transistors within the rows of section 2
 at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
-Its gain falls by 0.7 dB from RF 1.0 to 1.8 GHz where the transistors' falls
-by 1.0 dB at tt, because its RF pole is fitted with the LO held and misses
+Its gain falls by 0.5 dB from RF 1.0 to 1.8 GHz where the transistors' falls
+by 0.9 dB at tt (model/rf_band.csv and bench band), because its RF pole is fitted with the LO held and misses
 the loss of the switching quad's common-source node (datasheet, section 10).
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
@@ -302,8 +327,8 @@ n-well, substrate taps between the rows, and above them the attenuator
 bank: a row for each leg with its switch and holds on the axis and its
 stacked MIMs outwards, the P half mirrored into the N half. The P and N nets
 are mirrored in their vertical trunks but not in the order of the metal2
-bands within each row. The drawn core is 164.0 um by 234.5 um (38,563 um2 as
-signoff measures it), and Magic extracts 2,966 fF of wiring capacitance,
+bands within each row. The drawn core is 171.7 um by 230.8 um (39,721 um2 as
+signoff measures it), and Magic extracts 3,128 fF of wiring capacitance,
 which includes the metal4 straps over the MIMs' bottom plates. The extraction holds no wire
 resistance, so the drop along the tail strap is not simulated. The picture
 below was drawn by `make layout` (tools/plot_layout.py) from the GDS that
@@ -392,6 +417,7 @@ at tt, and the command's own work around ngspice.
 | power | tran 15 ns | 1 | 5.8 s |
 | startup | op, tran 1.02 ms of three starts of both references | 1 | 17.5 s |
 | noise | op, .noise of the IF pins at 100 MHz and of the gates at 100 MHz and 1.4 GHz | 5 (row nf_ssb, codes 0 to 3) | 12.7 s |
+| p1db | nine tran of 30 ns, one tone from -25 to +6 dBm with a bracket halved six times | 1 | 52.4 s |
 | offset | six op, mismatch | 60 | 36.4 s |
 | cmloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 6.0 s |
 | bankloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 8.0 s |
