@@ -859,14 +859,14 @@ caption of each names its source.
 ==========
 
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
-generators and measures 164.0 um by 234.5 um (38,563 um2). The gm pair and
+generators and measures 171.7 um by 230.8 um (39,721 um2). The gm pair and
 the quad each have a dummy at both ends of their rows. The attenuator bank
 sits above the core's rows: a row for each leg with its switch and holds on
 the axis and its stacked MIMs outwards, the P half mirrored into the N
 half. Its DRC is clean
 with the KLayout deck and Magic's full rules, and its LVS against
 cells/mixer_core.spice matches (signoff/mixer_core.toml). Magic extracts
-2,966 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
+3,128 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
 buffer, the reference and bank_bias are not drawn. The logic block is placed and routed
 by the stock OpenROAD flow on a 60 um by 60 um die with no route violation
 and positive slack at the slow and fast Liberty corners with a 5% derate
@@ -885,11 +885,16 @@ a square-wave LO, because ngspice has no periodic noise analysis. The
 estimate of each code (row nf_codes) reads the gate network at 1.4 GHz and
 takes the rest of the chain as one noise voltage at the gates, read at
 100 MHz (design notes, section 7.8). The IIP3 stretch goal of
-+10 dBm is missed at every corner (+8.50 dBm at ss_cold). The gain at IF
-200 MHz is 1.23 dB below the gain at 100 MHz at ss_cold, against the
-project's aim of 1 dB. The open attenuator bank costs code 0 0.12 to 0.28 dB
-over the RF band at tt and takes the test-mode difference at ss, 85 C and
-1.71 V to +1.39 dB, within the 1.5 dB limit. The extraction of the core holds capacitance only,
++10 dBm is met at tt, ss_cold and ff_hot at both ends of the RF common-mode
+window (worst +10.11 dBm, ss_cold at 1.15 V), but not at every crossing of
+the specification's ranges: at ff, 1.71 V, 85 C with the passives high it
+is +9.58 dBm at 1.10 V and +9.31 dBm at 1.15 V, which the project lists as
+an aim (README, section 5). The gain at IF 200 MHz is 1.21 dB below the
+gain at 100 MHz at ss_cold and 1.69 dB below it at ff, 1.71 V, 85 C with
+the passives high, against the project's aim of 1 dB. The open attenuator
+bank costs code 0 0.10 to 0.24 dB over the RF band at tt and takes the
+test-mode difference at ss, 85 C and 1.71 V to +1.26 dB, within the 1.5 dB
+limit. The extraction of the core holds capacitance only,
 so the drop along the tail strap is not simulated. The behavioural model
 follows the transistors at the figures of section 9 only, and holds no
 offset, feedthrough or noise.

@@ -333,8 +333,10 @@ where a case names a run.
        figure. The ip3 bench prints the IIP3 of the gm current and of the
        quad current beside the load nodes and the pins, and the split and
        three attempts are in the design notes, section 4.6.
-     - signoff/pending, printed by every run; row iip3_stretch (worst
-       +8.50 dBm at ss_cold with the attenuator bank)
+     - signoff/pending, printed by every run; row iip3_stretch, now met at
+       the three corners (worst +10.25 dBm at ss_cold at 1.10 V, +10.11 dBm
+       at 1.15 V; design notes, section 4.7), with the crossings below
+       +10 dBm under iip3_crossing_aim
    * - 23
      - A bank switch at the RF common mode sized to 3% of its leg leaves
        about 1 pF on each gate node, which costs code 0 2.4 to 4.6 dB over
@@ -344,9 +346,10 @@ where a case names a run.
        replica loop in bank_bias sets so that a switch finger holds the
        resistance of a res_high_po copy, and each leg's MIM is a stacked
        MIM1 and MIM2 with the switch node on the outer plates. The open bank
-       costs code 0 0.12, 0.19 and 0.28 dB at 1.0, 1.4 and 1.8 GHz at tt
-       (design notes, section 7.3), and the loop has its own stability row.
-     - rows test_gain_ss_hot (+1.39 dB against 1.5 dB), step_code1 to
+       costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at tt
+       with Rsh at 250 ohm a side (design notes, section 7.9), and the loop
+       has its own stability row.
+     - rows test_gain_ss_hot (+1.26 dB against 1.5 dB), step_code1 to
        step_code3 at both ends of the RF common-mode window, and
        bank_loop_stability; the open bank's cost from band runs with and
        without the bank's devices (design notes, section 7.3)
