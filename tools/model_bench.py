@@ -9,6 +9,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ GM3_RANGE   = (1e-5, 1.0)
 GM3_STEPS   = 12
 ILIM_RANGE  = (0.2e-3, 100e-3)
 ILIM_STEPS  = 12
+REFERENCE_WORKERS = 3
 
 # Fitted parameters as printed: name, unit suffix, scale from SI
 PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("step1", "", 1), ("step2", "", 1), ("step3", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
@@ -167,12 +169,24 @@ def fit_distortion(corner, parameters, core_m15_dbm, core_m10_dbm):
 # ------------------------------------------------------------------------------
 def main():
     corner = Corner()
-    parameters, quality = fit(corner)
 
-    main_run = corner.transistors("ref_main", "main.sp", ["gain_db"])
-    ip3_m15 = corner.transistors("ref_ip3_m15", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"])
-    ip3_m10 = corner.transistors("ref_ip3_m10", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"], tones=TONES_M10)
-    band = corner.transistors("ref_ifband", "ifband.sp", ["gain_50m_db", "gain_100m_db", "gain_200m_db"])
+    # The transistor references need no fitted parameter, so they run beside
+    # the fit, three at a time. This bench is the longest single run of CI, and
+    # its planted fault repeats it at every corner on one core.
+    with ThreadPoolExecutor(max_workers=REFERENCE_WORKERS) as pool:
+        references = {
+            "main": pool.submit(corner.transistors, "ref_main", "main.sp", ["gain_db"]),
+            "ip3_m15": pool.submit(corner.transistors, "ref_ip3_m15", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"]),
+            "ip3_m10": pool.submit(corner.transistors, "ref_ip3_m10", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"],
+                                   tones=TONES_M10),
+            "band": pool.submit(corner.transistors, "ref_ifband", "ifband.sp",
+                                ["gain_50m_db", "gain_100m_db", "gain_200m_db"]),
+            "code3": pool.submit(corner.transistors, "ref_code3", "codes.sp", ["gain_from_db", "gain_to_db"],
+                                 tones={"code_to": 3}, swaps=logic_include(corner.folder)),
+        }
+        parameters, quality = fit(corner)
+        main_run, ip3_m15, ip3_m10, band, code3 = (references[key].result()
+                                                   for key in ("main", "ip3_m15", "ip3_m10", "band", "code3"))
 
     gm3_dc = parameters["gm3"]
     parameters = fit_distortion(corner, parameters, ip3_m15["iip3_core_dbm"], ip3_m10["iip3_core_dbm"])
@@ -184,10 +198,7 @@ def main():
         run = corner.model(f"model_conv_{label}", "model_conv.sp", ["gain_db"], tones=tones,
                            lets=grid_lets(frf, 1.3e9))
         model_gain[label] = run["gain_db"]
-    # code 3, the transistors through the logic block and the model by its card
-    code3 = corner.transistors("ref_code3", "codes.sp", ["gain_from_db", "gain_to_db"],
-                               tones={"code_to": 3},
-                               swaps=logic_include(corner.folder))
+    # code 3 by its card, against the transistors through the logic block
     write_card(corner, dict(parameters, code=3))
     tones = {"frf1": 1.40e9, "arf1": 0.0803, "frf2": 1.42e9, "arf2": 0}
     model_code3 = corner.model("model_conv_code3", "model_conv.sp", ["gain_db"], tones=tones,
