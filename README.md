@@ -57,7 +57,9 @@ steps follow Rg over the corners.
 Every figure below comes from one run of `signoff run signoff/mixer.toml` on
 this release (ngspice 45 with the kit's models, commit 47aa687 with the
 documents of this release), whose spec check passed 50 of 50 items, unless a
-row names another run. mixer_core is simulated
+row names another run. The clean-clone run of `.ci/run` at commit 720a325
+(section 7) wrote the same values.csv, value for value, and the plots in
+doc/img were drawn from that run by `make plots`. mixer_core is simulated
 from its extracted layout (Magic, capacitance only, fingers joined by
 tools/merge_fingers.py), and bias_ref, lo_buffer, if_buffer and bank_bias
 from their schematics. Every row of the specification is measured in code 0. The tt column is the typical corner (1.80 V, 27 C). The worst
@@ -432,7 +434,7 @@ at tt, and the command's own work around ngspice.
 | core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
 | seq | three Icarus testbenches (sequencer, gain decoder, reset of the logic block) | 1 | 1.8 s |
 | flow | stock OpenROAD flow of the logic block, NUM_CORES = 2 | 1 | 86.8 s |
-| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 89.6 s |
+| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 102.7 s (45.5 s of wall time, with the five transistor references run beside the fit, three at a time) |
 
 `make sweeps` runs 351 points of the fitted model over the three corners
 (python3 model/sweep.py build/model), after `make model`. Its time was
@@ -440,11 +442,18 @@ measured before the 78 points of the code-3 record were added: 202 s of wall
 time and 202 s of CPU (169 s user, 34 s system) for 273 points.
 
 One ngspice run of the whole circuit over 30 ns takes about 7 s of CPU with
-the core extracted. In the last clean-clone run of `.ci/run`, which runs
-`make` and then `make test`, `signoff run signoff/mixer.toml` spent 568 s
-on its rows and 301 s on its five faults, and `signoff run
-signoff/mixer_core.toml` about 48 s. The whole of `.ci/run` on a clean clone
-with an empty HOME took 918 s of wall time and 82.3 CPU minutes (79.8 user,
-2.5 system, /usr/bin/time) on this 8-core machine, within the project's
-limit of 20 minutes on 8 cores and the specification's aim of 30 minutes; on
-2 cores the same work would come to about 42 minutes.
+the core extracted. Every row of the specification also runs at the two
+crossing corners, so each of the five planted faults of
+signoff/mixer.toml reruns its row at five corners. signoff gives each fault
+one core when five run together, so the model bench's fault ran its five
+corners one after another, 514 s, until the bench ran its transistor
+references beside the fit.
+
+In the last clean-clone run of `.ci/run` (commit 720a325, empty HOME), which
+runs `make` and then `make test`, `signoff run signoff/mixer.toml` spent
+750 s on its rows and 234 s on its five faults, and `signoff run
+signoff/mixer_core.toml` about 25 s. The whole of `.ci/run` took 1044 s of
+wall time and 109.6 CPU minutes (106.6 user, 3.0 system, /usr/bin/time) on
+this 8-core machine, within the project's limit of 20 minutes on 8 cores and
+the specification's aim of 30 minutes. The run before the change of the
+model bench took 1282 s, over that limit.
