@@ -425,7 +425,8 @@ drawing of the buffers and are entered with that work.
      - serious (first use)
      - Target main depends on the layout and the logic image, and
        ``.ci/run`` runs ``make`` before ``make test``.
-     - ``.ci/run`` on a clean clone with an empty HOME
+     - ``.ci/run`` on a clean clone of commit 720a325 with an empty HOME,
+       which ran both commands and passed in 1044 s
    * - 31
      - The IIP3 trade's budget was set on corner figures, while the
        crossings are worse: the worst IIP3 crossing over the RF common-mode
