@@ -9,9 +9,13 @@ LOGIC   := $(RTL) rtl/gain_decoder.sv rtl/mixer_logic.sv
 SIGNOFF := signoff
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-CORE_GDS := $(BUILD)/layout/mixer_core.gds
-CORE_IMG := doc/img/mixer_core_layout.png
-CORE_NET := $(BUILD)/extracted/mixer_core.merged.spice
+DRAWN    := mixer_core lo_buffer if_buffer
+GDS      := $(DRAWN:%=$(BUILD)/layout/%.gds)
+IMAGES   := $(DRAWN:%=doc/img/%_layout.png)
+NETLISTS := $(BUILD)/extracted/mixer_core.merged.spice \
+            $(BUILD)/extracted/lo_buffer.merged.spice \
+            $(BUILD)/extracted/if_buffer.wells.spice
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard $(SIGNOFF)/*.toml))
 
 .PHONY: all main rtl gds layout seq-bench flow unit test pending plots crossings model sweeps clean
 
@@ -35,23 +39,40 @@ $(BUILD)/rtl/mixer_logic.vvp: $(LOGIC)
 	iverilog -g2012 -Wall -s mixer_logic -o $@ $(LOGIC)
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ------------------------------------------------------------------------------
-gds: $(CORE_GDS)
+# A block is redrawn when its schematic changes too, because the IF buffer's
+# script reads its sinks' size from the schematic.
+gds: $(GDS)
 
-layout: $(CORE_GDS) $(CORE_IMG) $(CORE_NET)
+layout: $(GDS) $(IMAGES) $(NETLISTS)
 
-$(CORE_GDS): layout/mixer_core.tcl
-	$(MAGIC) layout/mixer_core.tcl </dev/null
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl cells/%.spice
+	$(MAGIC) layout/$*.tcl </dev/null
 	test -s $@
 
-$(CORE_IMG): $(CORE_GDS) tools/plot_layout.py
-	$(KLAYOUT_PYTHON) tools/plot_layout.py $(CORE_GDS) $@
+doc/img/%_layout.png: $(BUILD)/layout/%.gds tools/plot_layout.py
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $< $@
 
-# The benches simulate Magic's extraction with its MOS fingers joined.
-$(CORE_NET): $(CORE_GDS) tools/merge_fingers.py
-	$(SIGNOFF) extract -D core_netlist= --out $(BUILD)/signoff/extract signoff/mixer_core.toml mixer_core
+# The benches simulate Magic's extraction with its MOS fingers joined. Each
+# configuration names its own netlist, so signoff extract runs with that
+# name set empty to write Magic's.
+$(BUILD)/extracted/mixer_core.merged.spice: $(BUILD)/layout/mixer_core.gds tools/merge_fingers.py
+	$(SIGNOFF) extract -D core_netlist= --out $(BUILD)/signoff/extract/mixer_core signoff/mixer_core.toml mixer_core
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/mixer_core.spice $@
+
+$(BUILD)/extracted/lo_buffer.merged.spice: $(BUILD)/layout/lo_buffer.gds tools/merge_fingers.py
+	$(SIGNOFF) extract -D lo_netlist= --out $(BUILD)/signoff/extract/lo_buffer signoff/lo_buffer.toml lo_buffer
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/lo_buffer.spice $@
+
+$(BUILD)/extracted/if_buffer.merged.spice: $(BUILD)/layout/if_buffer.gds tools/merge_fingers.py
+	$(SIGNOFF) extract -D if_netlist= --out $(BUILD)/signoff/extract/if_buffer signoff/if_buffer.toml if_buffer
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/if_buffer.spice $@
+
+# Magic gives the followers' p-well over deep n-well no junction, so the
+# shortfall against the kit's junction model is added.
+$(BUILD)/extracted/if_buffer.wells.spice: $(BUILD)/extracted/if_buffer.merged.spice tools/well_junctions.py
+	$(PYTHON) tools/well_junctions.py $(BUILD)/extracted/if_buffer.merged.spice $(BUILD)/layout/if_buffer.wells $@
 
 seq-bench:
 	mkdir -p $(OUT)
@@ -72,13 +93,29 @@ flow:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit layout
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+# The whole circuit's run takes most of the time, so the unit tests and the
+# drawn blocks' own configurations run beside it. Each log is printed whole
+# once all have ended.
+test: rtl layout
+	@mkdir -p $(BUILD)/test
+	@( $(PYTHON) -m pytest -q tests > $(BUILD)/test/unit.log 2>&1; echo $$? > $(BUILD)/test/unit.status ) & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status ) & \
+	done; \
+	wait; \
+	failed=0; \
+	echo "==== unit tests"; \
+	cat $(BUILD)/test/unit.log; \
+	[ "$$(cat $(BUILD)/test/unit.status 2>/dev/null)" = 0 ] || failed=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "==== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@$(MAKE) -s pending
+	  cat $(BUILD)/test/$$name.log; \
+	  [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	$(MAKE) -s pending; \
+	exit $$failed
 
 pending:
 	@echo "==== signoff/pending"

@@ -1,23 +1,23 @@
 * ==============================================================================
 * core.sp : core alone, two-tone IIP3 at its load nodes
 * ==============================================================================
-.include ../cells/if_buffer.spice
 .include ../cells/bias_ref.spice
 
 * ------------------------------------------------------------------------------
 * LO buffer figures at the quad gates
 * ------------------------------------------------------------------------------
 * Measured by `signoff sim signoff/mixer.toml lodrive --corner C` on the whole
-* circuit with the extracted core (swing peak to peak per side, edges 10 to
-* 90%, output resistance per side with the LO quiet, common mode as the mean
-* above RFCM). They move too much over the corners for one set, so the corner
-* is told from its supply (1.71, 1.80 or 1.89 V).
+* circuit with the drawn LO buffer and core, both extracted (swing peak to
+* peak per side, edges 10 to 90%, output resistance per side with the LO
+* quiet, common mode as the mean above RFCM). They move too much over the
+* corners for one set, so the corner is told from its supply (1.71, 1.80 or
+* 1.89 V).
 *
 *   corner    rise    fall    swing    Rout    CM above RFCM
 *             ps      ps      mV       ohm     mV
-*   ss_cold   160.2   133.2   533.6    90.6    280.1
-*   tt        141.0   128.1   686.4    78.5    273.6
-*   ff_hot    127.5   129.8   834.6    64.1    266.7
+*   ss_cold   169.7   158.4   533.5    90.6    279.9
+*   tt        150.9   143.0   685.9    78.5    273.3
+*   ff_hot    137.4   137.7   832.5    64.1    266.5
 *
 * The source ramps and swing below are set so that the gates, behind lo_rout,
 * show the measured figures (printed as lob_rise_ps, lob_fall_ps and
@@ -25,10 +25,10 @@
 * adds about 2% to the swing.
 .param corner_index = {vdd < 1.75 ? 0 : (vdd < 1.85 ? 1 : 2)}
 .param lo_rout   = {corner_index == 0 ? 90.6   : (corner_index == 1 ? 78.5   : 64.1)}
-.param lo_offset = {corner_index == 0 ? 0.2804 : (corner_index == 1 ? 0.2738 : 0.2666)}
-.param lo_swing  = {corner_index == 0 ? 0.5212 : (corner_index == 1 ? 0.6700 : 0.8130)}
-.param lo_rise   = {corner_index == 0 ? 128p   : (corner_index == 1 ? 116p   : 118p)}
-.param lo_fall   = {corner_index == 0 ? 10p    : (corner_index == 1 ? 70p    : 107p)}
+.param lo_offset = {corner_index == 0 ? 0.2799 : (corner_index == 1 ? 0.2733 : 0.2665)}
+.param lo_swing  = {corner_index == 0 ? 0.5212 : (corner_index == 1 ? 0.6695 : 0.8110)}
+.param lo_rise   = {corner_index == 0 ? 151p   : (corner_index == 1 ? 138p   : 138p)}
+.param lo_fall   = {corner_index == 0 ? 58p    : (corner_index == 1 ? 84p    : 114p)}
 
 .param flo=1.3e9 frf1=1.38e9 frf2=1.42e9 arf=0.0803 rfcm=1.10
 .param lo_period = {1 / flo}

@@ -25,6 +25,15 @@ Vlegc   leg_on_c 0  {vdd*max(code-2,0)}
 Vcode   code_level 0  {code}
 
 * ------------------------------------------------------------------------------
+* Poly resistor outside the IP
+* ------------------------------------------------------------------------------
+* Extraction renumbers the blocks' own resistors, so the thermal noise of
+* res_high_po is shown on this one. Ipoly carries no DC current, which keeps
+* flicker noise out, and is the input of the resistor's AC and noise runs.
+Xpoly   poly    0  0  sky130_fd_pr__res_high_po w=5.73 l=13.5
+Ipoly   0       poly  dc 0 ac 1
+
+* ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 * The source resistors' share of the output noise gives the frozen noise
@@ -45,11 +54,7 @@ let source_share = (onoise_rrfp^2 + onoise_rrfn^2) / onoise_spectrum^2
 let nf_frozen_db = -10 * log10(source_share)
 let nf_ssb_db = nf_frozen_db + 3.92
 let output_noise_nv = 1e9 * onoise_spectrum
-
-* res_high_po thermal noise, shown on the IF buffer's input resistor because
-* the extracted core renumbers its own resistors
-let poly_thermal_nv = 1e9 * onoise_r.xmixer.xifbuf.xrp.rbody_thermal
-print output_noise_nv poly_thermal_nv nf_frozen_db nf_ssb_db
+print output_noise_nv nf_frozen_db nf_ssb_db
 set source_share = "$&source_share"
 
 * gate network at the IF and at the RF
@@ -74,5 +79,20 @@ let nf_rf_frozen_db = 10 * log10(gate_factor + $rest_at_gate / gate_source)
 let nf_ssb_rf_db = nf_rf_frozen_db + 3.92
 let nf_ssb_rf_less_3k_db = nf_ssb_rf_db - 3 * $code_value
 print gate_nf_rf_db nf_rf_frozen_db nf_ssb_rf_db nf_ssb_rf_less_3k_db
+
+* poly thermal noise against sqrt(4kTR)
+* R is the real part of the impedance that Ipoly sees, and T is the
+* temperature of the resistor's body.
+ac lin 1 100e6 100e6
+let poly_ohm = real(v(poly))
+let poly_kelvin = @r.xpoly.rbody[temp] + 273.15
+print poly_ohm poly_kelvin
+set poly_ohm = "$&poly_ohm"
+set poly_kelvin = "$&poly_kelvin"
+
+noise v(poly) ipoly lin 1 100e6 100e6 1
+let poly_thermal_nv = 1e9 * onoise_spectrum
+let poly_thermal_ratio = onoise_spectrum / sqrt(4 * boltz * $poly_kelvin * $poly_ohm)
+print poly_thermal_nv poly_thermal_ratio
 .endc
 .end

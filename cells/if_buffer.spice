@@ -26,7 +26,9 @@ XCKN IN_N   IF_N         sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4              
 * ------------------------------------------------------------------------------
 * Each follower sits in its own p-well over deep n-well with its body on its
 * source, which removes the body effect (gain 0.80 rather than 0.72) and its
-* distortion.
+* distortion. The well junctions are left to the extracted netlist, where
+* tools/well_junctions.py adds what Magic misses of the kit's pw2dn and ps2dn
+* figures.
 XMFP VDD    gate_p IF_P  IF_P sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ gm 46 mS at 4.5 mA, output 0.6 V
 XMFN VDD    gate_n IF_N  IF_N sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=87    as=87    pd=617.4  ps=617.4  $ matches XMFP
 
@@ -34,23 +36,10 @@ XMFN VDD    gate_n IF_N  IF_N sky130_fd_pr__nfet_01v8_lvt W=300 L=0.35 nf=30 ad=
 * Current sinks
 * ------------------------------------------------------------------------------
 * The wide sinks run about 5% above their finger ratio, so 86 fingers are used
-* for 4.5 mA rather than 90.
+* for 4.5 mA rather than 90. The layout script reads W, L and nf of both sinks
+* from the XMSP line, so its fields must stay in this form.
 XMB  IBIAS  IBIAS  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=5   L=0.5  nf=1  ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 50 uA input diode, 5 um finger
 XMSP IF_P   IBIAS  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=430 L=0.5  nf=86 ad=124.7 as=124.7 pd=909.88 ps=909.88 $ 4.5 mA, Vdsat near 0.17 V
 XMSN IF_N   IBIAS  VSS   VSS sky130_fd_pr__nfet_01v8_lvt W=430 L=0.5  nf=86 ad=124.7 as=124.7 pd=909.88 ps=909.88 $ matches XMSP
-
-* ------------------------------------------------------------------------------
-* Wire and well loads
-* ------------------------------------------------------------------------------
-* The well junctions are fixed estimates from the kit's pw2dn and ps2dn models
-* at their bias (a p-well of 32 by 16 um per follower, 1.2 V reverse). The
-* diode models themselves made every transient 2.3 times slower through their
-* tiny series resistance.
-Cw1  gate_p VSS    10f                                                                                                $ wire estimate
-Cw2  gate_n VSS    10f                                                                                                $ wire estimate
-Cw3  IBIAS  VSS    20f                                                                                                $ wire estimate
-Cpwp IF_P   VDD    160f                                                                                               $ p-well to deep n-well
-Cpwn IF_N   VDD    160f                                                                                               $ p-well to deep n-well
-Cdnw VDD    VSS    190f                                                                                               $ deep n-well to substrate
 
 .ends if_buffer

@@ -17,7 +17,7 @@ XMTAILE amp_tail  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2   L=0.5 nf=1  ad=0.5
 * ------------------------------------------------------------------------------
 * Termination and AC coupling
 * ------------------------------------------------------------------------------
-XRTERM  LO_P    LO_N    VSS sky130_fd_pr__res_high_po w=5.73 l=0.48  $ 100 ohm differential
+XRTERM  LO_P    LO_N    VSS sky130_fd_pr__res_high_po w=5.73 l=0.51  $ 102 ohm differential, shortest body the rules allow
 XCACP   LO_P    gate_p      sky130_fd_pr__cap_mim_m3_1 w=20 l=20     $ 0.8 pF, 10 MHz corner with 20k
 XCACN   LO_N    gate_n      sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRBIASP gate_p  lo_bias VSS sky130_fd_pr__res_high_po w=0.35 l=19.1  $ 20k
@@ -85,14 +85,14 @@ XR4P1   load_top  LOB_P    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81 $ two 175
 XR4P2   load_top  LOB_P    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
 XR4N1   load_top  LOB_N    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
 XR4N2   load_top  LOB_N    VSS sky130_fd_pr__res_high_po w=5.73 l=1.81
-XRTOP1  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48 $ eight 100 ohm in parallel, 12.5 ohm
-XRTOP2  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP3  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP4  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP5  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP6  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP7  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
-XRTOP8  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.48
+XRTOP1  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ eight 102 ohm in parallel, 12.7 ohm
+XRTOP2  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP3  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP4  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP5  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP6  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP7  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRTOP8  VDD       load_top VSS sky130_fd_pr__res_high_po w=5.73 l=0.51
 * The loop controls most of the tail. With a fixed 4.8 mA, which the bias
 * scales to 7.2 mA at ff and 85 C, the output common mode could not rise to
 * RFCM plus 0.27 V at 1.71 V and RF common mode 1.15 V, and M1 kept 21 mV.
@@ -111,20 +111,5 @@ XMAMPS  amp_mirror cm_sense amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 n
 XMAMPR  control    RFCM     amp_tail VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate only on RFCM, about 7 fF
 XMLOADD amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLOADO control    amp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-CWLOBP  LOB_P    VSS 10f $ wire estimate
-CWLOBN  LOB_N    VSS 10f $ wire estimate
-CWS1P   stage1_p VSS 3f  $ wire estimate
-CWS1N   stage1_n VSS 3f  $ wire estimate
-CWS2P   stage2_p VSS 3f  $ wire estimate
-CWS2N   stage2_n VSS 3f  $ wire estimate
-CWS3P   stage3_p VSS 5f  $ wire estimate
-CWS3N   stage3_n VSS 5f  $ wire estimate
-CWGP    gate_p   VSS 3f  $ wire estimate
-CWGN    gate_n   VSS 3f  $ wire estimate
-CWCM    cm_sense VSS 5f  $ wire estimate
 
 .ends lo_buffer

@@ -39,8 +39,9 @@ carries the long sweeps.
               threshold-referenced loop --> 53.75 uA to mixer_core, 50 uA to if_buffer and bank_bias
 
 Every figure in this datasheet is simulated. Each names its source: the
-extracted layout of the core with the other analog blocks on their
-schematics (extracted), a block alone on its schematic (schematic), the
+extracted layouts of the core, the LO buffer and the IF buffer with the
+reference and the bank's bias on their schematics (extracted), a block
+alone on its schematic (schematic), the
 behavioural model (model), the RTL (RTL) or the routed logic block (routed).
 The runs are ``signoff run signoff/mixer.toml`` and ``signoff run
 signoff/mixer_core.toml`` of this release (``make test``), with ngspice 45
@@ -72,7 +73,7 @@ unless noted.
        section 7
    * - LO_P, LO_N
      - input
-     - 0 dBm from 100 ohm differential into the on-chip 100 ohm termination,
+     - 0 dBm from 100 ohm differential into the on-chip 102 ohm termination,
        AC-coupled inside
    * - IF_P, IF_N
      - output
@@ -432,7 +433,7 @@ their sources, which gives them a gain of 0.79 into the 200 ohm load.
 6.2 LO path
 -----------
 
-The LO pins see an on-chip 100 ohm termination and 0.8 pF coupling capacitors.
+The LO pins see an on-chip 102 ohm termination and 0.8 pF coupling capacitors.
 Four CML stages limit the LO, and the last stage drives the quad gates
 directly. The output stage's tail is 2.4 mA fixed and the rest set by the
 loop. Its common mode is held by that loop at the RF common mode plus
@@ -858,23 +859,60 @@ caption of each names its source.
 11. Layout
 ==========
 
-The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
-generators and measures 171.7 um by 230.8 um (39,721 um2). The gm pair and
-the quad each have a dummy at both ends of their rows. The attenuator bank
-sits above the core's rows: a row for each leg with its switch and holds on
-the axis and its stacked MIMs outwards, the P half mirrored into the N
-half. Its DRC is clean
-with the KLayout deck and Magic's full rules, and its LVS against
-cells/mixer_core.spice matches (signoff/mixer_core.toml). Magic extracts
-3,128 fF of wiring capacitance, and no wire resistance. The LO buffer, the IF
-buffer, the reference and bank_bias are not drawn. The logic block is placed and routed
-by the stock OpenROAD flow on a 60 um by 60 um die with no route violation
-and positive slack at the slow and fast Liberty corners with a 5% derate
-(README, section 2).
+The core, the LO buffer and the IF buffer are drawn by Magic scripts from
+the PDK's device generators (layout/mixer_core.tcl, layout/lo_buffer.tcl
+and layout/if_buffer.tcl, with shared procedures in layout/common.tcl), and
+every row of section 4 simulates their extractions, which hold capacitance
+only. The reference and the bank's bias are not drawn yet, and the wires
+between blocks are estimates. Each drawn block has DRC clean with the
+KLayout deck and Magic's full rules, and LVS matching its schematic, in a
+sign-off configuration of its own. The sizes and extracted wiring
+capacitance are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Wiring
+   * - mixer_core
+     - 171.7 um by 230.8 um
+     - 39,721 um2
+     - 3,128 fF
+   * - lo_buffer
+     - 53.45 um by 236.94 um
+     - 12,617 um2
+     - 965 fF
+   * - if_buffer
+     - 83.30 um by 76.30 um
+     - 6,396 um2
+     - 885 fF with the well junctions
+
+The core's gm pair and quad each have a dummy at both ends of their rows.
+The attenuator bank sits above the core's rows: a row for each leg with its
+switch and holds on the axis and its stacked MIMs outwards, the P half
+mirrored into the N half. The LO buffer's CML pairs are interdigitated with
+dummies, and its output pair and loads are mirrored about the axis where
+LOB_P and LOB_N leave toward the core. The IF buffer's followers sit in two
+isolated p-wells over one deep n-well, and the p-well junctions that Magic
+does not extract are added from the PDK's models at the drawn area,
+perimeter and bias. The logic block is placed and routed by the stock
+OpenROAD flow on a 60 um by 60 um die with no route violation and positive
+slack at the slow and fast Liberty corners with a 5% derate (README,
+section 2).
 
 .. figure:: img/mixer_core_layout.png
 
    The drawn core (``make layout``, tools/plot_layout.py).
+
+.. figure:: img/lo_buffer_layout.png
+
+   The drawn LO buffer (``make layout``, tools/plot_layout.py).
+
+.. figure:: img/if_buffer_layout.png
+
+   The drawn IF buffer (``make layout``, tools/plot_layout.py).
 
 12. Limitations
 ===============

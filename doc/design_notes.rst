@@ -16,7 +16,8 @@ was simulated; the other blocks are always schematic. Section 3.12 comes from
 runs of the sequencer's OpenROAD flow, and section 6 from the model bench at
 the three corners, with the core extracted. Sections 2.19, 3.13 to 3.15, 4.6
 and 7 come from the work on the IIP3 stretch row and on gain control, on the
-extracted core unless noted.
+extracted core unless noted. Section 8 comes from the drawing of the LO and
+IF buffers, on their extractions unless noted.
 
 2. Circuits
 ===========
@@ -273,8 +274,8 @@ whole-circuit transient about 2.3 times slower (36 against 15 s of CPU for
 the four runs of bench main at tt), through the tiny series resistance of
 the model. The wells are carried instead as fixed capacitors from the same
 models at their bias: 160 fF from each IF pin to VDD and 190 fF from VDD to
-VSS, for p-wells of 32 by 16 um. They are estimates, like the wire loads,
-until the IF buffer is drawn.
+VSS, for p-wells of 32 by 16 um. They were estimates, like the wire loads,
+until the IF buffer was drawn; section 8.3 gives what replaced them.
 
 3.9 Per-finger extraction 30 times slower
 -----------------------------------------
@@ -923,8 +924,8 @@ main, band, ip3, test, startup, cmloop, codes and bankloop) and on
 signoff/crossings/mixer_core_crossings.toml (bench core, whose passives
 against the process are run at the two corners ss_rc_low and ff_rc_high
 only), and tools/crossings_table.py printed the table below from their
-values.csv. The core is extracted in every run and the other blocks are
-schematic. Each cell is the worst value of the row at that crossing, over
+values.csv. The core and the LO and IF buffers are extracted in every run,
+and the reference and bank_bias are schematic. Each cell is the worst value of the row at that crossing, over
 the RF common-mode window where the row has one. The core bench takes its
 LO drive figures from the supply, so at a crossing it uses those of the
 corner with that supply.
@@ -942,23 +943,28 @@ attenuator bank in place and changes the worst IIP3 by less than 0.1 dB. The
 bank's replica loop first left its output stage's range at ss, 85 C with the
 passives low (section 7.5), which was fixed.
 
-The table below is from ``make crossings`` on the release with Rsh at
-250 ohm a side (section 4.7), which now runs bench noise too. No row of the
-specification or of the project misses at any crossing. The gain at 1.4 GHz
-is least at ss, 1.71 V, 85 C with the passives high (+0.84 dB at RF CM
-1.15 V), the noise estimate of row nf_ssb is highest there (18.43 dB), M7's
-headroom is least at ss, 1.89 V, -20 C with the passives low (53.2 mV at
-1.05 V), and the test-mode difference is worst at ss, 1.71 V, 85 C with the
-passives high (+1.26 dB). The steps stay within 0.37 dB of -3k dB and the
-replica loop keeps 68.8 degrees of margin. The input IP3 over the window
-falls below the stretch row's +10 dBm at four crossings, all at 1.71 V or
-with the passives high: +9.31 dBm at ff, 1.71 V, 85 C with the passives
-high, +9.58 dBm at ff, 1.71 V, -20 C, +9.71 dBm at ff, 1.89 V, 85 C (both
-passives high) and +9.75 dBm at ss, 1.71 V, 85 C with the passives high.
-They are listed in signoff/pending as a project aim. The IIP3 crossing at
-ff, 1.71 V, 85 C with the passives high and the headroom crossing at ss,
-1.89 V, -20 C with the passives low are kept as rows of signoff/mixer.toml,
-each on a corner of its own where every row of the specification also runs.
+The table below is from ``make crossings`` with the LO and IF buffers
+drawn (section 8), on the release with Rsh at 250 ohm a side (section 4.7),
+and it runs bench noise too. No row of the specification or of the project
+misses at any crossing. The gain at 1.4 GHz is least at ss, 1.71 V, 85 C
+with the passives high (+0.79 dB at RF CM 1.15 V), the noise estimate of
+row nf_ssb is highest there (18.45 dB), M7's headroom is least at ss,
+1.89 V, -20 C with the passives low (53.0 mV at 1.05 V), the headroom of M1
+and M2 at ff, 1.71 V, 85 C with the passives low (78.1 mV), and the
+test-mode difference is worst at ss, 1.71 V, 85 C with the passives high
+(+1.30 dB). The steps stay within 0.37 dB of -3k dB and the replica loop
+keeps 68.8 degrees of margin. The input IP3 over the window falls below the
+stretch row's +10 dBm at six crossings: +9.28 dBm at ff, 1.71 V, 85 C with
+the passives high, +9.60 dBm at ff, 1.71 V, -20 C and +9.62 dBm at ff,
+1.89 V, 85 C (both passives high), +9.70 dBm at ss, 1.71 V, 85 C with the
+passives high, +9.94 dBm at ss, 1.89 V, 85 C with the passives low and
++9.96 dBm at ff, 1.89 V, -20 C with the passives high. Before the buffers
+were drawn there were four, least +9.31 dBm; the drawn LO buffer's slower
+edges took up to 0.3 dB from the IIP3 at the corners (section 8.6). They are
+listed in signoff/pending as a project aim. The IIP3 crossing at ff, 1.71 V,
+85 C with the passives high and the headroom crossing at ss, 1.89 V, -20 C
+with the passives low are kept as rows of signoff/mixer.toml, each on a
+corner of its own where every row of the specification also runs.
 Rows that share a bench figure (headroom_m1 and headroom_m1_ff_low_supply,
 for example) print the same values here, since the table gives each row's
 figure at every crossing whatever corners the row names, and a row with no
@@ -992,112 +998,112 @@ so that run now takes the same sweep as the first.
      - ff, 1.89 V, 85 C, R high, C high
    * - iip3
      - at least 5
-     - 10.25
-     - 10.76
-     - 10.1
-     - 10.48
-     - 10.99
-     - 11.57
-     - 10.55
-     - 10.92
-     - 11.27
-     - 11.83
-     - 10.74
-     - 11.04
-     - 9.792
-     - 10.32
-     - 9.578
-     - 9.866
+     - 10.19
+     - 10.53
+     - 10.03
+     - 10.44
+     - 10.93
+     - 11.3
+     - 10.52
+     - 10.82
+     - 11.21
+     - 11.6
+     - 10.69
+     - 10.91
+     - 9.721
+     - 10.06
+     - 9.592
+     - 9.8
    * - gain
      - at least 0
-     - 2.831
-     - 3.02
-     - 0.962
-     - 1.253
-     - 3.042
-     - 3.211
-     - 1.275
-     - 1.533
-     - 2.92
-     - 3.111
-     - 1.131
-     - 1.429
-     - 2.901
-     - 3.074
-     - 1.022
-     - 1.285
+     - 2.788
+     - 2.969
+     - 0.9132
+     - 1.195
+     - 3.019
+     - 3.182
+     - 1.246
+     - 1.496
+     - 2.891
+     - 3.08
+     - 1.097
+     - 1.393
+     - 2.863
+     - 3.023
+     - 0.9726
+     - 1.219
    * - flatness
      - -3 to 3
-     - -1.002
-     - -0.909
-     - -1.258
-     - -1.095
-     - -0.6916
-     - -0.6149
-     - -0.9044
-     - -0.7801
-     - -0.7276
-     - -0.6453
-     - -0.9549
-     - -0.8109
-     - -0.9675
-     - -0.8793
-     - -1.22
-     - -1.075
+     - -1.032
+     - -0.953
+     - -1.285
+     - -1.135
+     - -0.7111
+     - -0.6469
+     - -0.9268
+     - -0.8162
+     - -0.7499
+     - -0.6773
+     - -0.9784
+     - -0.843
+     - -0.9954
+     - -0.9264
+     - -1.251
+     - -1.124
    * - test_gain
      - -1.5 to 1.5
-     - 0.9442
-     - 0.8553
-     - 1.265
-     - 1.142
-     - 0.6038
-     - 0.5359
-     - 0.7958
-     - 0.7056
-     - 0.6313
-     - 0.5573
-     - 0.8312
-     - 0.7271
-     - 0.9133
-     - 0.8295
-     - 1.232
-     - 1.12
+     - 0.9727
+     - 0.8856
+     - 1.3
+     - 1.181
+     - 0.6178
+     - 0.5512
+     - 0.8142
+     - 0.7261
+     - 0.6494
+     - 0.5749
+     - 0.8529
+     - 0.7481
+     - 0.9374
+     - 0.8578
+     - 1.266
+     - 1.16
    * - main_typical
      - at least 0
-     - 2.831
-     - 3.02
-     - 0.962
-     - 1.253
-     - 3.042
-     - 3.211
-     - 1.275
-     - 1.533
-     - 2.92
-     - 3.111
-     - 1.131
-     - 1.429
-     - 2.901
-     - 3.074
-     - 1.022
-     - 1.285
+     - 2.788
+     - 2.969
+     - 0.9132
+     - 1.195
+     - 3.019
+     - 3.182
+     - 1.246
+     - 1.496
+     - 2.891
+     - 3.08
+     - 1.097
+     - 1.393
+     - 2.863
+     - 3.023
+     - 0.9726
+     - 1.219
    * - main_corners
      - at least 0
-     - 2.831
-     - 3.02
-     - 0.962
-     - 1.253
-     - 3.042
-     - 3.211
-     - 1.275
-     - 1.533
-     - 2.92
-     - 3.111
-     - 1.131
-     - 1.429
-     - 2.901
-     - 3.074
-     - 1.022
-     - 1.285
+     - 2.788
+     - 2.969
+     - 0.9132
+     - 1.195
+     - 3.019
+     - 3.182
+     - 1.246
+     - 1.496
+     - 2.891
+     - 3.08
+     - 1.097
+     - 1.393
+     - 2.863
+     - 3.023
+     - 0.9726
+     - 1.219
    * - startup
      - at most 5
      - 0.6864
@@ -1118,292 +1124,292 @@ so that run now takes the same sweep as the first.
      - 0.3001
    * - lo_cm_stability
      - at least 60
-     - 87.49
-     - 86.26
-     - 88.57
-     - 87.38
-     - 87.46
-     - 86.23
-     - 89.35
-     - 88.4
-     - 88.25
-     - 87.27
-     - 91.15
-     - 92.03
-     - 86.83
-     - 85.46
-     - 87.9
-     - 86.47
+     - 86.64
+     - 85.14
+     - 87.88
+     - 86.46
+     - 86.56
+     - 85.08
+     - 88.71
+     - 87.58
+     - 87.58
+     - 86.39
+     - 90.69
+     - 91.52
+     - 85.76
+     - 84.09
+     - 87.02
+     - 85.33
    * - iip3_stretch (stretch)
      - at least 10
-     - 10.25
-     - 10.76
-     - 10.1
-     - 10.48
-     - 10.99
-     - 11.57
-     - 10.55
-     - 10.92
-     - 11.27
-     - 11.83
-     - 10.74
-     - 11.04
-     - 9.792 (missed)
-     - 10.32
-     - 9.578 (missed)
-     - 9.866 (missed)
+     - 10.19
+     - 10.53
+     - 10.03
+     - 10.44
+     - 10.93
+     - 11.3
+     - 10.52
+     - 10.82
+     - 11.21
+     - 11.6
+     - 10.69
+     - 10.91
+     - 9.721 (missed)
+     - 10.06
+     - 9.592 (missed)
+     - 9.8 (missed)
    * - nf_ssb (stretch)
      - at most 20
-     - 17.8
      - 17.81
-     - 18.43
-     - 18.4
+     - 17.82
+     - 18.45
+     - 18.42
      - 17.08
-     - 17.07
-     - 17.77
-     - 17.72
+     - 17.08
+     - 17.78
+     - 17.73
+     - 17.16
      - 17.15
-     - 17.14
-     - 17.86
-     - 17.8
-     - 17.74
+     - 17.87
+     - 17.81
      - 17.75
-     - 18.36
-     - 18.34
+     - 17.76
+     - 18.37
+     - 18.35
    * - rfcm_window_gain
      - at least 0
-     - 2.761
-     - 2.942
-     - 0.8401
-     - 1.2
-     - 2.975
-     - 3.144
-     - 1.156
-     - 1.484
-     - 2.847
-     - 3.015
-     - 0.9849
-     - 1.359
-     - 2.835
-     - 3.01
-     - 0.9178
-     - 1.237
+     - 2.719
+     - 2.884
+     - 0.794
+     - 1.135
+     - 2.952
+     - 3.111
+     - 1.127
+     - 1.44
+     - 2.817
+     - 2.98
+     - 0.9513
+     - 1.318
+     - 2.801
+     - 2.952
+     - 0.8732
+     - 1.163
    * - rfcm_window_iip3
      - at least 5
-     - 10.11
-     - 10.64
-     - 9.752
-     - 10.28
-     - 10.68
-     - 11.39
+     - 10.13
+     - 10.38
+     - 9.704
+     - 10.21
+     - 10.7
+     - 11.08
      - 10.18
-     - 10.56
-     - 11.02
-     - 11.48
-     - 10.27
-     - 10.07
-     - 9.579
-     - 10.25
-     - 9.308
-     - 9.705
+     - 10.45
+     - 11.04
+     - 11.23
+     - 10.13
+     - 9.935
+     - 9.596
+     - 9.957
+     - 9.275
+     - 9.618
    * - headroom_m1
      - at least 50
-     - 125
-     - 142.5
-     - 91.03
-     - 127.1
-     - 113.9
-     - 124.1
-     - 76.94
-     - 105.4
-     - 118.6
-     - 128.3
-     - 79.68
-     - 114.7
-     - 120.9
-     - 136
-     - 87.22
-     - 120.3
+     - 122.1
+     - 131.6
+     - 91.09
+     - 122.6
+     - 110.4
+     - 113.8
+     - 78.11
+     - 93.6
+     - 114.9
+     - 118
+     - 81.2
+     - 103.5
+     - 117.5
+     - 123.7
+     - 88.31
+     - 109.6
    * - headroom_m2
      - at least 50
-     - 125.3
-     - 142.1
-     - 90.41
-     - 127.4
-     - 113.3
-     - 123.8
-     - 76.33
-     - 104.7
+     - 121.2
+     - 130.1
+     - 91.68
+     - 121.7
+     - 110
+     - 112.5
+     - 78.22
+     - 93.62
+     - 115.1
      - 118.2
-     - 127.4
-     - 79.97
-     - 113.9
-     - 120.9
-     - 135.2
-     - 87.64
-     - 119.9
+     - 80.33
+     - 105.5
+     - 116.4
+     - 123.1
+     - 87.77
+     - 108.3
    * - headroom_m7
      - at least 50
-     - 87.38
-     - 84.23
-     - 106.9
-     - 104.5
-     - 105.7
-     - 102.5
-     - 122.3
-     - 119.7
-     - 56.32
-     - 53.18
-     - 67.09
-     - 64.94
-     - 137.1
-     - 133.8
-     - 161.4
-     - 158.7
+     - 87.3
+     - 84.03
+     - 106.8
+     - 104.3
+     - 105.6
+     - 102.2
+     - 122.2
+     - 119.3
+     - 56.25
+     - 52.97
+     - 67.01
+     - 64.68
+     - 137
+     - 133.6
+     - 161.3
+     - 158.4
    * - headroom_m1_ff_low_supply
      - at least 50
-     - 125
-     - 142.5
-     - 91.03
-     - 127.1
-     - 113.9
-     - 124.1
-     - 76.94
-     - 105.4
-     - 118.6
-     - 128.3
-     - 79.68
-     - 114.7
-     - 120.9
-     - 136
-     - 87.22
-     - 120.3
+     - 122.1
+     - 131.6
+     - 91.09
+     - 122.6
+     - 110.4
+     - 113.8
+     - 78.11
+     - 93.6
+     - 114.9
+     - 118
+     - 81.2
+     - 103.5
+     - 117.5
+     - 123.7
+     - 88.31
+     - 109.6
    * - headroom_m2_ff_low_supply
      - at least 50
-     - 125.3
-     - 142.1
-     - 90.41
-     - 127.4
-     - 113.3
-     - 123.8
-     - 76.33
-     - 104.7
+     - 121.2
+     - 130.1
+     - 91.68
+     - 121.7
+     - 110
+     - 112.5
+     - 78.22
+     - 93.62
+     - 115.1
      - 118.2
-     - 127.4
-     - 79.97
-     - 113.9
-     - 120.9
-     - 135.2
-     - 87.64
-     - 119.9
+     - 80.33
+     - 105.5
+     - 116.4
+     - 123.1
+     - 87.77
+     - 108.3
    * - test_gain_ss_hot
      - -1.5 to 1.5
-     - 0.9442
-     - 0.8553
-     - 1.265
-     - 1.142
-     - 0.6038
-     - 0.5359
-     - 0.7958
-     - 0.7056
-     - 0.6313
-     - 0.5573
-     - 0.8312
-     - 0.7271
-     - 0.9133
-     - 0.8295
-     - 1.232
-     - 1.12
+     - 0.9727
+     - 0.8856
+     - 1.3
+     - 1.181
+     - 0.6178
+     - 0.5512
+     - 0.8142
+     - 0.7261
+     - 0.6494
+     - 0.5749
+     - 0.8529
+     - 0.7481
+     - 0.9374
+     - 0.8578
+     - 1.266
+     - 1.16
    * - iip3_ff_rc_high_low_supply
      - at least 5
-     - 10.11
-     - 10.64
-     - 9.752
-     - 10.28
-     - 10.68
-     - 11.39
+     - 10.13
+     - 10.38
+     - 9.704
+     - 10.21
+     - 10.7
+     - 11.08
      - 10.18
-     - 10.56
-     - 11.02
-     - 11.48
-     - 10.27
-     - 10.07
-     - 9.579
-     - 10.25
-     - 9.308
-     - 9.705
+     - 10.45
+     - 11.04
+     - 11.23
+     - 10.13
+     - 9.935
+     - 9.596
+     - 9.957
+     - 9.275
+     - 9.618
    * - headroom_m7_ss_rc_low_high_supply
      - at least 50
-     - 87.38
-     - 84.23
-     - 106.9
-     - 104.5
-     - 105.7
-     - 102.5
-     - 122.3
-     - 119.7
-     - 56.32
-     - 53.18
-     - 67.09
-     - 64.94
-     - 137.1
-     - 133.8
-     - 161.4
-     - 158.7
+     - 87.3
+     - 84.03
+     - 106.8
+     - 104.3
+     - 105.6
+     - 102.2
+     - 122.2
+     - 119.3
+     - 56.25
+     - 52.97
+     - 67.01
+     - 64.68
+     - 137
+     - 133.6
+     - 161.3
+     - 158.4
    * - step_code1
      - -3.5 to -2.5
      - -3.111
-     - -3.118
-     - -2.953
-     - -2.961
-     - -2.94
-     - -2.945
-     - -2.851
-     - -2.854
+     - -3.117
      - -2.954
-     - -2.96
-     - -2.863
+     - -2.962
+     - -2.94
+     - -2.943
+     - -2.852
+     - -2.854
+     - -2.953
+     - -2.958
      - -2.861
-     - -3.075
-     - -3.082
-     - -2.922
-     - -2.931
+     - -2.86
+     - -3.076
+     - -3.08
+     - -2.924
+     - -2.933
    * - step_code2
      - -6.5 to -5.5
-     - -6.197
-     - -6.212
-     - -5.912
-     - -5.927
-     - -5.9
-     - -5.909
-     - -5.727
+     - -6.196
+     - -6.21
+     - -5.913
+     - -5.928
+     - -5.899
+     - -5.906
+     - -5.728
      - -5.735
-     - -5.926
-     - -5.938
-     - -5.749
-     - -5.754
-     - -6.13
-     - -6.146
-     - -5.852
-     - -5.867
+     - -5.925
+     - -5.935
+     - -5.748
+     - -5.753
+     - -6.131
+     - -6.143
+     - -5.854
+     - -5.869
    * - step_code3
      - -9.5 to -8.5
      - -9.276
-     - -9.3
-     - -8.888
-     - -8.909
-     - -8.882
-     - -8.897
-     - -8.635
+     - -9.297
+     - -8.89
+     - -8.911
+     - -8.881
+     - -8.893
+     - -8.636
      - -8.647
-     - -8.921
-     - -8.938
-     - -8.671
-     - -8.681
-     - -9.187
-     - -9.21
-     - -8.8
-     - -8.821
+     - -8.919
+     - -8.935
+     - -8.67
+     - -8.68
+     - -9.188
+     - -9.207
+     - -8.803
+     - -8.823
    * - bank_loop_stability
      - at least 60
      - 73.33
@@ -1424,58 +1430,76 @@ so that run now takes the same sweep as the first.
      - 77.57
    * - nf_codes (stretch)
      - no limit
-     - 18.6 to 29.1
-     - 18.59 to 29.13
-     - 19.36 to 29.47
-     - 19.32 to 29.44
+     - 18.61 to 29.11
+     - 18.6 to 29.14
+     - 19.38 to 29.48
+     - 19.33 to 29.46
      - 17.68 to 28.21
      - 17.66 to 28.22
-     - 18.47 to 28.75
-     - 18.41 to 28.71
-     - 17.74 to 28.34
-     - 17.72 to 28.35
-     - 18.56 to 28.89
-     - 18.49 to 28.84
-     - 18.54 to 28.92
-     - 18.54 to 28.96
-     - 19.3 to 29.29
-     - 19.26 to 29.28
+     - 18.48 to 28.76
+     - 18.42 to 28.71
+     - 17.75 to 28.35
+     - 17.73 to 28.35
+     - 18.57 to 28.9
+     - 18.49 to 28.85
+     - 18.55 to 28.93
+     - 18.55 to 28.97
+     - 19.32 to 29.31
+     - 19.28 to 29.29
+   * - poly_thermal_noise
+     - 0.99 to 1.01
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
    * - test_gain_gain3
      - -1.5 to 1.5
-     - 0.9442
-     - 0.8553
-     - 1.265
-     - 1.142
-     - 0.6038
-     - 0.5359
-     - 0.7958
-     - 0.7056
-     - 0.6313
-     - 0.5573
-     - 0.8312
-     - 0.7271
-     - 0.9133
-     - 0.8295
-     - 1.232
-     - 1.12
+     - 0.9727
+     - 0.8856
+     - 1.3
+     - 1.181
+     - 0.6178
+     - 0.5512
+     - 0.8142
+     - 0.7261
+     - 0.6494
+     - 0.5749
+     - 0.8529
+     - 0.7481
+     - 0.9374
+     - 0.8578
+     - 1.266
+     - 1.16
    * - core_iip3
      - at least 5
-     - 11.61
-     - 10.19
-     - 11.16
-     - 8.836
-     - 11.41
-     - 11.73
-     - 11.04
-     - 10.48
-     - 11.81
+     - 11.46
+     - 10.16
+     - 11.23
+     - 8.799
+     - 11.3
+     - 11.59
+     - 11.02
+     - 10.49
+     - 11.64
      -
      -
      -
      -
      -
      -
-     - 9.199
+     - 9.164
 
 6. Behavioural model
 ====================
@@ -2083,3 +2107,345 @@ with ``signoff sim`` on the extracted core, the probed and fixed-resistor
 decks by hand from copies of the bench's run folders. Why the phase
 turns between two and three closed legs was not looked into, and neither
 the probes nor the fixed-resistor runs were made at ff_hot.
+
+8. Drawn buffers
+================
+
+The LO buffer and the IF buffer are drawn by layout/lo_buffer.tcl and
+layout/if_buffer.tcl, which share their procedures with the core through
+layout/common.tcl. Every whole-circuit row now simulates the three drawn
+blocks from their extractions; the reference and bank_bias are still
+schematics, and the estimates between blocks in cells/mixer_top.spice stay.
+
+8.1 LO swing floor
+------------------
+
+Before the LO buffer was drawn, its differential swing at LOB was measured
+on its schematic, with its wire estimates, by bench lo_swing of
+signoff/lo_buffer.toml: 0 dBm at 1.7 GHz from the fixture's source, an ideal
+50 uA into IBIAS, and the extracted core's quad gates as the load, the core
+biased as in bench core. The swing is the peak-to-peak of v(LOB_P) -
+v(LOB_N) over 17 LO periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Floor
+     - Drawn
+   * - tt
+     - 1370.5 mV
+     - 1233 mV
+     - 1377.1 mV
+   * - ss_cold
+     - 1091.9 mV
+     - 982 mV
+     - 1105.9 mV
+   * - ff_hot
+     - 1360.4 mV
+     - 1224 mV
+     - 1344.7 mV
+
+Each floor is the schematic's swing less 10%, rounded down to the mV. The
+tolerance covers the drawn wiring at the stage nodes and at LOB, which the
+schematic's 3 to 10 fF estimates only guessed. The drawn buffer carries
+37 fF on each LOB net, 15 to 21 fF on each stage node and 63 fF on each
+input gate node, and meets every floor with 11 to 12% to spare.
+
+8.2 LO buffer layout
+--------------------
+
+XRTERM and the eight XRTOP resistors were 0.48 um long, shorter than the
+generator draws: it forces 0.50 um, whose 0.34 um body breaks the 0.35 um
+poly rule (nine errors in Magic's full rules), and LVS then refused the
+0.48 against 0.50 um length. Both views now use 0.51 um, 101.6 rather than
+99.9 ohm at tt, which moved the schematic's swing by less than 0.6%. Note
+that signoff's LVS compared these resistor lengths, although its help says
+that resistor bodies are not compared. Three slips of the first drawing
+were caught by its checks: a VDD column drawn to the other column's height
+ran into XCDEC's bottom plate and shorted VDD to VSS; two XRTOP instances
+shared a name, so one placement moved the other and LVS missed four
+resistors; and via enclosures, metal1 area at the inverter gates and via1
+on the resistor pads gave the rest of the first DRC errors.
+
+Every CML pair is interdigitated with dummies, with its two loads side by
+side. The output pair, its loads and the LOB exits are mirrored about the
+block's axis, and LOB_P and LOB_N leave at the bottom edge toward the core.
+The output tail and the common-mode loop sit directly below the output
+loads rather than beside them, which keeps the block 53.45 um wide, and the
+eight top resistors are in two rows of four. The block measures 53.45 um by
+236.94 um (12,617 um2), and Magic extracts 965 fF of wiring.
+
+The drawn buffer's planted fault (tests/faults/lo_sense_divider_length.patch)
+shortens the sense divider's XRCMB from 38 to 28 um in both the script and
+the schematic, so LVS still matches. LOB then sits about 95 mV higher, the
+loop takes tail current from the output stage, and row lo_swing_ss_cold
+fails at 794.6 mV against its 982 mV floor. The plan's example of a slip, an
+output load drawn at twice its length, cannot serve: LVS compares resistor
+lengths here, and a longer load raises the swing.
+
+8.3 IF buffer layout and well junctions
+---------------------------------------
+
+Each follower sits in its own p-well, ringed by a p-tap on its source, and
+both p-wells sit over one deep n-well, whose n-well ring and the bar between
+the p-wells are tied to VDD. The sinks are two rows, cross-coupled, with
+dummies at the ends; XMB sits on the axis of one row and a dummy of its size
+on the other. The CK MIMs, XRP, XRN, XCP and XCN are mirrored about the
+axis. The block measures 83.30 um by 76.30 um (6,396 um2), and Magic
+extracts 779 fF of wiring. The first drawing had 1012 via1 enclosure errors
+where strip ends were flush with their vias, 8 via2 errors where the IF
+trunk overhung short bands, and 40 on the stack from XCP's bottom plate;
+each was fixed in the script.
+
+Magic's SKY130 extraction holds no p-well to deep n-well junction and gives
+deep n-well only an area capacitance. tools/well_junctions.py reads the
+drawn wells' area and perimeter, which the layout script writes to
+build/layout/if_buffer.wells, and the kit's pw2dn and ps2dn models from the
+combined library that signoff simulates, at the DC bias of each junction
+and 27 C, because ngspice ignores the models' tref of 30 C. It adds the
+shortfall against Magic's figure as a capacitor and writes
+build/extracted/if_buffer.wells.spice, the netlist that every configuration
+simulates. It takes the largest of the three corners, ss_cold, because one
+netlist serves them all and the junctions load only the IF pins and the
+supply. Its figures equal an ngspice AC run of the kit's diodes within
+0.01%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Model
+     - Area, perimeter
+     - Magic
+     - Kit at tt, ss_cold, ff_hot
+     - Added
+   * - IF_P to VDD, IF_N to VDD
+     - pw2dn
+     - 398.9 um2, 80.5 um
+     - 100.6 fF
+     - 128.8, 148.6, 105.4 fF
+     - 48.1 fF
+   * - VDD to VSS
+     - ps2dn
+     - 1050.5 um2, 142.2 um
+     - 139.5 fF
+     - 126.0, 149.6, 100.5 fF
+     - 10.2 fF
+
+The followers' wells are smaller than the 32 by 16 um of the estimate of
+section 3.8, so each IF pin now carries 149 fF to VDD against 160 fF. The
+drawn gate nodes carry about 29 fF of wiring against the 10 fF estimate,
+which moves the gain at IF 200 MHz (section 8.6). Magic also counts the
+metal4 over metal3 under each MIM's top plate as wiring, 45 fF from IN to IF
+beside each 1 pF CK, which seems to count part of the MIM twice; it was left
+in, because it moves the gain at IF 200 MHz by 0.005 dB. The script first read the
+sinks' W from the schematic as the integer 43 in the fault copy, and
+split_device divided it as an integer into 0; the generator drew 0.42 um
+fingers and LVS failed. split_device now divides as real numbers.
+
+The planted fault ifbuf_sink_width patches the sinks' W on the XMSP line of
+the schematic, from which the layout script reads the sinks' W, L and nf,
+so the drawn sinks shrink with it and LVS still matches. It is built with
+``make layout`` and fails row model_iip3 of the whole circuit and row
+ifbuf_gain of the block (-8.02 dB at tt against its floor of -2.54 dB).
+
+8.4 IF buffer's own rows
+------------------------
+
+Bench ifbuf drives each input through 500 ohm from the core's load-node
+level at the corner (1.358, 1.232 and 1.489 V, from the model bench's
+fit_core_ac run on the extracted core), with 200 ohm across the IF pins and
+0.3 pF from each pin to VSS. Two tones of -15 dBm each (in 100 ohm
+differential) at 99 and 101 MHz give the IIP3; at tt it reads +21.93,
++21.97 and +21.98 dBm at -15, -20 and -25 dBm, so the products slope at
+3 dB/dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, schematic
+     - Gain, drawn
+     - IIP3, schematic
+     - IIP3, drawn
+   * - tt
+     - -2.118 dB
+     - -2.128 dB
+     - +21.93 dBm
+     - +21.87 dBm
+   * - ss_cold
+     - -2.025 dB
+     - -2.037 dB
+     - +21.16 dBm
+     - +21.10 dBm
+   * - ff_hot
+     - -2.240 dB
+     - -2.248 dB
+     - +22.22 dBm
+     - +22.15 dBm
+
+The floors are the schematic's worst figures less a tolerance for the
+drawing: gain at least -2.54 dB (ff_hot less 0.3 dB) and IIP3 at least
++20.16 dBm (ss_cold less 1 dB).
+
+8.5 Benches that reach into a drawn block
+-----------------------------------------
+
+Extraction renumbers devices, so tools/netlist_probe.py finds a device by
+its nets. The common-mode loop probe takes the one nfet of lo_buffer whose
+gate is on cm_sense, and the replica loop probe the one device of bank_bias
+whose gate is on VON and which has rsw on a diffusion; merge_fingers.py
+sorts the diffusions by name, so rsw may come second. No device or more than
+one stops the bench with that message. On the schematic, both probes gave
+byte-identical netlists and figures before and after the change at tt. The
+noise bench shows the thermal noise of poly on a res_high_po of its own,
+fed by an AC current source with no DC current, against sqrt(4kTR) at the
+resistor's own temperature (row poly_thermal_noise); it no longer reads the
+IF buffer's resistor.
+
+The core bench's LO sources were set again from bench lodrive on the whole
+circuit with the drawn LO buffer. The edges at the quad gates came out 9 to
+25 ps slower than on the schematic buffer (ss_cold fall 158.4 against
+133.2 ps), and the swing, output resistance and common mode within 0.3%.
+With the drawn IF buffer through its extracted netlist and the new sources,
+core_iip3 reads +11.66, +11.46 and +10.49 dBm at tt, ss_cold and ff_hot,
+against +11.70, +11.61 and +10.48 dBm before.
+
+8.6 Rows before and after each drawing
+--------------------------------------
+
+Every row of signoff/mixer.toml was run three times, each with ``signoff
+run signoff/mixer.toml --only spec`` or in full: before the drawing (the
+clean-clone CI run of commit 720a325, schematic buffers with their
+estimates), with the LO buffer drawn and the IF buffer still on its
+schematic (a copy of the project), and with both drawn. The table gives the
+worst figure of the three corners and, after the semicolon, the worst of
+the two crossing corners where the row runs there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - LO buffer drawn
+     - Both drawn
+   * - gain
+     - +1.53; +1.02 dB
+     - +1.50; +0.99 dB
+     - +1.50; +0.97 dB
+   * - iip3
+     - +10.25; +9.58 dBm
+     - +10.18; +9.57 dBm
+     - +10.19; +9.59 dBm
+   * - flatness
+     - -1.00; -1.22 dB
+     - -1.03; -1.25 dB
+     - -1.03; -1.25 dB
+   * - lo_feedthrough
+     - -40.1 dBc
+     - -38.7 dBc
+     - -39.6 dBc
+   * - lo_feedthrough_offset
+     - -37.1 dBc
+     - -36.1 dBc
+     - -37.0 dBc
+   * - test_gain
+     - +0.94; +1.23 dB
+     - +0.96; +1.25 dB
+     - +0.97; +1.27 dB
+   * - power (tt)
+     - 42.61 mW
+     - 42.58 mW
+     - 42.58 mW
+   * - headroom_m1
+     - 105.4; 87.2 mV
+     - 93.8; 88.4 mV
+     - 93.6; 88.3 mV
+   * - headroom_m2
+     - 104.7; 87.6 mV
+     - 93.8; 87.8 mV
+     - 93.6; 87.8 mV
+   * - headroom_m7
+     - 87.4; 53.2 mV
+     - 87.3; 53.0 mV
+     - 87.3; 53.0 mV
+   * - lo_cm_stability
+     - 87.2 deg
+     - 86.3 deg
+     - 86.3 deg
+   * - nf_ssb
+     - 17.80; 18.36 dB
+     - 17.80; 18.36 dB
+     - 17.81; 18.37 dB
+   * - iip3_codes
+     - +9.15 dBm
+     - +8.95 dBm
+     - +8.95 dBm
+   * - model_iip3
+     - +9.98; +9.24 dBm
+     - +9.91; +9.22 dBm
+     - +9.92; +9.23 dBm
+   * - test_gain_ss_hot
+     - +1.27 dB
+     - +1.28 dB
+     - +1.30 dB
+   * - offset_sigma
+     - 1.11 mV
+     - 0.98 mV
+     - 0.98 mV
+   * - ifband_200m (aim)
+     - -1.21; -1.69 dB
+     - -1.21; -1.69 dB
+     - -1.27; -1.78 dB
+
+Five rows moved by more than 0.3 dB or 10% of their margin:
+
+- The LO feedthrough rose by 1.0 to 1.4 dB with the LO buffer drawn and fell
+  by 0.9 to 1.1 dB with the IF buffer drawn, 0.4 dB worse in all at tt and
+  ff_hot (-39.6 dBc at ff_hot against the limit of -30 dBc). Two causes
+  change together and were not separated. The drawn LO buffer's edges at
+  the quad gates are 9 to 25 ps slower (section 8.5), which lengthens the
+  time in which both devices of a quad pair conduct. And the sixty samples
+  draw the LO buffer's mismatch afresh on its extraction, whose devices are
+  renumbered and joined, so they are not the same circuits as before (the
+  worst sample moved from 42 to 54). The drawn IF buffer's gate nodes carry
+  29 fF of wiring against the 10 fF estimate, which filters the LO at the
+  gates by about 0.9 dB more.
+- The spread of the input offset fell from 1.11 to 0.98 mV sigma with the
+  LO buffer drawn, against the limit of 1.33 mV. The LO buffer's own offset
+  at LOB unbalances the quad, and its devices draw new samples on the
+  extraction; the sigma of 60 samples has a standard error of about 9%.
+- The headroom of M1 and M2 at ff_hot fell by 11 to 12 mV, to 93.6 mV
+  against the limit of 50 mV, with the LO buffer drawn, and the IIP3 rows
+  at the corners by 0.06 to 0.24 dB. Both follow the slower LO edges, which
+  hold the quad's common-source node low for longer in each transition.
+  The crossing rows, where the margins are least, moved by less than 2 mV
+  and 0.05 dB.
+- The gain at IF 200 MHz fell by 0.04 to 0.08 dB with the IF buffer drawn,
+  because the gate nodes carry more wiring than the estimate. At tt it is
+  now 1.01 dB below the gain at 100 MHz, just outside the project's aim of
+  1 dB, which the aim's pending row records.
+- The test-mode difference at the slow hot crossing rose from +1.27 to
+  +1.30 dB, within the limit of 1.5 dB and outside the aim of 1.2 dB.
+
+No row of the specification was missed at any stage, and
+``iip3_stretch`` stays met at the three corners (worst +10.19 dBm, at
+ss_cold).
+
+8.7 Model fit of the planted IF buffer fault
+--------------------------------------------
+
+With the fault ifbuf_sink_width planted in the drawn IF buffer, the model
+bench stopped at ss_rc_low_1v89 with "no cubic term within its range meets
+the core's IIP3 at -15 dBm", and signoff does not count a stopped run as a
+catch. The starved followers make the core's IIP3 rise with level (+4.29
+at -15 dBm, +6.64 dBm at -10 dBm), which no cubic term of the range
+reaches. The schematic fault had passed at that corner, at -3.99 dBm. The
+cubic term now keeps the nearer end of its range with a note, as the load
+limit already did, and row model_iip3_m15 judges the fit; on the fault
+copy that row reads -0.56 dB and row model_iip3 -4.00 dBm at
+ss_rc_low_1v89, so the fault is caught there. Without the fault the fit
+brackets its target at every corner, and the model's figures are
+unchanged.

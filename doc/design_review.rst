@@ -403,11 +403,11 @@ where a case names a run.
 =====================================
 
 The release with the attenuator bank was read as at a design review and run
-on a clean clone. Cases 27 and 31 are entered below. Case 31 has three
+on a clean clone. Cases 27 to 31 are entered below. Case 31 has three
 parts: the IIP3 trade's budget, which the release with Rsh at 250 ohm a side
 covers, and the LO buffer's swing floor and the IF buffer's well junctions,
-which stay open until those blocks are drawn. Cases 28 to 30 belong to the
-drawing of the buffers and are entered with that work.
+which were closed when those blocks were drawn. Cases 28 to 30 belong to
+the drawing of the buffers and were entered with that work.
 
 .. list-table::
    :header-rows: 1
@@ -447,10 +447,50 @@ drawing of the buffers and are entered with that work.
        crossing below +10 dBm is listed in signoff/pending as a project aim.
        Both crossings are rows of signoff/mixer.toml on two corners of
        their own, where every row of the specification also runs. The LO
-       buffer's floor and the junction check are not done yet: both blocks
-       are still schematics.
+       buffer's floor was set from its schematic's own swing at 1.7 GHz
+       into the extracted quad gates, less 10%, before it was drawn. The
+       IF buffer's junctions are printed against the kit's pw2dn and ps2dn
+       models at the drawn area, perimeter and bias, and the shortfall
+       (48 fF from each IF pin to VDD, 10 fF from VDD to VSS) is added to
+       the netlist that every configuration simulates.
      - rows iip3_ff_rc_high_low_supply and
        headroom_m7_ss_rc_low_high_supply, iip3_stretch at the three
-       corners, ``make crossings`` (design notes, sections 4.7 and 5); the
-       buffers' parts by none yet (signoff/pending rows layout_lo_buffer
-       and layout_if_buffer)
+       corners, ``make crossings`` (design notes, sections 4.7 and 5);
+       rows lo_swing_tt, lo_swing_ss_cold and lo_swing_ff_hot of
+       signoff/lo_buffer.toml, and tests/test_well_junctions.py with the
+       table of design notes, section 8.3
+   * - 28
+     - Drawing a block disarms a planted fault that patches its
+       schematic, because the benches then simulate the unpatched
+       extraction. ifbuf_sink_width was one.
+     - serious
+     - The IF buffer's layout script reads the sinks' W, L and nf from the
+       schematic's XMSP line, so the patch changes both views and LVS
+       still matches. The fault is built with ``make layout``. The LO
+       buffer's new fault shortens its sense divider in both views.
+     - faults of signoff/mixer.toml (ifbuf_sink_width fails model_iip3),
+       signoff/if_buffer.toml (fails ifbuf_gain) and
+       signoff/lo_buffer.toml (lo_sense_divider_length fails
+       lo_swing_ss_cold)
+   * - 29
+     - Benches found devices by instance name (XMAMPS, XMREP and the IF
+       buffer's XRP), which extraction renumbers.
+     - serious
+     - tools/netlist_probe.py finds the loop amplifier's input by gate
+       cm_sense and the replica by gate VON and drain rsw, and stops on
+       none or several. The noise bench shows poly noise on a
+       res_high_po of its own.
+     - tests/test_netlist_probe.py on extracted cases; rows
+       lo_cm_stability, bank_loop_stability and poly_thermal_noise with
+       the LO buffer drawn
+   * - 30
+     - The core bench included the IF buffer's schematic and drove the
+       quad with LO edges measured on the schematic LO buffer.
+     - serious
+     - signoff/mixer_core.toml takes the IF buffer through its extracted
+       netlist with its layout key, and the core bench's LO sources were
+       set again from bench lodrive on the drawn LO buffer. The estimates
+       between blocks in cells/mixer_top.spice stay until a drawn top is
+       simulated.
+     - core_iip3 (design notes, section 8.5); main and band rows before
+       and after each drawing (design notes, section 8.6)

@@ -80,8 +80,8 @@ def test_loop_above_unity_at_sweep_end_fails():
 # ------------------------------------------------------------------------------
 def test_two_pole_loop_in_ngspice(tmp_path):
     circuit = cmloop_bench.insert_probe((CASES / "cmloop_two_pole.sp").read_text())
-    control = cmloop_bench.analysis("cm_probe", "vprobe#branch", "voltage_run.txt", "current_run.txt",
-                                    sweep="dec 40 1k 10g")
+    control = cmloop_bench.analysis("xlobuf.cm_probe", "v.xlobuf.vprobe#branch", "voltage_run.txt",
+                                    "current_run.txt", sweep="dec 40 1k 10g")
     deck = f"{circuit}\n.control\nset num_threads=1\n{control}.endc\n.end\n"
     ngspice_log.run_deck(tmp_path, "two_pole.sp", deck)
     result = cmloop_bench.measure(tmp_path)
@@ -116,14 +116,16 @@ def test_missing_operating_point_line_fails():
 
 
 def test_probe_needs_exactly_one_sense_device():
-    with pytest.raises(cmloop_bench.BenchError, match="0 lines"):
-        cmloop_bench.insert_probe("XMAMPR control RFCM amp_tail VSS nfet\n")
-    with pytest.raises(cmloop_bench.BenchError, match="2 lines"):
-        cmloop_bench.insert_probe("XMAMPS a b c d nfet\nXMAMPS a b c d nfet\n")
+    with pytest.raises(cmloop_bench.BenchError, match="0 nfets"):
+        cmloop_bench.insert_probe(".subckt lo_buffer VSS\nXMAMPR control RFCM amp_tail VSS nfet_01v8\n.ends\n")
+    with pytest.raises(cmloop_bench.BenchError, match="2 nfets"):
+        cmloop_bench.insert_probe(".subckt lo_buffer VSS\nXA a cm_sense c VSS nfet_01v8\n"
+                                  "XB a cm_sense c VSS nfet_01v8\n.ends\n")
 
 
 def test_probe_takes_the_gate():
-    probed = cmloop_bench.insert_probe("XMAMPS amp_mirror cm_sense amp_tail VSS nfet W=4\n")
-    assert "XMAMPS amp_mirror cm_probe amp_tail VSS nfet W=4" in probed
+    probed = cmloop_bench.insert_probe(".subckt lo_buffer VSS\n"
+                                       "XMAMPS amp_mirror cm_sense amp_tail VSS nfet_01v8 W=4\n.ends\n")
+    assert "XMAMPS amp_mirror cm_probe amp_tail VSS nfet_01v8 W=4" in probed
     assert "Vprobe cm_probe cm_sense dc 0 ac {probe_v}" in probed
     assert "Iprobe 0 cm_probe dc 0 ac {probe_i}" in probed

@@ -19,8 +19,9 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 FOLD_DB = 3.92
 
-NAMES = ["output_noise_nv", "poly_thermal_nv", "nf_frozen_db", "nf_ssb_db", "gate_nf_if_db",
-         "rest_at_gate_nv", "gate_nf_rf_db", "nf_rf_frozen_db", "nf_ssb_rf_db", "nf_ssb_rf_less_3k_db"]
+NAMES = ["output_noise_nv", "nf_frozen_db", "nf_ssb_db", "gate_nf_if_db", "rest_at_gate_nv", "gate_nf_rf_db",
+         "nf_rf_frozen_db", "nf_ssb_rf_db", "nf_ssb_rf_less_3k_db", "poly_ohm", "poly_kelvin",
+         "poly_thermal_nv", "poly_thermal_ratio"]
 
 
 # ------------------------------------------------------------------------------
@@ -37,6 +38,7 @@ RESISTORS = {"rrfp": ("rf_p", None, 50.0), "rrfn": ("rf_n", None, 50.0),
 LEG_FARAD = 2e-12
 GAIN = 10.0
 REST_OHM = 1e3
+POLY_OHM = 2.2e3
 
 
 def gate_noise(frequency):
@@ -73,7 +75,10 @@ def expected(code=2):
     source_rf, total_rf = gate_noise(1.4e9)
     nf_frozen = 10 * math.log10((GAIN ** 2 * total_if + rest) / (GAIN ** 2 * source_if))
     nf_rf = 10 * math.log10((total_rf + rest / GAIN ** 2) / source_rf)
-    return {"poly_thermal_nv": 1e9 * math.sqrt(rest),
+    return {"poly_ohm": POLY_OHM,
+            "poly_kelvin": KELVIN,
+            "poly_thermal_nv": 1e9 * math.sqrt(4 * BOLTZMANN * KELVIN * POLY_OHM),
+            "poly_thermal_ratio": 1.0,
             "nf_frozen_db": nf_frozen,
             "nf_ssb_db": nf_frozen + FOLD_DB,
             "gate_nf_if_db": 10 * math.log10(total_if / source_if),
@@ -116,11 +121,32 @@ def test_rf_estimate_is_not_the_if_estimate(tmp_path):
     assert result["nf_rf_frozen_db"] - result["nf_frozen_db"] > 2.0
 
 
+def test_poly_noise_is_taken_at_the_bench_temperature(tmp_path):
+    result = run_toy(tmp_path, (CASES / "noise_toy.sp").read_text() + ".temp 85\n")
+    hot = 358.15
+    assert result["poly_kelvin"] == pytest.approx(hot, abs=1e-3)
+    assert result["poly_thermal_nv"] == pytest.approx(1e9 * math.sqrt(4 * BOLTZMANN * hot * POLY_OHM), abs=0.01)
+    assert result["poly_thermal_ratio"] == pytest.approx(1.0, abs=1e-4)
+
+
 # ------------------------------------------------------------------------------
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 def test_network_without_gate_nets_fails(tmp_path):
     circuit = (CASES / "noise_toy.sp").read_text().replace("gate_", "grid_")
+    with pytest.raises(ngspice_log.BenchError):
+        run_toy(tmp_path, circuit)
+
+
+def test_noiseless_poly_resistor_reads_no_thermal_noise(tmp_path):
+    circuit = (CASES / "noise_toy.sp").read_text().replace("rbody R0 R1 2.2k", "rbody R0 R1 2.2k noisy=0")
+    result = run_toy(tmp_path, circuit)
+    assert result["poly_ohm"] == pytest.approx(POLY_OHM, rel=1e-6)
+    assert result["poly_thermal_ratio"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_network_without_poly_source_fails(tmp_path):
+    circuit = (CASES / "noise_toy.sp").read_text().replace("Ipoly   0          poly  dc 0 ac 1\n", "")
     with pytest.raises(ngspice_log.BenchError):
         run_toy(tmp_path, circuit)
 

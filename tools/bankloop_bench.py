@@ -3,22 +3,25 @@
 # bankloop_bench.py : loop gain of the bank's replica gate level
 # ==============================================================================
 # The same two-run probe as the LO common-mode loop, at the gate of the
-# replica XMREP, with every leg closed so that the drivers and switch gates
-# load VON. Both amplifier inputs follow the replica (rhalf by half), so the
-# loop is broken at the one net that they share.
+# replica, with every leg closed so that the drivers and switch gates load VON.
+# Both amplifier inputs follow the replica (rhalf by half), so the loop is
+# broken at the one net that they share.
 import os
 import sys
 from pathlib import Path
 
-from cmloop_bench import analysis, insert_probe, measure
+import netlist_probe
+from cmloop_bench import analysis, measure
 from ngspice_log import BenchError, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mixer_top.spice"
 
-SENSE_DEVICE = "XMREP"
-PROBE_NODE = "bank_probe"
-PROBE_PATH = "xmixer.xbank"
+REPLICA_CELL  = "bank_bias"
+REPLICA_GATE  = "VON"
+REPLICA_DRAIN = "rsw"
+PROBE_NODE    = "bank_probe"
+PROBE_PATH    = "xmixer.xbank"
 
 # VON must lie where the second stage and the drivers work, at least 0.9 V
 # and 0.15 V below VDD for the output stage's load, and the replica must sit
@@ -27,6 +30,12 @@ PROBE_PATH = "xmixer.xbank"
 VON_LOWEST_V = 0.9
 VON_HEADROOM_V = 0.15
 ERROR_WINDOW_PCT = (-2.0, 2.0)
+
+
+def insert_probe(netlist, node=PROBE_NODE):
+    """The netlist with the probe between the replica's gate and VON."""
+    device = netlist_probe.find_mos(netlist, REPLICA_CELL, gate=REPLICA_GATE, diffusion=REPLICA_DRAIN)
+    return netlist_probe.insert_probe(netlist, device, node)
 
 
 def deck_text(header, netlist, corner):
@@ -76,7 +85,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     probed = folder / "cells_probed.spice"
-    probed.write_text(insert_probe(netlist.read_text(), SENSE_DEVICE, PROBE_NODE))
+    probed.write_text(insert_probe(netlist.read_text()))
     for stale in ("voltage_run.txt", "current_run.txt"):
         (folder / stale).unlink(missing_ok=True)
     log = run_deck(folder, "bankloop.sp", deck_text(header, probed, corner))

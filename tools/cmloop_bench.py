@@ -10,19 +10,20 @@
 import cmath
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+import netlist_probe
 from ngspice_log import BenchError, figures, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "mixer_top.spice"
 
-SENSE_DEVICE = "XMAMPS"
+SENSE_CELL = "lo_buffer"
+SENSE_GATE = "cm_sense"
 PROBE_NODE = "cm_probe"
 PROBE_PATH = "xmixer.xlobuf"
-SWEEP = "dec 20 1 20g"
+SWEEP      = "dec 20 1 20g"
 
 # The loop must hold the quad gates near RFCM plus 0.27 V, or the small-signal
 # figures belong to some other operating point.
@@ -32,20 +33,11 @@ OFFSET_WINDOW_MV = (170.0, 370.0)
 # ------------------------------------------------------------------------------
 # Probe insertion
 # ------------------------------------------------------------------------------
-def insert_probe(netlist, device=SENSE_DEVICE, node=PROBE_NODE):
-    """The netlist with the probe between the device's gate and its old net."""
-    pattern = re.compile(rf"^{device}[ \t]+(\S+)[ \t]+(\S+)[ \t]+(.*)$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(netlist)
-    if len(found) != 1:
-        raise BenchError(f"the netlist holds {len(found)} lines of {device}, not exactly one")
-
-    def probed(match):
-        drain, gate, rest = match[1], match[2], match[3]
-        return "\n".join([f"{device} {drain} {node} {rest}",
-                          f"Vprobe {node} {gate} dc 0 ac {{probe_v}}",
-                          f"Iprobe 0 {node} dc 0 ac {{probe_i}}"])
-
-    return pattern.sub(probed, netlist)
+def insert_probe(netlist, node=PROBE_NODE):
+    """The netlist with the probe between the amplifier's sense gate and
+    cm_sense. The sense device is the LO buffer's one nfet gated by cm_sense."""
+    device = netlist_probe.find_mos(netlist, SENSE_CELL, gate=SENSE_GATE, polarity="n")
+    return netlist_probe.insert_probe(netlist, device, node)
 
 
 # ------------------------------------------------------------------------------

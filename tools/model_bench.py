@@ -27,7 +27,7 @@ GM3_RANGE   = (1e-5, 1.0)
 GM3_STEPS   = 12
 ILIM_RANGE  = (0.2e-3, 100e-3)
 ILIM_STEPS  = 12
-REFERENCE_WORKERS = 3
+PARALLEL_RUNS = 6
 
 # Fitted parameters as printed: name, unit suffix, scale from SI
 PRINTED = [("rin", "_ohm", 1), ("att", "", 1), ("step1", "", 1), ("step2", "", 1), ("step3", "", 1), ("frf", "_ghz", 1e-9), ("gm1", "_ms", 1e3),
@@ -77,7 +77,11 @@ class Corner:
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
-def fit(corner):
+def fit(corner, pool):
+    lo_run = pool.submit(corner.transistors, "fit_lo", "model_lo.sp", [])
+    attenuation = {code: pool.submit(corner.transistors, f"fit_att_{code}", "model_att.sp",
+                                     ["gate_att_db", "zin_re_ohm", "zin_im_ohm"], tones={"code": code})
+                   for code in range(4)}
     subprocess.run(["openvaf", str(MODEL / "mixer.va"), "-o", str(corner.osdi)],
                    check=True, capture_output=True)
 
@@ -85,7 +89,7 @@ def fit(corner):
     held = [f".param load_dc={levels['load_dc']:.6f}"]
     corner.transistors("fit_core_held", "model_core_held.sp", [], extra=held)
     corner.transistors("fit_ifbuf_dc", "model_ifbuf_dc.sp", [], extra=held)
-    corner.transistors("fit_lo", "model_lo.sp", [])
+    lo_run.result()
 
     read = lambda name: model_fit.read_columns(corner.folder / name)
     parameters = {}
@@ -98,17 +102,15 @@ def fit(corner):
     parameters.update(buffer)
     ladder, ladder_rms = model_fit.fit_ladder(buffer, read("core_ac.txt"), read("core_gm_ac.txt"))
     parameters.update(ladder)
-    steps, impedance = fit_steps(corner)
+    steps, impedance = fit_steps({code: run.result() for code, run in attenuation.items()})
     parameters.update(steps)
     parameters["ilim"] = ILIM_RANGE[1]
     return parameters, {"buffer_rms_mv": 1e3 * buffer_rms, "ladder_rms_pct": 100 * ladder_rms, **impedance}
 
 
-def fit_steps(corner):
+def fit_steps(runs):
     """The bank's steps from the gate attenuation at 1.4 GHz in each code,
     LO held, with the gate's own load, and the input impedance of each code."""
-    runs = {code: corner.transistors(f"fit_att_{code}", "model_att.sp", ["gate_att_db", "zin_re_ohm", "zin_im_ohm"],
-                                     tones={"code": code}) for code in range(4)}
     steps = {f"step{code}": 10 ** ((runs[code]["gate_att_db"] - runs[0]["gate_att_db"]) / 20) for code in (1, 2, 3)}
     if not 1 > steps["step1"] > steps["step2"] > steps["step3"] > 0:
         raise BenchError("the gate attenuation does not fall with the code: "
@@ -154,7 +156,10 @@ def fit_distortion(corner, parameters, core_m15_dbm, core_m10_dbm):
     for _ in range(2):
         gm3 = bisect_log(lambda value: core_iip3(TONES_M15, gm3=value), core_m15_dbm, GM3_RANGE, False, GM3_STEPS)
         if gm3 is None:
-            raise BenchError("no cubic term within its range meets the core's IIP3 at -15 dBm")
+            ends = {value: core_iip3(TONES_M15, gm3=value) for value in GM3_RANGE}
+            gm3 = min(ends, key=lambda value: abs(ends[value] - core_m15_dbm))
+            print("note: no cubic term within its range meets the core's IIP3 at -15 dBm; "
+                  "the nearer end is kept, and row model_iip3_m15 judges the result", file=sys.stderr)
         trial["gm3"] = gm3
         ilim = bisect_log(lambda value: core_iip3(TONES_M10, ilim=value), core_m10_dbm, ILIM_RANGE, True, ILIM_STEPS)
         if ilim is None:
@@ -171,20 +176,20 @@ def main():
     corner = Corner()
 
     # The transistor references need no fitted parameter, so they run beside
-    # the fit, three at a time. This bench is the longest single run of CI, and
+    # the fit, longest first. This bench is the longest single run of CI, and
     # its planted fault repeats it at every corner on one core.
-    with ThreadPoolExecutor(max_workers=REFERENCE_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         references = {
-            "main": pool.submit(corner.transistors, "ref_main", "main.sp", ["gain_db"]),
-            "ip3_m15": pool.submit(corner.transistors, "ref_ip3_m15", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"]),
-            "ip3_m10": pool.submit(corner.transistors, "ref_ip3_m10", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"],
-                                   tones=TONES_M10),
             "band": pool.submit(corner.transistors, "ref_ifband", "ifband.sp",
                                 ["gain_50m_db", "gain_100m_db", "gain_200m_db"]),
             "code3": pool.submit(corner.transistors, "ref_code3", "codes.sp", ["gain_from_db", "gain_to_db"],
                                  tones={"code_to": 3}, swaps=logic_include(corner.folder)),
+            "ip3_m10": pool.submit(corner.transistors, "ref_ip3_m10", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"],
+                                   tones=TONES_M10),
+            "ip3_m15": pool.submit(corner.transistors, "ref_ip3_m15", "ip3.sp", ["iip3_dbm", "iip3_core_dbm"]),
+            "main": pool.submit(corner.transistors, "ref_main", "main.sp", ["gain_db"]),
         }
-        parameters, quality = fit(corner)
+        parameters, quality = fit(corner, pool)
         main_run, ip3_m15, ip3_m10, band, code3 = (references[key].result()
                                                    for key in ("main", "ip3_m15", "ip3_m10", "band", "code3"))
 

@@ -4,17 +4,23 @@
 * ------------------------------------------------------------------------------
 * Sense stage, gain +10, pole 1 MHz
 * ------------------------------------------------------------------------------
-.subckt sense_amp out in
-Rin     in      0       1k
-Gsense  0       out     in      0       10m
-Rsense  out     0       1k
-Csense  out     0       159.155p
-.ends sense_amp
+* Four terminals and the name of the kit's nfet, so that the bench's probe
+* takes it for the amplifier's input device and finds it by its gate.
+.subckt nfet_01v8 d g s b
+Rin     g       s       1k
+Gsense  s       d       g       s       10m
+Rsense  d       s       1k
+Csense  d       s       159.155p
+.ends nfet_01v8
 
 * ------------------------------------------------------------------------------
 * Loop, driver gain -5 into 500 ohm, pole 50 MHz
 * ------------------------------------------------------------------------------
-XMAMPS  first   loop    sense_amp
-Gdrive  loop    0       first   0       10m
-Rdrive  loop    0       1k
-Cdrive  loop    0       6.3662p
+.subckt lo_buffer VSS
+X0      first     cm_sense  VSS  VSS  nfet_01v8
+Gdrive  cm_sense  VSS       first     VSS  10m
+Rdrive  cm_sense  VSS       1k
+Cdrive  cm_sense  VSS       6.3662p
+.ends lo_buffer
+
+Xlobuf  0  lo_buffer

@@ -9,14 +9,15 @@ resistors and source resistors take the place of LC matching and degeneration.
 A limiting LO buffer, a source-follower IF buffer, a self-biased reference and
 a SystemVerilog logic block (test sequencer and gain decoder) complete the IP.
 
-Every analog block is on transistors, the core (mixer_core) is drawn in
-Magic and passes DRC and LVS, and every whole-circuit row simulates the
-core's extracted layout with the other blocks on their schematics. The
+Every analog block is on transistors. The core (mixer_core), the LO buffer
+and the IF buffer are drawn in Magic and pass DRC and LVS, and every
+whole-circuit row simulates their extracted layouts with the reference and
+the bank's bias on their schematics. The
 logic block is placed and routed by the stock OpenROAD flow for sky130hd. A
 Verilog-A model of the whole circuit, fitted at each corner from block runs,
 carries the IP3-against-level and IF-band sweeps. A switched attenuator
 bank in the core, the specification's later work, lowers the gain in steps
-of 3 dB under GAIN[1:0] (section 3). Both sign-off configurations end
+of 3 dB under GAIN[1:0] (section 3). All four sign-off configurations end
 SIGNOFF PASS. The stretch row of +10 dBm IIP3 is met at the three corners
 and missed at four crossings of the specification's ranges (section 5). The
 datasheet is doc/datasheet.rst.
@@ -198,7 +199,7 @@ The pins of mixer_top are listed below, at 1.80 V and 27 C unless noted.
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RF_P, RF_N | input | DC-coupled. Common mode 1.10 V, accepted 1.05 to 1.15 V, set by the driving stage. Differential DC offset from the driving stage at most 1 mV. Source 20 ohm differential. Input resistance 0.65 kohm differential at DC in every code (0.73 kohm at ss_cold, 0.57 kohm at ff_hot) |
-| LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 100 ohm termination, AC-coupled inside |
+| LO_P, LO_N | input | 0 dBm from 100 ohm differential into the on-chip 102 ohm termination, AC-coupled inside |
 | IF_P, IF_N | output | 0.66 V DC (0.50 V at ss_cold, 0.82 V at ff_hot, power bench, extracted core). Load 200 ohm differential and 0.3 pF from each pin to VSS |
 | LO_SEL, TEST_P, TEST_N | input | CMOS, from the test sequencer. LO_SEL high hands the quad to TEST_P and TEST_N |
 
@@ -287,10 +288,11 @@ The attenuator bank of the specification's later work is built, every
 gain-control row is met, and the noise figure estimate of each code is
 printed (row nf_codes).
 
-The IP is used as layout, but only mixer_core is drawn. lo_buffer,
-if_buffer, bias_ref, bank_bias and mixer_top are simulated as schematics
-with estimated wire loads, and each stays in signoff/pending until it is
-drawn.
+The IP is used as layout. mixer_core, lo_buffer and if_buffer are drawn and
+every whole-circuit row simulates their extractions. bias_ref, bank_bias and
+mixer_top are simulated as schematics, the wires between blocks as the
+estimates in cells/mixer_top.spice, and each stays in signoff/pending until
+it is drawn.
 
 The stretch row iip3_stretch (+10 dBm) is met at the three corners at both
 ends of the RF common-mode window, worst +10.11 dBm at ss_cold with the RF
@@ -320,6 +322,23 @@ Its gain falls by 0.5 dB from RF 1.0 to 1.8 GHz where the transistors' falls
 by 0.9 dB at tt (model/rf_band.csv and bench band), because its RF pole is fitted with the LO held and misses
 the loss of the switching quad's common-source node (datasheet, section 10).
 
+### Drawn blocks
+
+Each drawn block has a Magic script of its own, layout/BLOCK.tcl, that
+places the PDK's device generators and draws its wires, with the procedures
+that the scripts share in layout/common.tcl. `make layout` draws every block,
+writes the extractions that the benches simulate and redraws the pictures
+below. Each block also has a configuration of kind analog,
+signoff/BLOCK.toml, with DRC, LVS, its extraction and a row on the block
+alone. The table gives each block's size as its script prints it, the area
+and wiring capacitance that signoff measures, and its row.
+
+| Block | Size | Area | Wiring | Row on the block alone |
+|---|---|---|---|---|
+| mixer_core | 171.7 x 230.8 um | 39,721 um2 | 3,128 fF | core_iip3, IIP3 at the load nodes |
+| lo_buffer | 53.45 x 236.94 um | 12,617 um2 | 965 fF | lo_swing_tt, _ss_cold, _ff_hot, swing at LOB at 1.7 GHz |
+| if_buffer | 83.30 x 76.30 um | 6,396 um2 | 885 fF, of which 106 fF of well junctions added to Magic's 779 fF | ifbuf_gain and ifbuf_iip3 at 100 MHz into 200 ohm and 0.3 pF a pin |
+
 The core is drawn by layout/mixer_core.tcl from the PDK's Magic device
 generators, with every device of the cell: the gm pair common-centroid with a
 dummy at each end, the quad as two cross-coupled pairs with a dummy at each
@@ -338,9 +357,25 @@ layout/mixer_core.tcl writes.
 
 ![Drawn core](doc/img/mixer_core_layout.png)
 
-The IF buffer is not drawn. Its followers sit in isolated p-wells over deep
-n-well, whose junctions are carried in its schematic as capacitance
-estimates (design notes, section 3.8).
+The LO buffer (layout/lo_buffer.tcl) is a column with the termination and
+the AC-coupling MIMs at the top, mirrored about the axis, then the input
+mux and the three limiting stages, each CML pair interdigitated with
+dummies and its loads side by side, and at the bottom the output pair with
+its loads, tail and common-mode loop, mirrored about the axis where LOB_P
+and LOB_N leave toward the core. XRTERM and the eight XRTOP resistors are
+0.51 um long, the shortest that the rules allow (design notes, section 8.2).
+
+![Drawn LO buffer](doc/img/lo_buffer_layout.png)
+
+The IF buffer (layout/if_buffer.tcl) has its followers in two isolated
+p-wells over one deep n-well, the sinks in two cross-coupled rows below,
+and the CK MIMs and input resistors mirrored above. Magic extracts no
+p-well to deep n-well junction, so tools/well_junctions.py adds the
+shortfall against the PDK's junction models at the drawn area, perimeter
+and bias to the netlist that the benches simulate (design notes, section
+8.3). The sinks' size is read by the script from the schematic's XMSP line.
+
+![Drawn IF buffer](doc/img/if_buffer_layout.png)
 
 ### Logic block layout
 
@@ -382,8 +417,8 @@ The commands below drive the project.
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit at tt (bench main) and prints its figures |
-| `make layout` | draws the core in Magic (build/layout/mixer_core.gds), remakes its picture, and writes the extracted netlist that the benches simulate (build/extracted/mixer_core.merged.spice) |
-| `make test` | builds the logic and the core layout from source, runs the unit tests, runs `signoff run` on each configuration in signoff/ (mixer.toml and mixer_core.toml), and prints signoff/pending |
+| `make layout` | draws mixer_core, lo_buffer and if_buffer in Magic (build/layout/BLOCK.gds), remakes their pictures, and writes the extracted netlists that the benches simulate (build/extracted/BLOCK.merged.spice, and for the IF buffer if_buffer.wells.spice with its well junctions added) |
+| `make test` | builds the logic and the drawn blocks from source, runs the unit tests and `signoff run` on each configuration in signoff/ (mixer.toml, mixer_core.toml, lo_buffer.toml and if_buffer.toml) side by side, prints their logs, and prints signoff/pending |
 | `make crossings` | runs the shortest benches of each block at the crossings of the specification's ranges, outside CI, and prints the table of design notes section 5 |
 | `make plots` | redraws the datasheet's curves in doc/img/ from the run of `make test` and the sweep records in model/ |
 | `make model` | fits the model at the three corners and compares it with the transistors (bench model), in build/model |
@@ -392,7 +427,7 @@ The commands below drive the project.
 
 CI runs `.ci/run`, which installs the Python packages of requirements.txt and
 calls `make`, then `make test`, so both commands run on a fresh clone. `make`
-builds the logic image and the core's extraction that bench main needs.
+builds the logic image and the drawn blocks' extractions that bench main needs.
 
 The project needs the sign-off command `signoff`, installed on the machine
 with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, the SKY130 kit
