@@ -150,8 +150,8 @@ ss_cold (ss devices, 1.71 V, -20 C, resistors and capacitors high) and ff_hot
 =============================
 
 The rows of the specification are listed below at tt and at the worst of
-the three corners, from one run of ``signoff run signoff/mixer.toml`` on
-commit 47aa687 (spec check 50 of 50 items passed). The same rows also run
+the three corners, from the clean-clone CI run of commit ea70c2b, in which
+``signoff run signoff/mixer.toml`` passed 51 of 51 spec items. The same rows also run
 at two crossing corners of the configuration, ff_rc_high_1v71 (ff, 1.71 V,
 85 C, passives high) and ss_rc_low_1v89 (ss, 1.89 V, -20 C, passives low),
 and the crossing figure is given after the semicolon where it is lower. The
@@ -171,32 +171,32 @@ conditions are those of section 3, with RF at 1.4 GHz and -15 dBm, LO at
    * - gain
      - conversion gain at 1.4 GHz, IF 100 MHz
      - >= 0 dB
-     - +2.30 dB
-     - +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71)
+     - +2.27 dB
+     - +1.50 dB (ff_hot); +0.97 dB (ff_rc_high_1v71)
      - extracted, band
    * - iip3
      - two -15 dBm tones at 1.38 and 1.42 GHz
      - >= +5 dBm
-     - +10.96 dBm
-     - +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71)
+     - +10.86 dBm
+     - +10.19 dBm (ss_cold); +9.59 dBm (ff_rc_high_1v71)
      - extracted, ip3
    * - flatness
      - gain at 1.8 GHz minus gain at 1.0 GHz, IF 100 MHz
      - -3 to +3 dB
-     - -0.87 dB
-     - -1.00 dB (ss_cold); -1.22 dB (ff_rc_high_1v71)
+     - -0.90 dB
+     - -1.03 dB (ss_cold); -1.25 dB (ff_rc_high_1v71)
      - extracted, band
    * - lo_feedthrough
      - LO at the IF pins against the IF, 60 mismatch samples a corner
      - <= -30 dBc
-     - -43.6 dBc
-     - -40.0 dBc (ff_hot)
+     - -43.3 dBc
+     - -39.6 dBc (ff_hot)
      - extracted, feed
    * - test_gain
      - test-mode gain minus conversion gain at 1.0 GHz, sequencer acting
      - -1.5 to +1.5 dB
-     - +0.81 dB
-     - +0.94 dB (ss_cold); +1.23 dB (ff_rc_high_1v71)
+     - +0.83 dB
+     - +0.97 dB (ss_cold); +1.27 dB (ff_rc_high_1v71)
      - extracted, test
    * - power
      - whole IP converting
@@ -207,8 +207,8 @@ conditions are those of section 3, with RF at 1.4 GHz and -15 dBm, LO at
    * - main_typical, main_corners
      - whole circuit converting 1.4 GHz to 100 MHz
      - >= 0 dB
-     - +2.30 dB
-     - +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71)
+     - +2.27 dB
+     - +1.50 dB (ff_hot); +0.97 dB (ff_rc_high_1v71)
      - extracted, main
    * - startup
      - supply ramp until the reference is within 5% of its final current
@@ -219,26 +219,26 @@ conditions are those of section 3, with RF at 1.4 GHz and -15 dBm, LO at
    * - lo_cm_stability
      - phase margin of the LO buffer's common-mode loop
      - >= 60 deg
-     - 87.2 deg
-     - 87.2 deg (tt)
+     - 86.3 deg
+     - 86.3 deg (tt)
      - extracted, cmloop
    * - model_gain
      - model gain at 1.4 GHz minus the transistors'
      - -1 to +1 dB
      - +0.32 dB
-     - +0.36 dB (ss_cold); +0.43 dB (ff_rc_high_1v71)
+     - +0.35 dB (ss_cold); +0.42 dB (ff_rc_high_1v71)
      - model against extracted, model
    * - core_iip3
      - core alone, IIP3 at its load nodes
      - >= +5 dBm
-     - +11.70 dBm
-     - +10.48 dBm (ff_hot)
-     - extracted, core (mixer_core.toml, ``signoff sim``)
+     - +11.66 dBm
+     - +10.49 dBm (ff_hot)
+     - extracted, core (mixer_core.toml)
    * - iip3_stretch
      - as iip3, stretch goal
      - >= +10 dBm
-     - +10.96 dBm
-     - +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71)
+     - +10.86 dBm
+     - +10.19 dBm (ss_cold); +9.59 dBm (ff_rc_high_1v71)
      - extracted, ip3, met at the three corners
    * - nf_ssb
      - SSB noise figure, estimate from .noise with the quad frozen, stretch
@@ -263,18 +263,18 @@ headroom of the core and the model.
    * - rfcm_window_gain
      - gain at RF common mode 1.05 and 1.15 V
      - >= 0 dB
-     - +2.27 dB
-     - +1.48 dB (ff_hot, 1.05 V); +0.92 dB (ff_rc_high_1v71, 1.15 V), extracted
+     - +2.23 dB
+     - +1.44 dB (ff_hot, 1.05 V); +0.87 dB (ff_rc_high_1v71, 1.15 V), extracted
    * - rfcm_window_iip3
      - IIP3 at RF common mode 1.05 and 1.15 V
      - >= +5 dBm
-     - +10.88 dBm
-     - +10.11 dBm (ss_cold, 1.15 V); +9.31 dBm (ff_rc_high_1v71, 1.15 V), extracted
+     - +10.78 dBm
+     - +10.13 dBm (ss_cold, 1.15 V); +9.28 dBm (ff_rc_high_1v71, 1.15 V), extracted
    * - headroom_m1, headroom_m2
      - worst Vds - Vdsat of M1, M2 over the LO period, RF CM 1.05 to 1.15 V
      - >= 50 mV
-     - 118 mV
-     - 105 mV (ff_hot, 1.05 V); 76 mV (ff_hot at 1.71 V, 1.15 V), extracted
+     - 114 mV
+     - 94 mV (ff_hot, 1.05 V); 78 mV (ff_hot at 1.71 V, 1.15 V), extracted
    * - headroom_m7
      - as above, tail M7
      - >= 50 mV
@@ -283,23 +283,23 @@ headroom of the core and the model.
    * - lo_feedthrough_offset
      - LO feedthrough with +1 mV and -1 mV of driver offset, 60 samples
      - <= -30 dBc
-     - -40.7 dBc
-     - -37.1 dBc (ff_hot), extracted
+     - -40.6 dBc
+     - -37.0 dBc (ff_hot), extracted
    * - offset_sigma
      - sigma of the input offset that the quad switches, 60 samples
      - <= 1.33 mV
-     - 1.10 mV
-     - 1.11 mV (ss_cold), extracted
+     - 0.97 mV
+     - 0.98 mV (ss_cold), extracted
    * - model_iip3
      - model IIP3, two -15 dBm tones
      - >= +5 dBm
-     - +10.74 dBm
-     - +9.98 dBm (ss_cold); +9.24 dBm (ff_rc_high_1v71), model
+     - +10.62 dBm
+     - +9.92 dBm (ss_cold); +9.23 dBm (ff_rc_high_1v71), model
    * - model_iip3_m15, model_iip3_m10
      - model IIP3 minus the transistors', -15 and -10 dBm tones
      - -1 to +1 dB
-     - -0.23, -0.14 dB
-     - -0.27 dB (ss_cold, -15 dBm); -0.34 dB (ff_rc_high_1v71), model
+     - -0.24, -0.14 dB
+     - -0.27 dB (ss_cold, -15 dBm); -0.36 dB (ff_rc_high_1v71), model
        against extracted
    * - model_if50, model_if200
      - model gain at IF 50 and 200 MHz against 100 MHz, minus the
@@ -310,10 +310,10 @@ headroom of the core and the model.
        against extracted
 
 The gain at IF 50, 100 and 200 MHz with the LO at 1.3 GHz (bench ifband,
-extracted) is +2.55, +2.30 and +1.34 dB at tt, +3.11, +2.83 and +1.62 dB at
-ss_cold, and +1.74, +1.53 and +0.77 dB at ff_hot. The project aims at 1 dB
-or less between 200 and 100 MHz, which is missed by 0.21 dB at ss_cold and
-by 0.69 dB at ff_rc_high_1v71 (section 12).
+extracted) is +2.52, +2.27 and +1.25 dB at tt, +3.08, +2.79 and +1.52 dB at
+ss_cold, and +1.70, +1.50 and +0.70 dB at ff_hot. The project aims at 1 dB
+or less between 200 and 100 MHz, which is missed by 0.01 dB at tt, by
+0.27 dB at ss_cold and by 0.78 dB at ff_rc_high_1v71 (section 12).
 
 4.1 Compression
 ---------------
@@ -336,26 +336,27 @@ release with Rsh at 800 ohm a side from the same bench on commit 17c383a
      - IIP3 - P1dB
      - Input P1dB, Rsh 800 ohm
    * - tt
-     - +0.19 dBm
-     - +10.96 dBm
-     - 10.8 dB
+     - +0.22 dBm
+     - +10.86 dBm
+     - 10.6 dB
      - -1.45 dBm
    * - ss_cold
-     - -0.02 dBm
-     - +10.25 dBm
-     - 10.3 dB
+     - +0.02 dBm
+     - +10.19 dBm
+     - 10.2 dB
      - -1.69 dBm
    * - ff_hot
      - +0.01 dBm
-     - +10.92 dBm
-     - 10.9 dB
+     - +10.82 dBm
+     - 10.8 dB
      - -1.62 dBm
 
 5. Power
 ========
 
 The supply current and power of the whole IP at each corner, from bench
-power (extracted), are given below. The specification limits the power at
+power (``signoff sim signoff/mixer.toml power --corner tt,ss_cold,ff_hot``
+on commit ea70c2b, extracted), are given below. The specification limits the power at
 tt only.
 
 .. list-table::
@@ -369,7 +370,7 @@ tt only.
      - 42.6 mW
    * - ss_cold
      - 19.7 mA
-     - 33.8 mW
+     - 33.7 mW
    * - ff_hot
      - 28.8 mA
      - 54.5 mW
@@ -424,9 +425,9 @@ resistor leads from each load node to its follower's gate, and a 1 pF
 capacitor CK feeds the follower output back to the load node. At the IF the
 gate follows and CK loads the node by only a fifth of its value, while at the
 LO and the sum products it loads the node fully. The response from the load
-nodes to the IF pins loses 0.28 dB at 100 MHz and rejects the LO at 0.9 GHz
-by 20.0 dB against 100 MHz at tt (16.4 dB at ff_hot; ``signoff sim
-signoff/mixer.toml iffilter``, extracted). The
+nodes to the IF pins loses 0.29 dB at 100 MHz and rejects the LO at 0.9 GHz
+by 20.8 dB against 100 MHz at tt (17.2 dB at ff_hot; ``signoff sim
+signoff/mixer.toml iffilter`` on commit ea70c2b, extracted). The
 NMOS source followers of 4.5 mA sit in isolated p-wells with their bodies on
 their sources, which gives them a gain of 0.79 into the 200 ohm load.
 
@@ -537,35 +538,35 @@ code.
      - Input impedance at 1.4 GHz, tt
    * - 0
      - 0 dB
-     - +2.30 dB (+1.53 dB, ff_hot)
-     - +10.96 dBm (+10.25 dBm, ss_cold); +5 dBm
+     - +2.27 dB (+1.50 dB, ff_hot)
+     - +10.86 dBm (+10.19 dBm, ss_cold); +5 dBm
      - 18.5 dB (18.6 dB, ss_cold)
      - 328 - j232 ohm
    * - 1
      - -2.99 dB (-3.11 to -2.85 dB)
-     - -0.68 dB (-1.32 dB, ff_hot)
-     - +20.94 dBm (+17.97 dBm, ff_hot); +8 dBm
+     - -0.72 dB (-1.36 dB, ff_hot)
+     - +20.15 dBm (+17.88 dBm, ss_cold); +8 dBm
      - 22.1 dB (22.3 dB, ss_cold)
      - 273 - j82 ohm
    * - 2
      - -5.97 dB (-6.20 to -5.73 dB)
-     - -3.66 dB (-4.20 dB, ff_hot)
-     - +18.98 dBm (+17.75 dBm, ss_cold); +11 dBm
+     - -3.70 dB (-4.24 dB, ff_hot)
+     - +18.90 dBm (+17.60 dBm, ss_cold); +11 dBm
      - 25.6 dB (25.8 dB, ss_cold)
      - 227 - j38 ohm
    * - 3
-     - -8.97 dB (-9.28 to -8.65 dB)
-     - -6.66 dB (-7.12 dB, ff_hot)
-     - +18.99 dBm (+18.15 dBm, ss_cold); +14 dBm
-     - 28.8 dB (29.1 dB, ss_cold)
+     - -8.96 dB (-9.28 to -8.65 dB)
+     - -6.70 dB (-7.15 dB, ff_hot)
+     - +18.83 dBm (+17.95 dBm, ss_cold); +14 dBm
+     - 28.9 dB (29.1 dB, ss_cold)
      - 200 - j21 ohm
 
-The gain at 1.8 GHz against 1.0 GHz is -0.88, -0.89 and -0.90 dB in codes 1
-to 3 at tt and -1.03 dB at worst (ff_hot, code 3; row flatness_codes, bench
+The gain at 1.8 GHz against 1.0 GHz is -0.92, -0.92 and -0.93 dB in codes 1
+to 3 at tt and -1.07 dB at worst (ff_hot, code 3; row flatness_codes, bench
 bandcodes), and the LO feedthrough in code 3 with the RF at -6 dBm is
--43.2 dBc at worst over 60 mismatch samples at tt (row
+-44.6 dBc at worst over 60 mismatch samples at tt (row
 lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
-+0.81 dB at tt and +0.94 dB at ss_cold against the conversion gain of code 0
++0.83 dB at tt and +0.97 dB at ss_cold against the conversion gain of code 0
 (row test_gain_gain3). The codes' IIP3 is spread by the switches' own
 third-order product, which cancels part of the core's in codes 1 and 2 and
 adds to it in code 3, so code 3 reads 0.7 to 1.0 dB below the core's own
@@ -618,8 +619,8 @@ the difference of the two amplitudes over 80 mV, where each amplitude is half
 of POS minus NEG read over the last half of each plateau. The difference
 cancels the input offset. Every state lasts 400 ns at every corner.
 
-The expected figures, from bench test (extracted, the logic block in
-co-simulation), are listed below. They are the same with GAIN held at 3
+The expected figures, from bench test in the clean-clone CI run of commit
+ea70c2b (extracted, the logic block in co-simulation), are listed below. They are the same with GAIN held at 3
 (row test_gain_gain3). A part whose test-mode gain lies more than 1.5 dB from its
 conversion gain at 1.0 GHz fails the specification's row test_gain.
 
@@ -631,17 +632,17 @@ conversion gain at 1.0 GHz fails the specification's row test_gain.
      - Conversion gain at 1.0 GHz
      - Difference
    * - tt
-     - +5.31 dB
-     - +4.41 dB
-     - +0.90 dB
+     - +3.50 dB
+     - +2.67 dB
+     - +0.83 dB
    * - ss_cold
-     - +6.05 dB
-     - +5.00 dB
-     - +1.05 dB
+     - +4.22 dB
+     - +3.25 dB
+     - +0.97 dB
    * - ff_hot
-     - +4.37 dB
-     - +3.58 dB
-     - +0.79 dB
+     - +2.59 dB
+     - +1.86 dB
+     - +0.73 dB
 
 .. figure:: img/test_mode_tt.png
 
@@ -668,7 +669,8 @@ mode.
 The bench model (``signoff sim signoff/mixer.toml model --corner C``, or
 ``make model`` for the three corners) fits the parameters at the corner from
 block runs of the transistors (design notes, section 6.1) and writes the card
-mixer_fit.spice. The fitted parameters are listed below.
+mixer_fit.spice. The fitted parameters of the clean-clone CI run of commit
+ea70c2b, with the core and both buffers extracted, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -698,45 +700,45 @@ mixer_fit.spice. The fitted parameters are listed below.
      - 4.32
      - 4.61
    * - gm3 (mA/V3)
-     - 3.36
-     - 3.48
-     - 3.63
+     - 3.49
+     - 3.61
+     - 3.77
    * - lo_gain
-     - 3.36
-     - 2.19
-     - 4.65
+     - 2.94
+     - 1.94
+     - 4.05
    * - lo_amp (mV)
-     - 696
-     - 556
-     - 840
+     - 716
+     - 581
+     - 854
    * - vsw (mV)
      - 194
      - 170
      - 224
    * - ilim (mA)
-     - 2.29
-     - 2.31
-     - 1.99
+     - 2.33
+     - 2.36
+     - 2.04
    * - g1 (mS)
      - 1.15
      - 1.03
      - 1.31
    * - c1 (fF)
-     - 274
-     - 259
-     - 290
+     - 277
+     - 263
+     - 293
    * - r2 (ohm), design value
      - 1680
      - 1680
      - 1680
    * - c2 (fF)
-     - 135
-     - 151
-     - 120
+     - 139
+     - 155
+     - 124
    * - ck (fF)
-     - 570
-     - 657
-     - 485
+     - 589
+     - 675
+     - 505
    * - a1
      - 0.972
      - 0.971
@@ -773,42 +775,42 @@ and its steps step1 to step3 are fitted from the gate's attenuation at
      - ss_cold model / transistors
      - ff_hot model / transistors
    * - gain at 1.4 GHz
-     - +2.62 / +2.30 dB
-     - +3.19 / +2.83 dB
-     - +1.79 / +1.53 dB
+     - +2.59 / +2.27 dB
+     - +3.14 / +2.79 dB
+     - +1.77 / +1.50 dB
    * - gain at 1.4 GHz in code 3
-     - -6.34 / -6.65 dB
-     - -6.08 / -6.43 dB
-     - -6.85 / -7.10 dB
+     - -6.37 / -6.68 dB
+     - -6.12 / -6.47 dB
+     - -6.88 / -7.14 dB
    * - IIP3, -15 dBm tones
-     - +10.74 / +10.96 dBm
-     - +9.98 / +10.25 dBm
-     - +10.67 / +10.92 dBm
+     - +10.62 / +10.86 dBm
+     - +9.92 / +10.19 dBm
+     - +10.58 / +10.82 dBm
    * - IIP3, -10 dBm tones
-     - +10.37 / +10.50 dBm
-     - +9.74 / +9.88 dBm
-     - +10.02 / +10.10 dBm
+     - +10.29 / +10.44 dBm
+     - +9.70 / +9.84 dBm
+     - +9.99 / +10.08 dBm
    * - gain at IF 50 MHz against 100 MHz
-     - +0.24 / +0.24 dB
-     - +0.29 / +0.28 dB
-     - +0.20 / +0.20 dB
+     - +0.25 / +0.25 dB
+     - +0.30 / +0.29 dB
+     - +0.20 / +0.21 dB
    * - gain at IF 200 MHz against 100 MHz
-     - -1.01 / -0.97 dB
-     - -1.29 / -1.21 dB
-     - -0.78 / -0.77 dB
+     - -1.05 / -1.01 dB
+     - -1.35 / -1.27 dB
+     - -0.82 / -0.80 dB
 
 The sweeps of ``make sweeps`` (model/sweep.py) run the fitted model at each
 corner and are recorded in model/iip3_vs_level.csv,
 model/iip3_vs_level_code3.csv (code 3, tones 9 dB higher), model/if_band.csv
 and model/rf_band.csv, with any point that failed (none in this release).
 Section 10 draws the first three. In code 3 the model's IIP3 with tones at
--6 dBm is +19.72 dBm at tt against the transistors' +18.99 dBm (bench
-ip3codes), so the code-3 record lies about 0.7 dB above the transistors.
+-6 dBm is +19.61 dBm at tt against the transistors' +18.83 dBm (bench
+ip3codes), so the code-3 record lies about 0.8 dB above the transistors.
 The model has no switch in its legs, and the switches' own third-order
 product lowers the transistors' code 3 IIP3 (design notes, section 7.9);
 the model is compared with them in code 3 only on its gain (row
 model_gain_code3). The model's IIP3 keeps the 3:1 slope of its third-order
-products up to about -20 dBm and falls by 1.2 dB at tt from there to -5 dBm.
+products up to about -20 dBm and falls by 1.1 dB at tt from there to -5 dBm.
 Across RF the model's gain falls by 0.5 dB from 1.0 to 1.8 GHz at tt where
 the transistors' falls by 0.9 dB (bench band), because its RF pole is fitted
 with the LO held and misses the loss at the switching quad's common-source
@@ -924,15 +926,17 @@ estimate of each code (row nf_codes) reads the gate network at 1.4 GHz and
 takes the rest of the chain as one noise voltage at the gates, read at
 100 MHz (design notes, section 7.8). The IIP3 stretch goal of
 +10 dBm is met at tt, ss_cold and ff_hot at both ends of the RF common-mode
-window (worst +10.11 dBm, ss_cold at 1.15 V), but not at every crossing of
+window (worst +10.13 dBm, ss_cold at 1.15 V), but not at every crossing of
 the specification's ranges: at ff, 1.71 V, 85 C with the passives high it
-is +9.58 dBm at 1.10 V and +9.31 dBm at 1.15 V, which the project lists as
-an aim (README, section 5). The gain at IF 200 MHz is 1.21 dB below the
-gain at 100 MHz at ss_cold and 1.69 dB below it at ff, 1.71 V, 85 C with
-the passives high, against the project's aim of 1 dB. The open attenuator
-bank costs code 0 0.10 to 0.24 dB over the RF band at tt and takes the
-test-mode difference at ss, 85 C and 1.71 V to +1.26 dB, within the 1.5 dB
-limit. The extraction of the core holds capacitance only,
-so the drop along the tail strap is not simulated. The behavioural model
+is +9.59 dBm at 1.10 V and +9.28 dBm at 1.15 V, and five other crossings
+read +9.60 to +9.96 dBm, which the project lists as an aim (README,
+section 5). The gain at IF 200 MHz is 1.01 dB below the gain at 100 MHz at
+tt, 1.27 dB below it at ss_cold and 1.78 dB below it at ff, 1.71 V, 85 C
+with the passives high, against the project's aim of 1 dB. The open
+attenuator bank costs code 0 0.10 to 0.24 dB over the RF band at tt, and
+the test-mode difference at ss, 85 C and 1.71 V is +1.30 dB, within the
+1.5 dB limit. The extractions hold capacitance only, so the drop along the
+tail strap is not simulated, and the reference, the bank's bias and the
+wires between blocks are not drawn. The behavioural model
 follows the transistors at the figures of section 9 only, and holds no
 offset, feedthrough or noise.

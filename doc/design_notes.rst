@@ -2320,7 +2320,9 @@ Every row of signoff/mixer.toml was run three times, each with ``signoff
 run signoff/mixer.toml --only spec`` or in full: before the drawing (the
 clean-clone CI run of commit 720a325, schematic buffers with their
 estimates), with the LO buffer drawn and the IF buffer still on its
-schematic (a copy of the project), and with both drawn. The table gives the
+schematic (a copy of the project), and with both drawn (the clean-clone CI
+run of commit ea70c2b, whose values equal, value for value, those of the
+first run with both drawn). The table gives the
 worst figure of the three corners and, after the semicolon, the worst of
 the two crossing corners where the row runs there.
 

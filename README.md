@@ -55,36 +55,36 @@ steps follow Rg over the corners.
 
 ## 2. Results
 
-Every figure below comes from one run of `signoff run signoff/mixer.toml` on
-this release (ngspice 45 with the kit's models, commit 47aa687 with the
-documents of this release), whose spec check passed 50 of 50 items, unless a
-row names another run. The clean-clone run of `.ci/run` at commit 720a325
-(section 7) wrote the same values.csv, value for value, and the plots in
-doc/img were drawn from that run by `make plots`. mixer_core is simulated
-from its extracted layout (Magic, capacitance only, fingers joined by
-tools/merge_fingers.py), and bias_ref, lo_buffer, if_buffer and bank_bias
+Every figure below comes from the clean-clone run of `.ci/run` on this
+release (section 7, ngspice 45 with the kit's models, commit ea70c2b with
+the documents of this release), whose `signoff run signoff/mixer.toml`
+passed 51 of 51 spec items, unless a row names another run. The plots in
+doc/img were drawn from that run by `make plots`. mixer_core, lo_buffer and
+if_buffer are simulated from their extracted layouts (Magic, capacitance
+only, fingers joined by tools/merge_fingers.py, and the IF buffer's well
+junctions added by tools/well_junctions.py), and bias_ref and bank_bias
 from their schematics. Every row of the specification is measured in code 0. The tt column is the typical corner (1.80 V, 27 C). The worst
 column is the worst of tt, ss_cold (ss, 1.71 V, -20 C, high R and C) and
 ff_hot (ff, 1.89 V, 85 C, low R and C). Two crossing corners of the
 configuration, ff_rc_high_1v71 (ff, 1.71 V, 85 C, high R and C) and
 ss_rc_low_1v89 (ss, 1.89 V, -20 C, low R and C), carry every row of the
 specification as well, and their worst figure is given where it is lower.
-signoff labels these rows "met on the schematic" because four of the five
+signoff labels these rows "met on the schematic" because two of the five
 blocks are not drawn.
 
 | Row | Figure | Limit | tt | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|---|
-| iip3 | ip3.iip3_dbm | >= +5 dBm | +10.96 dBm | +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71) | extracted core | met |
-| gain | band.gain_1g4_db | >= 0 dB | +2.30 dB | +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71) | extracted core | met |
-| flatness | band.droop_db | -3 to +3 dB | -0.87 dB | -1.00 dB (ss_cold); -1.22 dB (ff_rc_high_1v71) | extracted core | met |
-| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -43.6 dBc | -40.0 dBc (ff_hot, sample 42) | extracted core, mismatch | met |
-| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.81 dB | +0.94 dB (ss_cold); +1.23 dB (ff_rc_high_1v71) | extracted core | met |
-| power | power.power_mw | <= 44 mW | 42.6 mW | tt only | extracted core | met |
-| main_typical | main.gain_db | >= 0 dB | +2.30 dB | tt only | extracted core | met |
-| main_corners | main.gain_db | >= 0 dB | +2.30 dB | +1.53 dB (ff_hot); +1.02 dB (ff_rc_high_1v71) | extracted core | met |
+| iip3 | ip3.iip3_dbm | >= +5 dBm | +10.86 dBm | +10.19 dBm (ss_cold); +9.59 dBm (ff_rc_high_1v71) | extracted | met |
+| gain | band.gain_1g4_db | >= 0 dB | +2.27 dB | +1.50 dB (ff_hot); +0.97 dB (ff_rc_high_1v71) | extracted | met |
+| flatness | band.droop_db | -3 to +3 dB | -0.90 dB | -1.03 dB (ss_cold); -1.25 dB (ff_rc_high_1v71) | extracted | met |
+| lo_feedthrough | feed.lo_if_dbc, 60 samples a corner | <= -30 dBc | -43.3 dBc | -39.6 dBc (ff_hot, sample 54) | extracted, mismatch | met |
+| test_gain | test.delta_db | -1.5 to +1.5 dB | +0.83 dB | +0.97 dB (ss_cold); +1.27 dB (ff_rc_high_1v71) | extracted | met |
+| power | power.power_mw | <= 44 mW | 42.6 mW | tt only | extracted | met |
+| main_typical | main.gain_db | >= 0 dB | +2.27 dB | tt only | extracted | met |
+| main_corners | main.gain_db | >= 0 dB | +2.27 dB | +1.50 dB (ff_hot); +0.97 dB (ff_rc_high_1v71) | extracted | met |
 | startup | startup.settle_us | <= 5 us | 0.41 us | 0.69 us (ss_cold) | schematic (bias_ref alone) | met |
-| lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 87.2 deg | 87.2 deg (tt) | extracted core | met |
-| model_gain | model.gain_error_db | -1 to +1 dB | +0.32 dB | +0.36 dB (ss_cold); +0.43 dB (ff_rc_high_1v71) | model against extracted core | met |
+| lo_cm_stability | cmloop.phase_margin_deg | >= 60 deg | 86.3 deg | 86.3 deg (tt) | extracted | met |
+| model_gain | model.gain_error_db | -1 to +1 dB | +0.32 dB | +0.35 dB (ss_cold); +0.42 dB (ff_rc_high_1v71) | model against extracted | met |
 | logic_bench | seq.failures | 0 | 0 | no corners | RTL, Icarus | met |
 | logic_checks | seq.checks | >= 16 | 84 | no corners | RTL, Icarus | met |
 | logic_reset | seq.unknown_outputs | 0 | 0 | no corners | RTL, Icarus | met |
@@ -94,41 +94,47 @@ blocks are not drawn.
 | hold_slow | flow.hold_slack_slow_ns | >= 0 ns | +0.67 ns | no corners | routed logic block, OpenROAD | met |
 | setup_fast | flow.setup_slack_fast_ns | >= 0 ns | +79.37 ns | no corners | routed logic block, OpenROAD | met |
 | hold_fast | flow.hold_slack_fast_ns | >= 0 ns | +0.20 ns | no corners | routed logic block, OpenROAD | met |
-| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +10.96 dBm | +10.25 dBm (ss_cold); +9.58 dBm (ff_rc_high_1v71) | extracted core | met at the three corners, missed at the crossing corner, gates nothing |
-| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 17.7 dB (estimate) | 17.8 dB (ss_cold); 18.4 dB (ff_rc_high_1v71) | extracted core, .noise with the quad frozen | met, gates nothing |
-| p1db (no limit) | p1db.p1db_dbm, input 1 dB compression, one tone at 1.4 GHz | printed | +0.19 dBm | -0.02 dBm (ss_cold) | extracted core | printed, gates nothing |
+| iip3_stretch (stretch) | ip3.iip3_dbm | >= +10 dBm | +10.86 dBm | +10.19 dBm (ss_cold); +9.59 dBm (ff_rc_high_1v71) | extracted | met at the three corners, missed at the crossing corner, gates nothing |
+| nf_ssb (stretch) | noise.nf_ssb_db | <= 20 dB | 17.7 dB (estimate) | 17.8 dB (ss_cold); 18.4 dB (ff_rc_high_1v71) | extracted, .noise with the quad frozen | met, gates nothing |
+| p1db (no limit) | p1db.p1db_dbm, input 1 dB compression, one tone at 1.4 GHz | printed | +0.22 dBm | +0.01 dBm (ff_hot) | extracted | printed, gates nothing |
 
-The drawn core has a configuration of its own, `signoff run
-signoff/mixer_core.toml`, of kind analog, which ends SIGNOFF PASS. Its row
-core_iip3 drives the extracted core alone from bench sources, biased from
-the reference and loaded by the IF buffer.
+Each drawn block has a configuration of its own, of kind analog, which ends
+SIGNOFF PASS in the same CI run: signoff/mixer_core.toml, signoff/lo_buffer.toml
+and signoff/if_buffer.toml. Each passes DRC (KLayout deck and Magic's full
+rules, 0 errors) and LVS against its schematic, and has the rows below on
+the block alone. core_iip3 drives the extracted core from bench sources,
+biased from the reference, loaded by the extracted IF buffer and with LO
+edges set from the drawn LO buffer. The LO swing floors are the schematic's
+own swing less 10% (design notes, section 8.1), and the IF buffer's rows
+drive it through 500 ohm from the core's load-node level.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +11.70 dBm | +11.61 dBm | +10.48 dBm | met |
-| drc | KLayout deck and Magic's full rules | 0 errors | 0 | | | met |
-| lvs | netgen against cells/mixer_core.spice | match | match | | | met |
+| core_iip3 | core.iip3_dbm at the load nodes | >= +5 dBm | +11.66 dBm | +11.46 dBm | +10.49 dBm | met |
+| lo_swing_tt, _ss_cold, _ff_hot | lo_swing.lob_swing_mv, differential peak to peak at LOB, 0 dBm at 1.7 GHz, quad gates as load | >= 1233, 982, 1224 mV | 1377 mV | 1106 mV | 1345 mV | met |
+| ifbuf_gain | ifbuf.gain_db at 100 MHz into 200 ohm and 0.3 pF a pin | >= -2.54 dB | -2.13 dB | -2.04 dB | -2.25 dB | met |
+| ifbuf_iip3 | ifbuf.iip3_dbm, two -15 dBm tones at 99 and 101 MHz | >= +20.16 dBm | +21.87 dBm | +21.10 dBm | +22.15 dBm | met |
 
 The project adds rows of its own for the accepted RF common-mode window
 (1.05 to 1.15 V), for the headroom of the gm pair and the tail, for a 1 mV DC
 offset from the driving stage, for the spread of the mixer's own input offset,
 and for four crossings of the specification's ranges (design notes,
-section 5). They come from the same run, on the extracted core, except
-core_iip3 above, which is from `signoff sim signoff/mixer_core.toml core
---corner tt,ss_cold,ff_hot` on the same commit.
+section 5), and a check that the poly resistors make thermal noise. They
+come from the same run, on the extracted blocks.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.27 dB | +1.48 dB (ff_hot, 1.05 V); +0.92 dB (ff_rc_high_1v71, 1.15 V) | met |
-| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +10.88 dBm | +10.11 dBm (ss_cold, 1.15 V); +9.31 dBm (ff_rc_high_1v71, 1.15 V) | met |
-| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 118 mV | 105 mV (ff_hot, 1.05 V); 87 mV (ff_rc_high_1v71) | met |
+| rfcm_window_gain | main.gain_db at RF CM 1.05 and 1.15 V | >= 0 dB | +2.23 dB | +1.44 dB (ff_hot, 1.05 V); +0.87 dB (ff_rc_high_1v71, 1.15 V) | met |
+| rfcm_window_iip3 | ip3.iip3_dbm at RF CM 1.05 and 1.15 V | >= +5 dBm | +10.78 dBm | +10.13 dBm (ss_cold, 1.15 V); +9.28 dBm (ff_rc_high_1v71, 1.15 V) | met |
+| headroom_m1, headroom_m2 | worst Vds - Vdsat of M1, M2 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 114 mV | 94 mV (ff_hot, 1.05 V); 88 mV (ff_rc_high_1v71) | met |
 | headroom_m7 | worst Vds - Vdsat of M7 at RF CM 1.05, 1.10, 1.15 V | >= 50 mV | 104 mV (1.05 V) | 87 mV (ss_cold, 1.05 V); 53 mV (ss_rc_low_1v89, 1.05 V) | met |
-| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -40.7 dBc | -37.1 dBc (ff_hot, -1 mV, sample 42) | met |
-| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 1.10 mV | 1.11 mV (ss_cold) | met |
-| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 76 mV (RF CM 1.15 V) | met |
-| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.26 dB | met |
-| iip3_ff_rc_high_low_supply | ip3.iip3_dbm at ff, 85 C, 1.71 V, passives high, RF CM 1.05 and 1.15 V | >= +5 dBm | | +9.31 dBm (1.15 V) | met |
-| headroom_m7_ss_rc_low_high_supply | M7 at ss, -20 C, 1.89 V, passives low, RF CM 1.05 to 1.15 V | >= 50 mV | | 53.2 mV (1.05 V) | met |
+| lo_feedthrough_offset | feed.lo_if_dbc with +1 mV and -1 mV driver offset, 60 samples | <= -30 dBc | -40.6 dBc | -37.0 dBc (ff_hot, +1 mV, sample 54) | met |
+| offset_sigma | sigma of offset.vos_mv over 60 samples, LO stopped | <= 1.33 mV | 0.97 mV | 0.98 mV (ss_cold) | met |
+| headroom_m1_ff_low_supply, headroom_m2_ff_low_supply | M1, M2 at ff, 85 C, 1.71 V, RF CM 1.05 to 1.15 V | >= 50 mV | | 78 mV (RF CM 1.15 V) | met |
+| test_gain_ss_hot | test.delta_db at ss, 85 C, 1.71 V | -1.5 to +1.5 dB | | +1.30 dB | met |
+| iip3_ff_rc_high_low_supply | ip3.iip3_dbm at ff, 85 C, 1.71 V, passives high, RF CM 1.05 and 1.15 V | >= +5 dBm | | +9.28 dBm (1.15 V) | met |
+| headroom_m7_ss_rc_low_high_supply | M7 at ss, -20 C, 1.89 V, passives low, RF CM 1.05 to 1.15 V | >= 50 mV | | 53.0 mV (1.05 V) | met |
+| poly_thermal_noise | noise.poly_thermal_ratio, a res_high_po beside the IP against sqrt(4kTR) | 0.99 to 1.01 | 1.000 | 1.000 | met |
 | decoder_bench | seq.decoder_failures | 0 | 0 | no corners | met |
 | decoder_checks | seq.decoder_checks | >= 67 | 67 | no corners | met |
 
@@ -140,47 +146,51 @@ Its project rows are below, from the same run.
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
 | model_gain_code3 | model.gain_code3_error_db, conversion gain in code 3 | -1 to +1 dB | +0.31 dB | +0.35 dB (ss_cold); +0.42 dB (ff_rc_high_1v71) | met |
-| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +10.74 dBm | +9.98 dBm (ss_cold); +9.24 dBm (ff_rc_high_1v71) | met |
-| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.23 dB | -0.27 dB (ss_cold); -0.34 dB (ff_rc_high_1v71) | met |
+| model_iip3 | model.iip3_m15_dbm, the model's own IIP3 at -15 dBm | >= +5 dBm | +10.62 dBm | +9.92 dBm (ss_cold); +9.23 dBm (ff_rc_high_1v71) | met |
+| model_iip3_m15 | model.iip3_m15_error_db, model minus transistors | -1 to +1 dB | -0.24 dB | -0.27 dB (ss_cold); -0.36 dB (ff_rc_high_1v71) | met |
 | model_iip3_m10 | model.iip3_m10_error_db, -10 dBm tones | -1 to +1 dB | -0.14 dB | -0.14 dB (ss_cold); -0.27 dB (ff_rc_high_1v71) | met |
-| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | +0.01 dB (ff_rc_high_1v71) | met |
+| model_if50 | model.droop_50m_error_db, gain at IF 50 against 100 MHz | -0.3 to +0.3 dB | -0.00 dB | -0.01 dB (ff_hot); +0.01 dB (ff_rc_high_1v71) | met |
 | model_if200 | model.droop_200m_error_db, gain at IF 200 against 100 MHz | -0.3 to +0.3 dB | -0.04 dB | -0.08 dB (ss_cold); -0.12 dB (ff_rc_high_1v71) | met |
 
-The six planted faults are caught in the same run: a drain of the
-reference's start-up device left open (row startup), the sequencer's NEG
-steps driving the POS levels (row logic_bench), the IF buffer's sinks typed
-at a tenth of their width, which the model's fit reads (row model_iip3), the
-gain decoder registered on TEST_CLK like the sequencer (row decoder_bench),
-the bank's replica reference resistor typed at twice its length (row
-step_code3), and, in signoff/mixer_core.toml, the quad device XM3 drawn with
-its gate on LOB_N (LVS).
+Eight planted faults are caught in the same run. In signoff/mixer.toml: a
+drain of the reference's start-up device left open (row startup), the
+sequencer's NEG steps driving the POS levels (row logic_bench), the IF
+buffer's sinks typed at a tenth of their width, which the layout script
+reads, so the drawn sinks shrink too and the model's fit reads them (row
+model_iip3), the gain decoder registered on TEST_CLK like the sequencer (row
+decoder_bench) and the bank's replica reference resistor typed at twice its
+length (row step_code3). In signoff/mixer_core.toml the quad device XM3 is
+drawn with its gate on LOB_N (LVS), in signoff/lo_buffer.toml the LO
+buffer's sense divider is shortened in both views (row lo_swing_ss_cold),
+and in signoff/if_buffer.toml the sink fault above fails row ifbuf_gain.
 
-Other figures printed by the same run, on the extracted core:
+Other figures printed by the same run, on the extracted blocks:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| IIP3 at the core load nodes (ip3 bench) | +11.90 dBm | +11.37 dBm | +11.59 dBm |
-| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +13.40, +13.47 dBm | +12.89, +12.69 dBm | +14.10, +14.25 dBm |
-| minimum current of a quad pair in the two-tone run | 0.16 mA | 0.26 mA | 0.11 mA |
-| worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 172 mV | 232 mV | 108 mV |
-| test-mode gain, conversion gain at 1.0 GHz | +3.50, +2.69 dB | +4.22, +3.28 dB | +2.59, +1.88 dB |
-| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +2.55, +2.30, +1.34 dB | +3.11, +2.83, +1.62 dB | +1.74, +1.53, +0.77 dB |
-| input 1 dB compression point (bench p1db) | +0.19 dBm | -0.02 dBm | +0.01 dBm |
+| IIP3 at the core load nodes (ip3 bench) | +11.75 dBm | +11.25 dBm | +11.47 dBm |
+| IIP3 of the gm pair's current, of the quad's output current (ip3 bench) | +13.39, +13.30 dBm | +12.81, +12.50 dBm | +13.93, +13.72 dBm |
+| minimum current of a quad pair in the two-tone run | 0.19 mA | 0.30 mA | 0.14 mA |
+| worst Vds - Vdsat of the bleed sources M9 M10 (bench main, RF CM 1.10 V) | 171 mV | 231 mV | 105 mV |
+| test-mode gain, conversion gain at 1.0 GHz | +3.50, +2.67 dB | +4.22, +3.25 dB | +2.59, +1.86 dB |
+| gain at IF 50, 100, 200 MHz, LO 1.3 GHz (bench ifband) | +2.52, +2.27, +1.25 dB | +3.08, +2.79, +1.52 dB | +1.70, +1.50, +0.70 dB |
+| input 1 dB compression point (bench p1db) | +0.22 dBm | +0.02 dBm | +0.01 dBm |
 
 The gain at IF 200 MHz stays within the project's aim of 1 dB of the 100 MHz
-gain at tt (-0.97 dB) and ff_hot (-0.77 dB) but not at ss_cold (-1.21 dB)
-nor at ff_rc_high_1v71 (-1.69 dB), which is listed in signoff/pending with
-its attempts. Every test-mode state lasts 400.0 ns at every corner.
+gain at ff_hot (-0.80 dB) but not at tt (-1.01 dB), ss_cold (-1.27 dB) nor
+ff_rc_high_1v71 (-1.78 dB), which is listed in signoff/pending with its
+attempts. Every test-mode state lasts 400.00 ns within 0.02 ns at every
+corner.
 
 The supply current, the power and the DC level of the IF outputs at each
 corner, from the power bench (`signoff sim signoff/mixer.toml power --corner
-C`, extracted core), are given below. The limit of
+tt,ss_cold,ff_hot` on commit ea70c2b, extracted blocks), are given below. The limit of
 44 mW applies at tt only.
 
 | Corner | Current | Power | IF_P DC level |
 |---|---|---|---|
 | tt | 23.7 mA | 42.6 mW | 0.66 V |
-| ss_cold | 19.7 mA | 33.8 mW | 0.50 V |
+| ss_cold | 19.7 mA | 33.7 mW | 0.50 V |
 | ff_hot | 28.8 mA | 54.5 mW | 0.82 V |
 
 The datasheet's curves (gain against RF frequency, the IF band, IIP3
@@ -229,13 +239,13 @@ code 0 to 3 or from 3 to 0. A tuner raises its RF level as it lowers the
 gain, so the figures of code k are taken with the tones raised by 3k dB.
 
 The table gives the figures of each code at tt and at the worst of ss_cold
-and ff_hot, from the same run on the extracted core, with GAIN driven through
+and ff_hot, from the same run on the extracted blocks, with GAIN driven through
 the logic block's RTL in d_cosim (rows step_code1 to step_code3, iip3_codes,
 flatness_codes, from benches codes, ip3codes and bandcodes). The gain of
 codes 1 to 3 is the gain of code 0 plus the step, the mean of the two ends of
 the RF common-mode window. The noise figure is the estimate of row nf_codes
 in the same run (bench noise, extracted
-core, quad frozen), which reads the gate network at
+blocks, quad frozen), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF (design notes, section 7.8). Its
 leg enables are tied as the decoder sets them, because .noise has no
 co-simulation. Row nf_ssb reads code 0 wholly at 100 MHz and gives 1.1 dB
@@ -249,23 +259,23 @@ impedance is differential at 1.4 GHz, from the model bench's fitting runs
 
 | Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
 |---|---|---|---|---|---|---|
-| 0 | 0 dB | +2.30 dB (+1.53 dB, ff_hot) | +10.96 dBm (+10.25 dBm, ss_cold) | +5 dBm | 18.5 dB (18.6 dB, ss_cold) | 328 - j232 ohm |
-| 1 | -2.99 dB (-3.11 to -2.85 dB) | -0.68 dB (-1.32 dB, ff_hot) | +20.94 dBm (+17.97 dBm, ff_hot) | +8 dBm | 22.1 dB (22.3 dB, ss_cold) | 273 - j82 ohm |
-| 2 | -5.97 dB (-6.20 to -5.73 dB) | -3.66 dB (-4.20 dB, ff_hot) | +18.98 dBm (+17.75 dBm, ss_cold) | +11 dBm | 25.6 dB (25.8 dB, ss_cold) | 227 - j38 ohm |
-| 3 | -8.97 dB (-9.28 to -8.65 dB) | -6.66 dB (-7.12 dB, ff_hot) | +18.99 dBm (+18.15 dBm, ss_cold) | +14 dBm | 28.8 dB (29.1 dB, ss_cold) | 200 - j21 ohm |
+| 0 | 0 dB | +2.27 dB (+1.50 dB, ff_hot) | +10.86 dBm (+10.19 dBm, ss_cold) | +5 dBm | 18.5 dB (18.6 dB, ss_cold) | 328 - j232 ohm |
+| 1 | -2.99 dB (-3.11 to -2.85 dB) | -0.72 dB (-1.36 dB, ff_hot) | +20.15 dBm (+17.88 dBm, ss_cold) | +8 dBm | 22.1 dB (22.3 dB, ss_cold) | 273 - j82 ohm |
+| 2 | -5.97 dB (-6.20 to -5.73 dB) | -3.70 dB (-4.24 dB, ff_hot) | +18.90 dBm (+17.60 dBm, ss_cold) | +11 dBm | 25.6 dB (25.8 dB, ss_cold) | 227 - j38 ohm |
+| 3 | -8.96 dB (-9.28 to -8.65 dB) | -6.70 dB (-7.15 dB, ff_hot) | +18.83 dBm (+17.95 dBm, ss_cold) | +14 dBm | 28.9 dB (29.1 dB, ss_cold) | 200 - j21 ohm |
 
 The other gain-control rows of the same run are below.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
-| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -2.99, -5.97, -8.97 dB | -8.65 dB (ff_hot, code 3, 1.05 V) | met |
-| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +9.99 dBm (code 3) | +9.15 dBm (ss_cold, code 3) | met |
-| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.90 dB (code 3) | -1.03 dB (ff_hot, code 3) | met |
-| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples at tt | <= -30 dBc | -43.2 dBc (sample 42) | tt only | met |
+| step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -2.99, -5.97, -8.96 dB | -8.65 dB (ff_hot, code 3, 1.05 V) | met |
+| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +9.83 dBm (code 3) | +8.95 dBm (ss_cold, code 3) | met |
+| flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.93 dB (code 3) | -1.07 dB (ff_hot, code 3) | met |
+| lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples at tt | <= -30 dBc | -44.6 dBc (sample 54) | tt only | met |
 | settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.011, -0.000 dB | -0.016 dB (ss_cold, 0 to 3) | met |
 | bank_loop_stability | bankloop.phase_margin_deg, replica loop | >= 60 deg | 77.0 deg | 73.3 deg (ss_cold) | met |
-| test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.81 dB | +0.94 dB (ss_cold) | met |
-| nf_codes (stretch) | noise.nf_ssb_rf_db, estimate in codes 0 to 3 | printed, no limit | 18.5 to 28.8 dB | 29.1 dB (ss_cold, code 3) | printed, gates nothing |
+| test_gain_gain3 | test.delta_db with GAIN held at 3 | -1.5 to +1.5 dB | +0.83 dB | +0.97 dB (ss_cold) | met |
+| nf_codes (stretch) | noise.nf_ssb_rf_db, estimate in codes 0 to 3 | printed, no limit | 18.5 to 28.9 dB | 29.1 dB (ss_cold, code 3) | printed, gates nothing |
 
 ![Gain, IIP3 and noise figure estimate against the GAIN code](doc/img/gain_iip3_vs_code.png)
 
@@ -281,8 +291,8 @@ adds to it in code 3 (same section).
 signoff/pending lists every figure that is not met and every part of the
 specification that is not built, with its reason. `make test` prints it.
 Every binding row of the specification is met at all three corners with the
-core extracted, and at every crossing of its ranges (design notes,
-section 5).
+core and the LO and IF buffers extracted, and at every crossing of its
+ranges (design notes, section 5).
 
 The attenuator bank of the specification's later work is built, every
 gain-control row is met, and the noise figure estimate of each code is
@@ -295,26 +305,30 @@ estimates in cells/mixer_top.spice, and each stays in signoff/pending until
 it is drawn.
 
 The stretch row iip3_stretch (+10 dBm) is met at the three corners at both
-ends of the RF common-mode window, worst +10.11 dBm at ss_cold with the RF
-common mode at 1.15 V. The bias lever was spent first (design notes, section
+ends of the RF common-mode window, worst +10.13 dBm at ss_cold with the RF
+common mode at 1.15 V (+10.11 dBm before the buffers were drawn). The bias lever was spent first (design notes, section
 4.6), and then the gain margin: Rsh went from 800 to 250 ohm a side and Rs
 from 50 to 53 ohm, which cost 1.65 dB of gain at tt and 2.2 dB of noise
 estimate for about 1.8 dB of IIP3 at the worst corner (section 4.7, five recorded attempts). The trade
 stopped where the noise estimate reached its floor of 18.5 dB at the slow
-hot crossing (18.43 dB), so four crossings of the ranges stay below
-+10 dBm, least +9.31 dBm at ff, 1.71 V, 85 C with the passives high, and
-are listed in signoff/pending as a project aim. The input resistance at DC
+hot crossing (18.43 dB, 18.45 dB with the buffers drawn), so crossings of
+the ranges stay below +10 dBm and are listed in signoff/pending as a project
+aim: four before the buffers were drawn, least +9.31 dBm at ff, 1.71 V,
+85 C with the passives high, and six with them drawn, least +9.28 dBm
+there (design notes, sections 5 and 8.6). The input resistance at DC
 fell from 1.75 to 0.65 kohm differential, and the input offset that the
 quad sees, referred to the pins, rose from 0.84 to 1.11 mV sigma against a
-limit of 1.33 mV, mostly because an offset at the gates is referred to the
+limit of 1.33 mV (0.98 mV with the LO buffer drawn, whose devices draw new
+mismatch samples on the extraction), mostly because an offset at the gates is referred to the
 pins through the attenuator, which now passes 0.77 of the pin voltage
 against 0.91.
 
 Two other aims of the project, which are not limits of the specification,
 are missed and stay listed with three recorded attempts each (design notes,
-sections 4.4 and 4.5): the gain at IF 200 MHz at ss_cold (1.21 dB below
-100 MHz against an aim of 1 dB) and the test-mode difference at the slow
-hot crossing (+1.26 dB against an aim of 1.2 dB, within the 1.5 dB limit).
+sections 4.4 and 4.5): the gain at IF 200 MHz at ss_cold (1.27 dB below
+100 MHz against an aim of 1 dB, and 1.01 dB at tt since the IF buffer was
+drawn) and the test-mode difference at the slow hot crossing (+1.30 dB
+against an aim of 1.2 dB, within the 1.5 dB limit).
 
 The behavioural model follows the transistors within the rows of section 2
 at 1.4 GHz, in IIP3 at -15 and -10 dBm and in the IF band at LO 1.3 GHz.
@@ -440,9 +454,13 @@ signoff/mixer_core.toml and signoff/mixer.toml end SIGNOFF PASS.
 
 The table gives the CPU time (user and system) of
 `signoff sim signoff/mixer.toml BENCH --corner tt` (bench core: of
-signoff/mixer_core.toml), measured with /usr/bin/time on an 8-core machine,
-with the core extracted. It covers every run that the rows ask of the bench
-at tt, and the command's own work around ngspice.
+signoff/mixer_core.toml; lo_swing and ifbuf: of the blocks' own
+configurations), measured with /usr/bin/time on an 8-core machine. It covers
+every run that the rows ask of the bench at tt, and the command's own work
+around ngspice. The benches core, lo_swing, ifbuf and model were measured
+on commit ea70c2b with the three drawn blocks extracted, and the other
+benches before the buffers were drawn, with the core extracted and the
+buffers on their schematics.
 
 | Bench | Analysis | Runs at tt | CPU time |
 |---|---|---|---|
@@ -466,10 +484,12 @@ at tt, and the command's own work around ngspice.
 | ifband | three tran of 40 ns | 1 | 15.8 s |
 | lodrive (no row) | tran 30 ns, AC at 10 MHz | 1 | 7.8 s |
 | iffilter (no row) | op, AC sweep of 1 MHz to 3 GHz | 1 | 5.7 s |
-| core (signoff/mixer_core.toml) | tran 70 ns of the core and IF buffer, reltol 1e-4 | 1 | 9.5 s |
+| core (signoff/mixer_core.toml) | tran 70 ns of the extracted core and IF buffer, reltol 1e-4 | 1 | 13.2 s |
+| lo_swing (signoff/lo_buffer.toml) | tran 24 ns of the extracted LO buffer into the extracted core | 1 | 11.0 s |
+| ifbuf (signoff/if_buffer.toml) | two-tone tran of the extracted IF buffer | 1 | 4.4 s |
 | seq | three Icarus testbenches (sequencer, gain decoder, reset of the logic block) | 1 | 1.8 s |
 | flow | stock OpenROAD flow of the logic block, NUM_CORES = 2 | 1 | 86.8 s |
-| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 102.7 s (45.5 s of wall time, with the five transistor references run beside the fit, three at a time) |
+| model | fit runs (op, AC, DC sweeps, tran 10 ns of the LO, four AC runs of the codes), the decks main, codes, ip3 (twice) and ifband, and about 60 short runs of the model | 1 | 109.9 s with the buffers extracted (43.9 s of wall time, with the transistor references and the independent fit runs six at a time) |
 
 `make sweeps` runs 351 points of the fitted model over the three corners
 (python3 model/sweep.py build/model), after `make model`. Its time was
@@ -484,11 +504,13 @@ one core when five run together, so the model bench's fault ran its five
 corners one after another, 514 s, until the bench ran its transistor
 references beside the fit.
 
-In the last clean-clone run of `.ci/run` (commit 720a325, empty HOME), which
+In the last clean-clone run of `.ci/run` (commit ea70c2b, empty HOME), which
 runs `make` and then `make test`, `signoff run signoff/mixer.toml` spent
-750 s on its rows and 234 s on its five faults, and `signoff run
-signoff/mixer_core.toml` about 25 s. The whole of `.ci/run` took 1044 s of
-wall time and 109.6 CPU minutes (106.6 user, 3.0 system, /usr/bin/time) on
-this 8-core machine, within the project's limit of 20 minutes on 8 cores and
-the specification's aim of 30 minutes. The run before the change of the
-model bench took 1282 s, over that limit.
+616 s on its rows and 153 s on its five faults, and the configurations of
+the three drawn blocks and the unit tests ran beside it. The whole of
+`.ci/run` took 803 s of wall time and 90.9 CPU minutes (88.4 user, 2.6
+system, /usr/bin/time) on this 8-core machine, within the project's limit
+of 20 minutes on 8 cores and the specification's aim of 30 minutes. Before
+the model bench ran its references beside the fit, the same CI took 1282 s
+(commit e696f29), over that limit; at commit 720a325, with the references
+three at a time and the configurations one after another, it took 1044 s.
