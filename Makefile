@@ -55,22 +55,15 @@ doc/img/%_layout.png: $(BUILD)/layout/%.gds tools/plot_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $< $@
 
 # The benches simulate Magic's extraction with its MOS fingers joined. Each
-# configuration names its own netlist, so signoff extract runs with that
-# name set empty to write Magic's.
-$(BUILD)/extracted/mixer_core.merged.spice: $(BUILD)/layout/mixer_core.gds tools/merge_fingers.py
-	$(SIGNOFF) extract -D core_netlist= --out $(BUILD)/signoff/extract/mixer_core signoff/mixer_core.toml mixer_core
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/mixer_core.spice $@
-
-$(BUILD)/extracted/lo_buffer.merged.spice: $(BUILD)/layout/lo_buffer.gds tools/merge_fingers.py
-	$(SIGNOFF) extract -D lo_netlist= --out $(BUILD)/signoff/extract/lo_buffer signoff/lo_buffer.toml lo_buffer
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/lo_buffer.spice $@
-
-$(BUILD)/extracted/if_buffer.merged.spice: $(BUILD)/layout/if_buffer.gds tools/merge_fingers.py
-	$(SIGNOFF) extract -D if_netlist= --out $(BUILD)/signoff/extract/if_buffer signoff/if_buffer.toml if_buffer
-	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/if_buffer.spice $@
+# block's configuration names its own netlist in netlist, so signoff extract
+# runs with it set empty to write Magic's.
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds tools/merge_fingers.py
+	$(SIGNOFF) extract -D netlist= --out $(BUILD)/signoff/extract/$* signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # Magic gives the followers' p-well over deep n-well no junction, so the
 # shortfall against the kit's junction model is added.
+.SECONDARY: $(BUILD)/extracted/if_buffer.merged.spice
 $(BUILD)/extracted/if_buffer.wells.spice: $(BUILD)/extracted/if_buffer.merged.spice tools/well_junctions.py
 	$(PYTHON) tools/well_junctions.py $(BUILD)/extracted/if_buffer.merged.spice $(BUILD)/layout/if_buffer.wells $@
 

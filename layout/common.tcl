@@ -141,6 +141,29 @@ proc tap_ring {kind x0 y0 x1 y1 width} {
 }
 
 # ------------------------------------------------------------------------------
+# Via stacks and tap rows
+# ------------------------------------------------------------------------------
+# via stack from metal1 (or metal2 with from 2) up to metal4 at (x, y)
+proc stack_to_m4 {x y {from 1}} {
+    set x [grid $x]
+    set y [grid $y]
+    if {$from == 1} {
+        via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
+    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+# horizontal ladder rail of substrate taps across the block
+proc ladder {y} {
+    global x_left x_right rail
+    tap_strip p $x_left $y $x_right [expr {$y + $rail}]
+}
+
+# ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
 # A row is a list of instances {name device w l nf source drain gate}, placed

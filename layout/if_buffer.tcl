@@ -177,23 +177,6 @@ proc land {x band} {
     via via2 [expr {$x - $trunk_w / 2.0 + 0.1}] [expr {$y0 + 0.05}] [expr {$x + $trunk_w / 2.0 - 0.1}] [expr {$y1 - 0.05}]
 }
 
-# via stack from metal1 up to metal4 at (x, y)
-proc stack {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-}
-
-proc ladder {y} {
-    global x_left x_right rail
-    tap_strip p $x_left $y $x_right [expr {$y + $rail}]
-}
-
 # ------------------------------------------------------------------------------
 # Sink rows
 # ------------------------------------------------------------------------------
@@ -370,7 +353,7 @@ foreach {sign res ck cg in gate out} {-1 XRP XCKP XCP IN_P gate_p IF_P 1 XRN XCK
     lassign [dict get $r top] p0 p1 p2 p3
     set xr [expr {$sign * $x_rin}]
     set yr [grid [expr {($p1 + $p3) / 2.0}]]
-    stack $xr $yr
+    stack_to_m4 $xr $yr
     lassign [dict get $c top] tx ty
     rect m4 [expr {min($tx, $xr) - 0.5}] [expr {$yr - 0.5}] [expr {max($tx, $xr) + 0.5}] [expr {$yr + 0.5}]
     place_label $in m4 [expr {($tx + $xr) / 2.0 - 0.5}] [expr {$yr - 0.5}] [expr {($tx + $xr) / 2.0 + 0.5}] [expr {$yr + 0.5}] 1
@@ -378,7 +361,7 @@ foreach {sign res ck cg in gate out} {-1 XRP XCKP XCP IN_P gate_p IF_P 1 XRN XCK
     # gate: resistor's bottom pad to the gate bus and the shunt MIM
     lassign [dict get $r bottom] d0 d1 d2 d3
     set yg [grid [expr {($d1 + $d3) / 2.0}]]
-    stack $xr $yg
+    stack_to_m4 $xr $yg
     lassign [dict get $follower buses $gate] g0 g1
     rect m2 [expr {$xr - 0.5}] $g0 [expr {$xr + 0.5}] $yg
     lassign [dict get $g top] tx ty

@@ -203,18 +203,6 @@ proc column_label {net {port 0}} {
     place_label $net m3 [expr {$x - 0.4}] [expr {$ym - 0.4}] [expr {$x + 0.4}] [expr {$ym + 0.4}] $port
 }
 
-# via stack from metal1 up to metal4 at (x, y)
-proc stack_to_m4 {x y} {
-    set x [grid $x]
-    set y [grid $y]
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-}
-
 # ------------------------------------------------------------------------------
 # Rows and rails
 # ------------------------------------------------------------------------------
@@ -227,11 +215,6 @@ set x_right [expr {$half + $rail}]
 set vdd_x   [expr {$x_right + 0.6 + $vdd_w / 2.0}]
 set margin_x [expr {$vdd_x + $vdd_w / 2.0 + 1.6}]
 dict set columns VDD [list [expr {-$vdd_x}] $vdd_x]
-
-proc ladder {y} {
-    global x_left x_right rail
-    tap_strip p $x_left $y $x_right [expr {$y + $rail}]
-}
 
 # VSS band onto the side tap strips
 proc vss_sides {band} {
@@ -596,29 +579,22 @@ proc stage_row {name y pair_p pair_n holds sink tail in_p in_n out_p out_n} {
     return $r
 }
 
-set holds [concat [pieces XMHOLD3P $nfet $hold3_size $sig_l sink3 tail3 test_p_n] \
-                  [pieces XMHOLD3S $nfet $hold3_size $sig_l sink3 tail3 select_n] \
-                  [pieces XMHOLD3N $nfet $hold3_size $sig_l sink3 tail3 test_n_n]]
-set r [stage_row s3 $y [pieces XM3P $nfet $stage3_size $sig_l tail3 stage3_n stage2_p] \
-                       [pieces XM3N $nfet $stage3_size $sig_l tail3 stage3_p stage2_n] \
-                       $holds sink3 tail3 stage2_p stage2_n stage3_p stage3_n]
-set y [expr {[dict get $r top] + 0.6}]
+# stage k, then the loads of the stage before it, which drive its gates
+foreach {k j} {3 2 2 1} {
+    set hold_size  [set hold${k}_size]
+    set pair_size  [set stage${k}_size]
+    set holds [concat [pieces XMHOLD${k}P $nfet $hold_size $sig_l sink$k tail$k test_p_n] \
+                      [pieces XMHOLD${k}S $nfet $hold_size $sig_l sink$k tail$k select_n] \
+                      [pieces XMHOLD${k}N $nfet $hold_size $sig_l sink$k tail$k test_n_n]]
+    set r [stage_row s$k $y [pieces XM${k}P $nfet $pair_size $sig_l tail$k stage${k}_n stage${j}_p] \
+                            [pieces XM${k}N $nfet $pair_size $sig_l tail$k stage${k}_p stage${j}_n] \
+                            $holds sink$k tail$k stage${j}_p stage${j}_n stage${k}_p stage${k}_n]
+    set y [expr {[dict get $r top] + 0.6}]
 
-set y [expr {[load_pair {XR2P XR2N} $r2_res {stage2_p stage2_n} $y] + 0.6}]
-ladder $y
-set y [expr {$y + $rail + 1.2}]
-
-set holds [concat [pieces XMHOLD2P $nfet $hold2_size $sig_l sink2 tail2 test_p_n] \
-                  [pieces XMHOLD2S $nfet $hold2_size $sig_l sink2 tail2 select_n] \
-                  [pieces XMHOLD2N $nfet $hold2_size $sig_l sink2 tail2 test_n_n]]
-set r [stage_row s2 $y [pieces XM2P $nfet $stage2_size $sig_l tail2 stage2_n stage1_p] \
-                       [pieces XM2N $nfet $stage2_size $sig_l tail2 stage2_p stage1_n] \
-                       $holds sink2 tail2 stage1_p stage1_n stage2_p stage2_n]
-set y [expr {[dict get $r top] + 0.6}]
-
-set y [expr {[load_pair {XR1P XR1N} $r1_res {stage1_p stage1_n} $y] + 0.6}]
-ladder $y
-set y [expr {$y + $rail + 1.2}]
+    set y [expr {[load_pair [list XR${j}P XR${j}N] [set r${j}_res] [list stage${j}_p stage${j}_n] $y] + 0.6}]
+    ladder $y
+    set y [expr {$y + $rail + 1.2}]
+}
 
 # ==============================================================================
 # Input mux

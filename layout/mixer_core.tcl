@@ -254,12 +254,6 @@ proc pad_via {pad band {inset 0.2}} {
     via via1 [expr {$p0 + $inset}] [expr {max($b0, $p1 + 0.1)}] [expr {$p2 - $inset}] [expr {min($b1, $p3 - 0.1)}]
 }
 
-# horizontal ladder rail of substrate taps
-proc ladder {y} {
-    global x_left x_right rail
-    tap_strip p $x_left $y $x_right [expr {$y + $rail}]
-}
-
 # ==============================================================================
 # Tail cell
 # ==============================================================================
@@ -626,20 +620,6 @@ proc place_hold {name xc y0} {
     rect m1 [expr {$xc - 0.3}] [expr {$b1 - 2.1}] [expr {$xc + 0.3}] [expr {$b1 - 0.06}]
     rect m1 [expr {$xc - 0.3}] [expr {$b0 + 0.06}] [expr {$xc + 0.3}] [expr {$b0 + 2.1}]
     return [list [expr {$b1 - 1.1}] [expr {$b0 + 1.1}]]
-}
-
-# via stack from metal1 (or metal2 with from 2) up to metal4 at (x, y)
-proc stack_to_m4 {x y {from 1}} {
-    set x [grid $x]
-    set y [grid $y]
-    if {$from == 1} {
-        via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
 }
 
 set bank_y0 [expr {$core_top + $rail + 2.0}]
