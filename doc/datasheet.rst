@@ -868,8 +868,9 @@ every row of section 4 simulates their extractions, which hold capacitance
 only. The reference and the bank's bias are not drawn yet, and the wires
 between blocks are estimates. Each drawn block has DRC clean with the
 KLayout deck and Magic's full rules, and LVS matching its schematic, in a
-sign-off configuration of its own. The sizes and extracted wiring
-capacitance are given below.
+sign-off configuration of its own. The sizes, and the area and extracted
+wiring capacitance that signoff measured in the clean-clone CI run of
+commit ea70c2b, are given below.
 
 .. list-table::
    :header-rows: 1

@@ -16,8 +16,9 @@ was simulated; the other blocks are always schematic. Section 3.12 comes from
 runs of the sequencer's OpenROAD flow, and section 6 from the model bench at
 the three corners, with the core extracted. Sections 2.19, 3.13 to 3.15, 4.6
 and 7 come from the work on the IIP3 stretch row and on gain control, on the
-extracted core unless noted. Section 8 comes from the drawing of the LO and
-IF buffers, on their extractions unless noted.
+extracted core unless noted. Sections 3.16 and 8 come from the drawing of
+the LO and IF buffers and the CI runs around it, on the extractions unless
+noted.
 
 2. Circuits
 ===========
@@ -350,6 +351,19 @@ writes only its spectrum, as the run at the IF pins does. A run of the deck
 by hand outside signoff also read code 3 0.9 dB low, because it lacked the
 .spiceinit that sets ngbehavior=hsa; only runs under ``signoff sim`` are
 quoted.
+
+3.16 Model bench's planted fault over CI's time
+-----------------------------------------------
+
+With every row also run at the two crossing corners, the clean-clone CI
+run of commit e696f29 took 1282 s, over the project's 20 minutes. signoff
+gave each of the five faults of signoff/mixer.toml one core, so the fault
+ifbuf_sink_width ran the model bench at its five corners one after another,
+about 100 s each. The model bench now runs its transistor references and
+the fit runs that need no fitted parameter side by side (six at a time),
+which takes a corner from 107 to 44 s with the same figures, checked value
+for value at tt. The CI run of commit ea70c2b took 803 s, with the drawn
+blocks' configurations and the unit tests run beside the whole circuit's.
 
 4. Rows and aims, and their attempts
 ====================================

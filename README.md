@@ -345,7 +345,8 @@ writes the extractions that the benches simulate and redraws the pictures
 below. Each block also has a configuration of kind analog,
 signoff/BLOCK.toml, with DRC, LVS, its extraction and a row on the block
 alone. The table gives each block's size as its script prints it, the area
-and wiring capacitance that signoff measures, and its row.
+and wiring capacitance that signoff measured in the clean-clone CI run of
+commit ea70c2b, and its row.
 
 | Block | Size | Area | Wiring | Row on the block alone |
 |---|---|---|---|---|
@@ -504,13 +505,15 @@ one core when five run together, so the model bench's fault ran its five
 corners one after another, 514 s, until the bench ran its transistor
 references beside the fit.
 
-In the last clean-clone run of `.ci/run` (commit ea70c2b, empty HOME), which
+In the last clean-clone run of `.ci/run` (commit 96c6538, empty HOME), which
 runs `make` and then `make test`, `signoff run signoff/mixer.toml` spent
-616 s on its rows and 153 s on its five faults, and the configurations of
+658 s on its rows and 175 s on its five faults, and the configurations of
 the three drawn blocks and the unit tests ran beside it. The whole of
-`.ci/run` took 803 s of wall time and 90.9 CPU minutes (88.4 user, 2.6
+`.ci/run` took 875 s of wall time and 98.0 CPU minutes (95.3 user, 2.7
 system, /usr/bin/time) on this 8-core machine, within the project's limit
-of 20 minutes on 8 cores and the specification's aim of 30 minutes. Before
+of 20 minutes on 8 cores and the specification's aim of 30 minutes. Its
+values.csv of every configuration equals, value for value, that of the run
+of commit ea70c2b (803 s), whose figures this README gives. Before
 the model bench ran its references beside the fit, the same CI took 1282 s
 (commit e696f29), over that limit; at commit 720a325, with the references
 three at a time and the configurations one after another, it took 1044 s.
