@@ -19,14 +19,17 @@ Vcode   code_level 0  {code}
 * Analysis
 * ------------------------------------------------------------------------------
 * IF tones at 80 and 120 MHz, third-order products at 40 and 160 MHz, all on
-* the 20 MHz grid of the last 50 ns. Input power is each tone's pin voltage
-* in 100 ohm, and the larger third-order product sets the figure. The row
-* asks for +5 + 3k dBm in code k, so iip3_less_3k_dbm is held to +5 dBm.
+* the 20 MHz grid of the last 50 ns. The logic block closes the legs about
+* 1 ns into the run, and the third-order products settle over the next
+* 200 ns, so the run lasts 270 ns and fourier reads 220 to 270 ns. Input
+* power is each tone's pin voltage in 100 ohm, and the larger third-order
+* product sets the figure. The row asks for +5 + 3k dBm in code k, so
+* iip3_less_3k_dbm is held to +5 dBm.
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(code_level)
-tran 5p 70n 0 5p
+tran 5p 270n 0 5p
 
 meas tran code_value find v(code_level) at=10n
 let ifd   = v(if_p) - v(if_n)

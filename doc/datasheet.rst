@@ -545,19 +545,19 @@ code.
    * - 1
      - -2.99 dB (-3.11 to -2.85 dB)
      - -0.72 dB (-1.36 dB, ff_hot)
-     - +20.15 dBm (+17.88 dBm, ss_cold); +8 dBm
+     - +18.66 dBm (+16.98 dBm, ss_cold); +8 dBm
      - 22.1 dB (22.3 dB, ss_cold)
      - 273 - j82 ohm
    * - 2
      - -5.97 dB (-6.20 to -5.73 dB)
      - -3.70 dB (-4.24 dB, ff_hot)
-     - +18.90 dBm (+17.60 dBm, ss_cold); +11 dBm
+     - +20.84 dBm (+19.05 dBm, ss_cold); +11 dBm
      - 25.6 dB (25.8 dB, ss_cold)
      - 227 - j38 ohm
    * - 3
      - -8.96 dB (-9.28 to -8.65 dB)
      - -6.70 dB (-7.15 dB, ff_hot)
-     - +18.83 dBm (+17.95 dBm, ss_cold); +14 dBm
+     - +20.81 dBm (+19.82 dBm, ss_cold); +14 dBm
      - 28.9 dB (29.1 dB, ss_cold)
      - 200 - j21 ohm
 
@@ -567,10 +567,10 @@ bandcodes), and the LO feedthrough in code 3 with the RF at -6 dBm is
 -44.6 dBc at worst over 60 mismatch samples at tt (row
 lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
 +0.83 dB at tt and +0.97 dB at ss_cold against the conversion gain of code 0
-(row test_gain_gain3). The codes' IIP3 is spread by the switches' own
-third-order product, which cancels part of the core's in codes 1 and 2 and
-adds to it in code 3, so code 3 reads 0.7 to 1.0 dB below the core's own
-figure (design notes, section 7.9).
+(row test_gain_gain3). Every code reads above code 0's IIP3 plus 3k dB, by
+0.6 dB (ss_cold, code 3) to 7.8 dB (ff_hot, code 2), because the switches'
+own third-order product cancels part of the core's (design notes, section
+7.9).
 
 The open bank costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at
 tt, and 0.12, 0.21 and 0.30 dB at ss, 85 C and 1.71 V, from band runs with
@@ -804,10 +804,10 @@ corner and are recorded in model/iip3_vs_level.csv,
 model/iip3_vs_level_code3.csv (code 3, tones 9 dB higher), model/if_band.csv
 and model/rf_band.csv, with any point that failed (none in this release).
 Section 10 draws the first three. In code 3 the model's IIP3 with tones at
--6 dBm is +19.61 dBm at tt against the transistors' +18.83 dBm (bench
-ip3codes), so the code-3 record lies about 0.8 dB above the transistors.
+-6 dBm is +19.61 dBm at tt against the transistors' +20.81 dBm (bench
+ip3codes), so the code-3 record lies about 1.2 dB below the transistors.
 The model has no switch in its legs, and the switches' own third-order
-product lowers the transistors' code 3 IIP3 (design notes, section 7.9);
+product raises the transistors' code 3 IIP3 (design notes, section 7.9);
 the model is compared with them in code 3 only on its gain (row
 model_gain_code3). The model's IIP3 keeps the 3:1 slope of its third-order
 products up to about -20 dBm and falls by 1.1 dB at tt from there to -5 dBm.

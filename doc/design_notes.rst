@@ -2046,12 +2046,12 @@ node's source resistance fell in nearly the same ratio (Rg and Rsh in
 parallel, 57.7 against 68.6 ohm a side), which is the likely cause, though
 no run separated the two.
 
-Code 3's IIP3 read below code 2's in the earlier release, so the switch
-nodes were probed in copies of bench ip3codes' decks, run by hand over the
-Fourier window. The bench raises its tones 3 dB with each code, so the gates
-carry the same level in every code and a closed switch sees the same swing
-in codes 2 and 3. The table gives the swing of the kept circuit with the
-tones at -6 dBm.
+The switch nodes were probed in copies of bench ip3codes' decks, run by hand
+over the bench's Fourier window of that release, 20 to 70 ns, before the
+legs had settled (see below). The bench raises its tones 3 dB with each
+code, so the gates carry the same level in every code and a closed switch
+sees the same swing in codes 2 and 3. The table gives the swing of the kept
+circuit with the tones at -6 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -2077,13 +2077,21 @@ gate is attenuated 1.5 dB more, and the overdrive moved by less than 6 mV.
 An open switch stays 0.65 V below threshold at the same swing, and no switch
 node goes below -69 mV, far from opening a junction.
 
-The spread of the codes' IIP3 comes from the switches all the same. Their
-third-order product adds to the core's with a phase that changes with the
-number of closed legs: it cancels most of the core's product in code 1, part
-of it in code 2, and adds to it in code 3. With each closed switch replaced
-by a fixed resistor of its on-resistance, every code reads code 0's IIP3,
-as the next table shows (figure iip3_less_3k_dbm for codes 1 to 3, bench
-ip3 at RF CM 1.10 V for code 0).
+The logic block in co-simulation closes the legs about 1 ns into a run of
+bench ip3codes. VON then rises by 14 mV over 50 ns and falls back to 11 mV
+above its open-bank level by about 250 ns (tt, code 3, probed by hand), and
+the third-order products follow it for about 200 ns. The bench therefore
+runs 270 ns and reads 220 to 270 ns, which is within 0.04 dB of 370 to
+420 ns in every code at the three corners (runs of 420 ns by hand).
+
+The switches raise the IIP3 of every code: their own third-order product
+cancels part of the core's, most in code 1 and least in code 3 at tt and
+ss_cold. With each closed switch replaced by a fixed resistor of its
+on-resistance (the inverse of its mean gds over the window: 248, 177 and
+125 ohm for legs A, B and C at tt, 271, 192 and 136 ohm at ss_cold), every
+code reads code 0's IIP3 within 0.3 dB, as the next table shows (figure
+iip3_less_3k_dbm for codes 1 to 3, row iip3 at RF CM 1.10 V for code 0; LO
+and IF buffers drawn).
 
 .. list-table::
    :header-rows: 1
@@ -2094,33 +2102,39 @@ ip3 at RF CM 1.10 V for code 0).
      - Code 3
      - Code 0
    * - MOS, tt
-     - +17.9 dBm
-     - +13.0 dBm
-     - +10.0 dBm
-     - +11.0 dBm
+     - +15.7 dBm
+     - +14.8 dBm
+     - +11.8 dBm
+     - +10.9 dBm
    * - fixed resistors, tt
-     - +10.8 dBm
-     - +10.7 dBm
-     - +10.6 dBm
+     - +10.9 dBm
+     - +10.9 dBm
+     - +11.0 dBm
      -
    * - MOS, ss_cold
-     - +15.5 dBm
-     - +11.8 dBm
-     - +9.2 dBm
-     - +10.3 dBm
+     - +14.0 dBm
+     - +13.1 dBm
+     - +10.8 dBm
+     - +10.2 dBm
    * - fixed resistors, ss_cold
-     - +10.2 dBm
-     - +10.2 dBm
-     - +10.2 dBm
+     - +10.3 dBm
+     - +10.4 dBm
+     - +10.5 dBm
      -
+   * - MOS, ff_hot
+     - +14.5 dBm
+     - +18.6 dBm
+     - +13.9 dBm
+     - +10.8 dBm
 
-Code 3 therefore reads 0.7 to 1.0 dB below the core's own figure, and row
-iip3_codes keeps more than 4 dB to spare at every corner (+9.99, +9.15 and
-+10.89 dBm at tt, ss_cold and ff_hot). The runs of this section were made
-with ``signoff sim`` on the extracted core, the probed and fixed-resistor
-decks by hand from copies of the bench's run folders. Why the phase
-turns between two and three closed legs was not looked into, and neither
-the probes nor the fixed-resistor runs were made at ff_hot.
+Row iip3_codes keeps 5.8 dB or more to spare at every corner (+11.81,
++10.82 and +13.94 dBm in code 3 at tt, ss_cold and ff_hot). The MOS rows are
+from ``signoff sim`` of bench ip3codes and code 0 from row iip3 of the
+release run, both on the extracted blocks; the probed, long and
+fixed-resistor decks were run by hand from copies of the bench's run
+folders. Why the cancellation falls as legs are added, and why code 2 reads
+highest at ff_hot, was not looked into. VON was probed at tt only, and the
+fixed-resistor runs were not made at ff_hot.
 
 8. Drawn buffers
 ================

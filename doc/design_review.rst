@@ -494,3 +494,8 @@ the drawing of the buffers and were entered with that work.
        simulated.
      - core_iip3 (design notes, section 8.5); main and band rows before
        and after each drawing (design notes, section 8.6)
+   * - 32
+     - Bench ip3codes read 20 ns after the legs closed, before they settled.
+     - serious for the recorded figures
+     - The bench reads 220 to 270 ns; figures and explanation restated.
+     - row iip3_codes (design notes, section 7.9)

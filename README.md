@@ -260,16 +260,16 @@ impedance is differential at 1.4 GHz, from the model bench's fitting runs
 | Code | Step at 1.4 GHz, tt (range over corners) | Gain at 1.4 GHz, tt (worst) | IIP3, tones at -15 + 3k dBm, tt (worst) | Limit of IIP3 | NF estimate, tt (worst) | Input impedance at 1.4 GHz, tt |
 |---|---|---|---|---|---|---|
 | 0 | 0 dB | +2.27 dB (+1.50 dB, ff_hot) | +10.86 dBm (+10.19 dBm, ss_cold) | +5 dBm | 18.5 dB (18.6 dB, ss_cold) | 328 - j232 ohm |
-| 1 | -2.99 dB (-3.11 to -2.85 dB) | -0.72 dB (-1.36 dB, ff_hot) | +20.15 dBm (+17.88 dBm, ss_cold) | +8 dBm | 22.1 dB (22.3 dB, ss_cold) | 273 - j82 ohm |
-| 2 | -5.97 dB (-6.20 to -5.73 dB) | -3.70 dB (-4.24 dB, ff_hot) | +18.90 dBm (+17.60 dBm, ss_cold) | +11 dBm | 25.6 dB (25.8 dB, ss_cold) | 227 - j38 ohm |
-| 3 | -8.96 dB (-9.28 to -8.65 dB) | -6.70 dB (-7.15 dB, ff_hot) | +18.83 dBm (+17.95 dBm, ss_cold) | +14 dBm | 28.9 dB (29.1 dB, ss_cold) | 200 - j21 ohm |
+| 1 | -2.99 dB (-3.11 to -2.85 dB) | -0.72 dB (-1.36 dB, ff_hot) | +18.66 dBm (+16.98 dBm, ss_cold) | +8 dBm | 22.1 dB (22.3 dB, ss_cold) | 273 - j82 ohm |
+| 2 | -5.97 dB (-6.20 to -5.73 dB) | -3.70 dB (-4.24 dB, ff_hot) | +20.84 dBm (+19.05 dBm, ss_cold) | +11 dBm | 25.6 dB (25.8 dB, ss_cold) | 227 - j38 ohm |
+| 3 | -8.96 dB (-9.28 to -8.65 dB) | -6.70 dB (-7.15 dB, ff_hot) | +20.81 dBm (+19.82 dBm, ss_cold) | +14 dBm | 28.9 dB (29.1 dB, ss_cold) | 200 - j21 ohm |
 
 The other gain-control rows of the same run are below.
 
 | Row | Figure | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|---|
 | step_code1, step_code2, step_code3 | codes.step_db at RF CM 1.05 and 1.15 V | -3k dB within 0.5 dB | -2.99, -5.97, -8.96 dB | -8.65 dB (ff_hot, code 3, 1.05 V) | met |
-| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +9.83 dBm (code 3) | +8.95 dBm (ss_cold, code 3) | met |
+| iip3_codes | ip3codes.iip3_less_3k_dbm, IIP3 less 3k dB | >= +5 dBm | +11.81 dBm (code 3) | +10.82 dBm (ss_cold, code 3) | met |
 | flatness_codes | bandcodes.droop_db, gain at 1.8 against 1.0 GHz | -3 to +3 dB | -0.93 dB (code 3) | -1.07 dB (ff_hot, code 3) | met |
 | lo_feedthrough_code3 | feedcodes.lo_if_dbc, RF at -6 dBm, 60 samples at tt | <= -30 dBc | -44.6 dBc (sample 54) | tt only | met |
 | settle_0_to_3, settle_3_to_0 | settle.settle_db, 100 ns after the change | -0.2 to +0.2 dB | -0.011, -0.000 dB | -0.016 dB (ss_cold, 0 to 3) | met |
@@ -282,9 +282,11 @@ The other gain-control rows of the same run are below.
 The open bank costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at
 tt, and 0.12, 0.21 and 0.30 dB at ss, 85 C and 1.71 V (bench band with and
 without the bank's devices, `signoff sim` on copies of commit 47aa687, design
-notes, section 7.9). The codes' IIP3 spread comes from the switches' own
-third-order product, which cancels part of the core's in codes 1 and 2 and
-adds to it in code 3 (same section).
+notes, section 7.9). Every code reads above code 0's IIP3 plus 3k dB, by
+0.6 dB (ss_cold, code 3) to 7.8 dB (ff_hot, code 2), because the switches'
+own third-order product cancels part of the core's; with fixed resistors in
+place of the closed switches every code reads code 0's figure within 0.3 dB
+at tt and ss_cold (same section).
 
 ## 5. Open items
 
@@ -479,7 +481,7 @@ buffers on their schematics.
 | bankloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 8.0 s |
 | codes | tran 70 ns, GAIN changed at 20 ns through the logic block in d_cosim | 6 (codes 1 to 3, RF CM 1.05 and 1.15 V) | 78.3 s |
 | settle | tran 180 ns, GAIN changed at 20 ns | 2 (0 to 3 and 3 to 0) | 64.3 s |
-| ip3codes | tran 70 ns, reltol 1e-4, GAIN held | 3 (codes 1 to 3) | 39.0 s |
+| ip3codes | tran 270 ns, reltol 1e-4, GAIN held | 3 (codes 1 to 3) | 39.0 s |
 | bandcodes | two tran of 30 ns, GAIN held | 3 (codes 1 to 3) | 36.7 s |
 | feedcodes | tran 20 ns, mismatch, code 3 | 60 | 249 s |
 | ifband | three tran of 40 ns | 1 | 15.8 s |
