@@ -512,8 +512,11 @@ bank_loop_stability, bench bankloop).
 A tuner raises its RF level as it lowers the gain, so the figures of code k
 are taken with the tones raised by 3k dB. The table gives them at tt and at
 the worst of ss_cold and ff_hot, with GAIN driven through the logic block's
-RTL in d_cosim (extracted). The gain of codes 1 to 3 is the gain of code 0
-plus the step of rows step_code1 to step_code3 (bench codes, the mean of
+RTL in d_cosim (extracted). The IIP3 of codes 1 to 3 is from the
+clean-clone CI run of commit cb7860c, in which bench ip3codes reads its
+window after the legs settle (design notes, section 7.9), and the other
+figures from that of commit ea70c2b. The gain of codes 1 to 3 is the gain
+of code 0 plus the step of rows step_code1 to step_code3 (bench codes, the mean of
 the two ends of the RF common-mode window). The noise figure is the
 estimate of row nf_codes in the same run (bench noise, extracted core, quad frozen, leg enables tied as the decoder
 sets them), which reads the gate network at

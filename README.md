@@ -59,7 +59,9 @@ Every figure below comes from the clean-clone run of `.ci/run` on this
 release (section 7, ngspice 45 with the kit's models, commit ea70c2b with
 the documents of this release), whose `signoff run signoff/mixer.toml`
 passed 51 of 51 spec items, unless a row names another run. The plots in
-doc/img were drawn from that run by `make plots`. mixer_core, lo_buffer and
+doc/img were drawn from that run by `make plots`, except
+doc/img/gain_iip3_vs_code.png, drawn from the run of commit cb7860c
+(section 4). mixer_core, lo_buffer and
 if_buffer are simulated from their extracted layouts (Magic, capacitance
 only, fingers joined by tools/merge_fingers.py, and the IF buffer's well
 junctions added by tools/well_junctions.py), and bias_ref and bank_bias
@@ -241,9 +243,11 @@ gain, so the figures of code k are taken with the tones raised by 3k dB.
 The table gives the figures of each code at tt and at the worst of ss_cold
 and ff_hot, from the same run on the extracted blocks, with GAIN driven through
 the logic block's RTL in d_cosim (rows step_code1 to step_code3, iip3_codes,
-flatness_codes, from benches codes, ip3codes and bandcodes). The gain of
-codes 1 to 3 is the gain of code 0 plus the step, the mean of the two ends of
-the RF common-mode window. The noise figure is the estimate of row nf_codes
+flatness_codes, from benches codes, ip3codes and bandcodes). The IIP3 of
+codes 1 to 3 and row iip3_codes are from the clean-clone run of commit
+cb7860c, in which bench ip3codes reads its window after the legs settle
+(design notes, section 7.9). The gain of codes 1 to 3 is the gain of code 0
+plus the step, the mean of the two ends of the RF common-mode window. The noise figure is the estimate of row nf_codes
 in the same run (bench noise, extracted
 blocks, quad frozen), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF (design notes, section 7.8). Its
@@ -461,9 +465,9 @@ signoff/mixer_core.toml; lo_swing and ifbuf: of the blocks' own
 configurations), measured with /usr/bin/time on an 8-core machine. It covers
 every run that the rows ask of the bench at tt, and the command's own work
 around ngspice. The benches core, lo_swing, ifbuf and model were measured
-on commit ea70c2b with the three drawn blocks extracted, and the other
-benches before the buffers were drawn, with the core extracted and the
-buffers on their schematics.
+on commit ea70c2b and bench ip3codes on commit cb7860c, with the three
+drawn blocks extracted, and the other benches before the buffers were
+drawn, with the core extracted and the buffers on their schematics.
 
 | Bench | Analysis | Runs at tt | CPU time |
 |---|---|---|---|
@@ -481,7 +485,7 @@ buffers on their schematics.
 | bankloop | op, two AC sweeps of 1 Hz to 20 GHz | 1 | 8.0 s |
 | codes | tran 70 ns, GAIN changed at 20 ns through the logic block in d_cosim | 6 (codes 1 to 3, RF CM 1.05 and 1.15 V) | 78.3 s |
 | settle | tran 180 ns, GAIN changed at 20 ns | 2 (0 to 3 and 3 to 0) | 64.3 s |
-| ip3codes | tran 270 ns, reltol 1e-4, GAIN held | 3 (codes 1 to 3) | 39.0 s |
+| ip3codes | tran 270 ns, reltol 1e-4, GAIN held | 3 (codes 1 to 3) | 199.9 s |
 | bandcodes | two tran of 30 ns, GAIN held | 3 (codes 1 to 3) | 36.7 s |
 | feedcodes | tran 20 ns, mismatch, code 3 | 60 | 249 s |
 | ifband | three tran of 40 ns | 1 | 15.8 s |
@@ -507,15 +511,19 @@ one core when five run together, so the model bench's fault ran its five
 corners one after another, 514 s, until the bench ran its transistor
 references beside the fit.
 
-In the last clean-clone run of `.ci/run` (commit 96c6538, empty HOME), which
+In the last clean-clone run of `.ci/run` (commit cb7860c, empty HOME), which
 runs `make` and then `make test`, `signoff run signoff/mixer.toml` spent
-658 s on its rows and 175 s on its five faults, and the configurations of
+744 s on its rows and 181 s on its five faults, and the configurations of
 the three drawn blocks and the unit tests ran beside it. The whole of
-`.ci/run` took 875 s of wall time and 98.0 CPU minutes (95.3 user, 2.7
+`.ci/run` took 963 s of wall time and 109.1 CPU minutes (106.1 user, 3.0
 system, /usr/bin/time) on this 8-core machine, within the project's limit
-of 20 minutes on 8 cores and the specification's aim of 30 minutes. Its
-values.csv of every configuration equals, value for value, that of the run
-of commit ea70c2b (803 s), whose figures this README gives. Before
+of 20 minutes on 8 cores and the specification's aim of 30 minutes. It took
+88 s more than the run of commit 96c6538 (875 s); the one change that runs
+is bench ip3codes, now 270 ns long instead of 70 ns. Its values of row iip3_codes are those of
+section 4; the rest of its values.csv was not compared value for value with
+the run of commit ea70c2b (803 s), whose figures this README gives
+elsewhere, but the datasheet's other plots, redrawn from it, are
+byte-identical to those drawn from that run. Before
 the model bench ran its references beside the fit, the same CI took 1282 s
 (commit e696f29), over that limit; at commit 720a325, with the references
 three at a time and the configurations one after another, it took 1044 s.
