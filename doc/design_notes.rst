@@ -2081,8 +2081,9 @@ The logic block in co-simulation closes the legs about 1 ns into a run of
 bench ip3codes. VON then rises by 14 mV over 50 ns and falls back to 11 mV
 above its open-bank level by about 250 ns (tt, code 3, probed by hand), and
 the third-order products follow it for about 200 ns. The bench therefore
-runs 270 ns and reads 220 to 270 ns, which is within 0.04 dB of 370 to
-420 ns in every code at the three corners (runs of 420 ns by hand).
+runs 270 ns and reads 220 to 270 ns, which is within 0.04 dB of the last
+50 ns of runs by hand of 320 ns at tt and 420 ns at ss_cold and ff_hot, in
+every code.
 
 The switches raise the IIP3 of every code: their own third-order product
 cancels part of the core's, most in code 1 and least in code 3 at tt and
