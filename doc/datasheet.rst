@@ -516,10 +516,10 @@ RTL in d_cosim (extracted). The IIP3 of codes 1 to 3 is from the
 clean-clone CI run of commit cb7860c, in which bench ip3codes reads its
 window after the legs settle (design notes, section 7.9), and the other
 figures from that of commit ea70c2b. The gain of codes 1 to 3 is the gain
-of code 0 plus the step of rows step_code1 to step_code3 (bench codes, the mean of
-the two ends of the RF common-mode window). The noise figure is the
-estimate of row nf_codes in the same run (bench noise, extracted core, quad frozen, leg enables tied as the decoder
-sets them), which reads the gate network at
+of code 0 plus the step of rows step_code1 to step_code3 (bench codes, the
+mean of the two ends of the RF common-mode window). The noise figure is the
+estimate of row nf_codes in the run of commit ea70c2b (bench noise,
+extracted core, quad frozen, leg enables tied as the decoder sets them), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF; row nf_ssb reads code 0 wholly
 at 100 MHz and gives 0.7 to 0.8 dB less (section 12). The noise figure is referred
 to a 100 ohm source, whose divider with the falling input impedance takes
@@ -572,8 +572,9 @@ lo_feedthrough_code3, bench feedcodes). With GAIN held at 3, test mode reads
 +0.83 dB at tt and +0.97 dB at ss_cold against the conversion gain of code 0
 (row test_gain_gain3). Every code reads above code 0's IIP3 plus 3k dB, by
 0.6 dB (ss_cold, code 3) to 7.8 dB (ff_hot, code 2), because the switches'
-own third-order product cancels part of the core's (design notes, section
-7.9).
+own third-order product cancels part of the core's: with fixed resistors in
+place of the closed switches every code reads code 0's figure within 0.3 dB
+at tt and ss_cold (design notes, section 7.9; not run at ff_hot).
 
 The open bank costs code 0 0.10, 0.16 and 0.24 dB at 1.0, 1.4 and 1.8 GHz at
 tt, and 0.12, 0.21 and 0.30 dB at ss, 85 C and 1.71 V, from band runs with

@@ -247,9 +247,9 @@ flatness_codes, from benches codes, ip3codes and bandcodes). The IIP3 of
 codes 1 to 3 and row iip3_codes are from the clean-clone run of commit
 cb7860c, in which bench ip3codes reads its window after the legs settle
 (design notes, section 7.9). The gain of codes 1 to 3 is the gain of code 0
-plus the step, the mean of the two ends of the RF common-mode window. The noise figure is the estimate of row nf_codes
-in the same run (bench noise, extracted
-blocks, quad frozen), which reads the gate network at
+plus the step, the mean of the two ends of the RF common-mode window. The
+noise figure is the estimate of row nf_codes in the run of commit ea70c2b
+(bench noise, extracted blocks, quad frozen), which reads the gate network at
 1.4 GHz and the rest of the chain at the IF (design notes, section 7.8). Its
 leg enables are tied as the decoder sets them, because .noise has no
 co-simulation. Row nf_ssb reads code 0 wholly at 100 MHz and gives 1.1 dB
@@ -511,7 +511,7 @@ one core when five run together, so the model bench's fault ran its five
 corners one after another, 514 s, until the bench ran its transistor
 references beside the fit.
 
-In the last clean-clone run of `.ci/run` (commit cb7860c, empty HOME), which
+In the clean-clone run of `.ci/run` on commit cb7860c (empty HOME), which
 runs `make` and then `make test`, `signoff run signoff/mixer.toml` spent
 744 s on its rows and 181 s on its five faults, and the configurations of
 the three drawn blocks and the unit tests ran beside it. The whole of
@@ -519,9 +519,9 @@ the three drawn blocks and the unit tests ran beside it. The whole of
 system, /usr/bin/time) on this 8-core machine, within the project's limit
 of 20 minutes on 8 cores and the specification's aim of 30 minutes. It took
 88 s more than the run of commit 96c6538 (875 s); the one change that runs
-is bench ip3codes, now 270 ns long instead of 70 ns. Its values of row iip3_codes are those of
-section 4; the rest of its values.csv was not compared value for value with
-the run of commit ea70c2b (803 s), whose figures this README gives
+is bench ip3codes, now 270 ns long instead of 70 ns. Its values of row
+iip3_codes are those of section 4; the rest of its values.csv was not
+compared value for value with the run of commit ea70c2b (803 s), whose figures this README gives
 elsewhere, but the datasheet's other plots, redrawn from it, are
 byte-identical to those drawn from that run. Before
 the model bench ran its references beside the fit, the same CI took 1282 s
