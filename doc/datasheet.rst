@@ -519,8 +519,8 @@ figures from that of commit ea70c2b. The gain of codes 1 to 3 is the gain
 of code 0 plus the step of rows step_code1 to step_code3 (bench codes, the
 mean of the two ends of the RF common-mode window). The noise figure is the
 estimate of row nf_codes in the run of commit ea70c2b (bench noise,
-extracted core, quad frozen, leg enables tied as the decoder sets them), which reads the gate network at
-1.4 GHz and the rest of the chain at the IF; row nf_ssb reads code 0 wholly
+extracted core, quad frozen, leg enables tied as the decoder sets them),
+which reads the gate network at 1.4 GHz and the rest of the chain at the IF; row nf_ssb reads code 0 wholly
 at 100 MHz and gives 0.7 to 0.8 dB less (section 12). The noise figure is referred
 to a 100 ohm source, whose divider with the falling input impedance takes
 1.8 dB more in code 3 than in code 0 (by hand, from the input impedances

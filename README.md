@@ -521,9 +521,9 @@ of 20 minutes on 8 cores and the specification's aim of 30 minutes. It took
 88 s more than the run of commit 96c6538 (875 s); the one change that runs
 is bench ip3codes, now 270 ns long instead of 70 ns. Its values of row
 iip3_codes are those of section 4; the rest of its values.csv was not
-compared value for value with the run of commit ea70c2b (803 s), whose figures this README gives
-elsewhere, but the datasheet's other plots, redrawn from it, are
-byte-identical to those drawn from that run. Before
+compared value for value with the run of commit ea70c2b (803 s), whose
+figures this README gives elsewhere, but the datasheet's other plots,
+redrawn from it, are byte-identical to those drawn from that run. Before
 the model bench ran its references beside the fit, the same CI took 1282 s
 (commit e696f29), over that limit; at commit 720a325, with the references
 three at a time and the configurations one after another, it took 1044 s.
