@@ -519,7 +519,11 @@ the three drawn blocks and the unit tests ran beside it. The whole of
 system, /usr/bin/time) on this 8-core machine, within the project's limit
 of 20 minutes on 8 cores and the specification's aim of 30 minutes. It took
 88 s more than the run of commit 96c6538 (875 s); the one change that runs
-is bench ip3codes, now 270 ns long instead of 70 ns. Its values of row
+is bench ip3codes, now 270 ns long instead of 70 ns. A second clean-clone
+run of the same benches (commit e01e45f, which changes only documents) took
+1054 s and 119.7 CPU minutes with the same iip3_codes values, so the time
+of one run varies by about 90 s, and the margin to 20 minutes is about
+2.5 minutes. Its values of row
 iip3_codes are those of section 4; the rest of its values.csv was not
 compared value for value with the run of commit ea70c2b (803 s), whose
 figures this README gives elsewhere, but the datasheet's other plots,
